@@ -1,0 +1,22 @@
+PYTHON ?= python3
+CONFIG := signoff/revel.toml
+CORNER ?= tt
+
+.PHONY: all test signoff sim-ch9 crossings clean
+
+all: test
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+
+sim-ch9:
+	signoff sim $(CONFIG) burst_ch9 --corner $(CORNER)
+
+crossings:
+	PYTHONPATH=$(CURDIR) $(PYTHON) benches/crossings.py
+
+clean:
+	rm -rf build

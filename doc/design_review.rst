@@ -1,0 +1,119 @@
+Design review findings
+======================
+
+The plan was read by reviewers outside the design, who worked concrete cases by hand. Each
+finding below changed the plan as stated, and the last column names the bench, row or run in this
+project that shows the case. Rows are those of ``signoff/revel.toml`` and its locked limits.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 35 30 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR1
+     - serious
+     - The pass gate loads rising edges only, so vctrl lengthens down pulses and not up pulses.
+       At the best code the rise-fall difference still reaches one coarse step (9.8 ps on
+       channel 9 at tt), 7.8% net charge in a single burst and -18 dB below 3.1 GHz.
+     - The AC-coupled pad settles where net charge per period matches the divider current.
+       pad_bias of at least 500 kohm per resistor and segments whose current falls with pad
+       offset give a loop gain near 10. The working code is the bracketing code with the
+       smallest rise-fall difference.
+     - burst_ch5 and burst_ch9 print the settled and first-burst low band, net charge and
+       skew. Rows low_band_ch5, low_band_ch9, low_band_ch5_mismatch, and the project rows
+       low_band_first_ch5 and low_band_first_ch9.
+   * - DR2
+     - serious
+     - Off trim MIM bottom plates sit at 0 V after the operating point and are pulled below
+       ground on the first falling tap edge, so the first burst reads about 9% low.
+     - Every testbench starts with the clock high and passes one falling edge before the
+       measured rising edge.
+     - ``benches/fixture.spice`` (clock starts high). The function bench prints
+       fc_change_mhz between bursts 2 and 3.
+   * - DR3
+     - serious
+     - Code 0 too slow for channel 9 at ss with a 1.2 um stage inverter.
+     - Stage inverter sized against its fixed load.
+     - Row ch9_bracket at every corner (tuning bench).
+   * - DR4
+     - serious
+     - Channel 9 pulses shrink to nothing through a NAND2 and fanout-3 inverters at ss.
+     - Every gate from tap to segment switches within 30 ps at ss.
+     - burst_ch9 prints gate_width_ps at the centre slice; row swing_ch9 at ss.
+   * - DR5
+     - major
+     - A 12 fF trim unit steps about 20 ps, so adjacent codes barely overlap.
+     - Trim unit sized from a computed ps/fF for about 8 ps.
+     - The tuning bench prints the overlap of adjacent codes; rows ch5_bracket and ch9_bracket.
+   * - DR6
+     - major
+     - At ss, -20 C an NMOS MOS capacitor barely inverts behind the pass gate, so the vctrl
+       range falls below one coarse step.
+     - PMOS MOS capacitor with source, drain and n-well on vdd.
+     - Tuning bench at ss; rows ch5_bracket and ch9_bracket.
+   * - DR7
+     - major
+     - The spectral peak lies 3 to 5% below 1/(t_rise + t_fall), so a model using that
+       identity fails the 3% row.
+     - Benches and model take the peak of the spectrum.
+     - ``revel/spectrum.py`` and its tests; row model_fc (model not built yet, listed pending).
+   * - DR8
+     - major
+     - vctrl 0.6 V is the bottom of the live range, so a search started there moves one way only.
+     - Searches are seeded from pulse_core runs over 0.1, 0.6 and 1.1 V.
+     - ``revel/burst.py`` (seed and search) in burst_ch5 and burst_ch9.
+   * - DR9
+     - major
+     - About 470 whole-IP transients per CI run would take 40 to 50 minutes.
+     - Seeded searches, short whole-IP transients, free steps in the function bench.
+     - ``.ci/run`` prints the wall time of each signoff run.
+   * - DR10
+     - major
+     - The locked slow corner was hot, so the slow-cold case ran nowhere.
+     - The locked ss corner is 1.08 V, -20 C, wcs; ss at 85 C is a crossing.
+     - The locked limits; row jitter_hot runs ss at 85 C.
+   * - DR11
+     - minor
+     - The jitter budget did not say whether flicker noise counts.
+     - .noise is integrated from 1 kHz to 20 GHz, flicker included.
+     - Jitter bench.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 35 30 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR12
+     - serious
+     - After a clock stop the pad has returned to mid-supply, and the first hundred or more
+       bursts of each packet carry the single-burst net charge (up to 14% at ss, -12 dB below
+       3.1 GHz). The settled low-band row does not see it.
+     - The first burst is judged as a row of its own. Matching rise and fall delays in the
+       stage is the fix for the circuit.
+     - Project rows low_band_first_ch5 and low_band_first_ch9.
+   * - DR13
+     - serious
+     - The rows that the specification holds on extracted transistors are judged only on
+       schematics, so 5 fF of extra tap wiring could put channel 9 out of reach unseen.
+     - A configuration of kind analog for the drawn pulse_core that runs tuning, both burst
+       benches and jitter on the extracted core.
+     - Not built yet; listed in ``signoff/pending``.
+   * - DR14
+     - major
+     - Jitter is never simulated at 85 C, where noise is about 20% higher.
+     - The jitter bench also runs at ss, 1.08 V, 85 C with the same limit.
+     - Project row jitter_hot.

@@ -1,0 +1,324 @@
+import os
+import sys
+from dataclasses import dataclass, field
+
+import numpy
+
+from revel import ngspice, spectrum
+
+CHANNELS_MHZ = {5: 6489.6, 9: 7987.2}
+PERIOD = 1 / 62.4e6
+CONTROL_RANGE = (0.1, 1.1)
+TAPS = [f"t{index}" for index in range(9)]
+
+# The first clock low phase is cut to 2.5 ns to keep whole-IP runs short. It still passes one
+# falling edge through every stage, which clamps the off trim capacitors before the measured edge.
+CLOCK_DELAY = 0.1e-9
+CLOCK_LOW = 2.4e-9
+EDGE = CLOCK_DELAY + 100e-12 + CLOCK_LOW + 50e-12
+STOP = EDGE + 3.05e-9
+
+SEARCH_RUNS = 8
+SEED_GAIN = 0.96
+
+
+def log(message):
+    print(message, file=sys.stderr)
+
+
+def supply():
+    return float(os.environ["SIGNOFF_VDD"])
+
+
+def bits(code):
+    return [(code >> bit) & 1 for bit in range(3)]
+
+
+def parameters(code, vctrl, period=16.026e-9, low=CLOCK_LOW):
+    trim = " ".join(f"trim_bit{bit}={value}" for bit, value in enumerate(bits(code)))
+    return f".param vctrl={vctrl:.6g} {trim} clock_delay={CLOCK_DELAY:.6g} clock_low={low:.6g} clock_period={period:.6g}"
+
+
+def crossing(time, volts, level, rising, after):
+    """Time of the first crossing of level in the given direction after a time, linearly interpolated."""
+    above = volts > level
+    edges = numpy.flatnonzero((above[1:] != above[:-1]) & (above[1:] == rising) & (time[1:] > after))
+    if not len(edges):
+        raise ngspice.SimulationError(f"no {'rising' if rising else 'falling'} crossing of {level:.3g} V after {after * 1e9:.3f} ns")
+    index = edges[0]
+    share = (level - volts[index]) / (volts[index + 1] - volts[index])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def stage_delays(time, taps, level, edge):
+    """Rise and fall delays of stages 1 to 8 on a rising clock edge: even taps rise, odd taps fall."""
+    moments = [crossing(time, tap, level, index % 2 == 0, edge - 0.3e-9) for index, tap in enumerate(taps)]
+    delays = numpy.diff(moments)
+    rises, falls = delays[1::2], delays[0::2]
+    return moments, rises, falls
+
+
+@dataclass
+class Burst:
+    code: int
+    vctrl: float
+    offset: float
+    figures: spectrum.Figures
+    rises: numpy.ndarray
+    falls: numpy.ndarray
+    charge: float
+    charge_abs: float
+    rest: float
+    energy: float
+    idle_power: float
+    gate_width: float = float("nan")
+    extra: dict = field(default_factory=dict)
+
+    @property
+    def skew_ps(self):
+        return (self.rises.mean() - self.falls.mean()) * 1e12
+
+    @property
+    def net_charge_pct(self):
+        return 100 * self.charge / self.charge_abs
+
+
+class Runner:
+    """Whole-IP burst runs in one run folder, numbered as they go."""
+
+    def __init__(self, gate_probe=None):
+        self.header, self.netlist, self.folder = ngspice.environment()
+        self.vdd = supply()
+        self.count = 0
+        self.gate_probe = gate_probe
+
+    def name(self, stem):
+        self.count += 1
+        return f"{stem}_{self.count:02d}"
+
+    def burst(self, code, vctrl, offset=0.0, rest=None):
+        name = self.name("burst")
+        probes = ["v(port)", "v(pad)", "i(vsupply)"] + [f"v(xdut.xcore.{tap})" for tap in TAPS]
+        if self.gate_probe:
+            probes.append(f"v({self.gate_probe})")
+        initial = f".ic v(coupled)={rest + offset:.6f}" if offset else ""
+        body = f"""
+{parameters(code, vctrl)}
+.include {ngspice.ROOT / 'benches' / 'fixture.spice'}
+{initial}
+.options method=gear reltol=1e-4
+.tran 1p {STOP:.6g} 0 2p
+.control
+set num_threads=1
+run
+wrdata {name}.txt {' '.join(probes)}
+.endc
+"""
+        ngspice.run(ngspice.deck(f"revel burst {name}", body, self.header, self.netlist), self.folder, name)
+        time, vectors = ngspice.read_columns(self.folder / f"{name}.txt", len(probes))
+        port, pad, current = vectors[:3]
+        taps = vectors[3:12]
+        figures = spectrum.measure(time, port, EDGE)
+        _, rises, falls = stage_delays(time, taps, self.vdd / 2, EDGE)
+        inside = time >= EDGE - 0.2e-9
+        flow = port[inside] / 50
+        charge = numpy.trapezoid(flow, time[inside])
+        charge_abs = numpy.trapezoid(numpy.abs(flow), time[inside])
+        energy = -self.vdd * numpy.trapezoid(current, time)
+        idle = -self.vdd * current[time > STOP - 0.2e-9].mean()
+        burst = Burst(code, vctrl, offset, figures, rises, falls, charge, charge_abs, pad[0] - offset, energy, idle)
+        if self.gate_probe:
+            gate = vectors[12]
+            level = self.vdd / 2
+            low = gate.min() < level
+            start = crossing(time, gate, level, not (gate[0] > level), EDGE)
+            stop = crossing(time, gate, level, gate[0] > level, start)
+            burst.gate_width = (stop - start) if low else float("nan")
+        log(f"{name}: code {code} vctrl {vctrl:.4f} offset {offset * 1e3:+.2f} mV: fc {figures.fc_mhz:.1f} MHz, "
+            f"skew {burst.skew_ps:+.2f} ps, net charge {burst.net_charge_pct:+.2f} %")
+        return burst
+
+    def seed(self, codes, controls=(0.1, 0.6, 1.1)):
+        """Mean stage delay, rise-fall skew and tap crossing times of clock_rx and pulse_core alone,
+        per code and vctrl."""
+        name = self.name("seed")
+        runs = []
+        for code in codes:
+            for vctrl in controls:
+                runs.append((code, vctrl))
+        lines = []
+        for index, (code, vctrl) in enumerate(runs):
+            for bit, value in enumerate(bits(code)):
+                lines.append(f"alter vtrim{bit} dc={value * self.vdd:.4f}")
+            lines.append(f"alter vcontrol dc={vctrl:.4f}")
+            lines.append(f"tran 1p {EDGE + 1.6e-9:.6g} 0 2p")
+            lines.append(f"wrdata {name}_{index}.txt " + " ".join(f"v(xcore.{tap})" for tap in TAPS))
+            lines.append("destroy all")
+        body = f"""
+{parameters(0, 0.1)}
+vclock clock_source 0 pulse({{vdd}} 0 {{clock_delay}} 100p 100p {{clock_low}} {{clock_period}})
+rclock clock_source clk 50
+cclock clk 0 100f
+vcontrol control_source 0 {{vctrl}}
+rcontrol control_source vctrl 10k
+vtrim0 trim0 0 0
+vtrim1 trim1 0 0
+vtrim2 trim2 0 0
+vsupply vdd 0 {{vdd}}
+xclock clk t0 vdd 0 clock_rx
+xfilter vctrl 0 ctrl_filter
+xcore t0 vctrl trim0 trim1 trim2 up0 up2 up4 up6 dn1 dn3 dn5 dn7 vdd 0 pulse_core
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+{chr(10).join(lines)}
+.endc
+"""
+        ngspice.run(ngspice.deck(f"revel seed {name}", body, self.header, self.netlist, top=False), self.folder, name)
+        table = {}
+        for index, (code, vctrl) in enumerate(runs):
+            time, taps = ngspice.read_columns(self.folder / f"{name}_{index}.txt", len(TAPS))
+            moments, rises, falls = stage_delays(time, taps, self.vdd / 2, EDGE)
+            table[code, vctrl] = (numpy.concatenate([rises, falls]).mean(), rises.mean() - falls.mean(), moments)
+        return table
+
+    def thevenin(self, rest):
+        """Resistance seen at the pad between bursts, from two operating points with the clock high."""
+        name = self.name("thevenin")
+        body = f"""
+{parameters(0, 0.6)}
+vclock clk 0 {{vdd}}
+vcontrol vctrl 0 {{vctrl}}
+vtrim0 trim0 0 0
+vtrim1 trim1 0 0
+vtrim2 trim2 0 0
+vsupply vdd 0 {{vdd}}
+xdut clk vctrl trim0 trim1 trim2 pad vdd 0 revel
+vpad pad 0 {rest:.6f}
+.control
+set num_threads=1
+dc vpad {rest - 0.02:.6f} {rest + 0.02:.6f} 0.04
+print i(vpad)
+.endc
+"""
+        output = ngspice.run(ngspice.deck(f"revel thevenin {name}", body, self.header, self.netlist), self.folder, name)
+        currents = [float(value) for value in _printed(output, "i(vpad)")]
+        if len(currents) != 2 or currents[0] == currents[1]:
+            raise ngspice.SimulationError("pad resistance: the two operating points were not printed")
+        return 0.04 / abs(currents[1] - currents[0])
+
+
+def _printed(output, vector):
+    values = []
+    for line in output.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0].isdigit():
+            values.append(words[2])
+    return values
+
+
+def period_charge(burst, resistance):
+    """Net charge into the coupling capacitor over one 62.4 MHz period: the burst window plus the
+    divider's current through the rest of the period at the burst's pad offset."""
+    return burst.charge - burst.offset / resistance * (PERIOD - (STOP - EDGE + 0.2e-9))
+
+
+def bracket_pct(ranges, goal):
+    """Margin of the best code: how far the goal lies inside a code's (low, high) range, in % of the goal.
+    Negative when no range holds it."""
+    if not ranges:
+        raise ValueError("no frequency ranges")
+    return max(min(high - goal, goal - low) for low, high in ranges) / goal * 100
+
+
+def overlap_pct(faster, slower):
+    """Overlap of two adjacent codes' (low, high) ranges, in % of the shared edge; negative is a gap."""
+    return (slower[1] - faster[0]) / ((slower[1] + faster[0]) / 2) * 100
+
+
+def target_delay(channel, gain=SEED_GAIN):
+    return gain / (2 * CHANNELS_MHZ[channel] * 1e6)
+
+
+def nearest(table, target, controls=(0.1, 0.6, 1.1)):
+    """The seeded code and vctrl whose delay lies closest to the target, for a channel that no code brackets."""
+    code, vctrl = min(((code, vctrl) for code, vctrl in table if vctrl in controls), key=lambda key: abs(table[key][0] - target))
+    return code, vctrl
+
+
+def candidates(table, target, controls=(0.1, 0.6, 1.1)):
+    """Codes whose seeded delay range holds the target, best balanced first, each with a first vctrl."""
+    found = []
+    codes = sorted({code for code, _ in table})
+    for code in codes:
+        delays = [table[code, vctrl][0] for vctrl in controls]
+        skews = [table[code, vctrl][1] for vctrl in controls]
+        low, high = min(delays), max(delays)
+        if not (low * 0.97 <= target <= high * 1.03):
+            continue
+        order = numpy.argsort(delays)
+        start = float(numpy.interp(target, numpy.array(delays)[order], numpy.array(controls)[order]))
+        skew = float(numpy.interp(start, controls, skews))
+        found.append((abs(skew), code, min(max(start, CONTROL_RANGE[0]), CONTROL_RANGE[1])))
+    return [(code, start) for _, code, start in sorted(found)]
+
+
+def search(runner, channel, table, tolerance=1e-3):
+    """The working code and vctrl: among codes that bracket the channel, the best balanced one,
+    with vctrl moved by secant steps until the spectral peak is within tolerance of the channel."""
+    goal = CHANNELS_MHZ[channel]
+    tried = []
+    for code, start in candidates(table, target_delay(channel))[:3]:
+        points = []
+        vctrl = start
+        for _ in range(SEARCH_RUNS):
+            burst = runner.burst(code, vctrl)
+            points.append((vctrl, burst.figures.fc_mhz, burst))
+            error = burst.figures.fc_mhz / goal - 1
+            if abs(error) <= tolerance:
+                return burst
+            vctrl = next_control(points, goal)
+            if vctrl is None:
+                break
+        tried.append(code)
+    raise Unreached(channel, tried)
+
+
+def next_control(points, goal):
+    """Secant step on fc(vctrl); from one point, a step of 0.1 V toward the goal (fc falls as vctrl rises)."""
+    if len(points) == 1:
+        vctrl, fc, _ = points[0]
+        step = 0.1 if fc > goal else -0.1
+    else:
+        (v0, f0, _), (v1, f1, _) = points[-2], points[-1]
+        if f1 == f0:
+            return None
+        step = (goal - f1) * (v1 - v0) / (f1 - f0)
+        vctrl = v1
+        step = max(min(step, 0.3), -0.3)
+    following = min(max(vctrl + step, CONTROL_RANGE[0]), CONTROL_RANGE[1])
+    if any(abs(following - point[0]) < 1e-5 for point in points):
+        return None
+    return following
+
+
+class Unreached(Exception):
+    def __init__(self, channel, tried):
+        super().__init__(f"channel {channel} ({CHANNELS_MHZ[channel]} MHz) is bracketed by no code "
+                         f"over vctrl {CONTROL_RANGE[0]} to {CONTROL_RANGE[1]} V (codes tried: {tried or 'none'})")
+
+
+def settle(runner, first, resistance):
+    """Settled pad offset: from the first burst and one at a trial offset, solve for zero net charge
+    per period, and check with a third burst there."""
+    first_charge = period_charge(first, resistance)
+    trial = -0.1 * first_charge * resistance / PERIOD
+    trial = max(min(trial, 0.05), -0.05) or 0.005
+    second = runner.burst(first.code, first.vctrl, trial, first.rest)
+    second_charge = period_charge(second, resistance)
+    if second_charge == first_charge:
+        raise ngspice.SimulationError("pad offset does not move the net charge")
+    solved = -first_charge * trial / (second_charge - first_charge)
+    settled = runner.burst(first.code, first.vctrl, solved, first.rest)
+    settled.extra["residual_pct"] = 100 * period_charge(settled, resistance) / settled.charge_abs
+    return settled

@@ -1,0 +1,78 @@
+import numpy
+import pytest
+
+from revel import burst, ngspice
+
+
+def ramp_taps(delay_rise, delay_fall, level=1.2):
+    time = numpy.arange(0, 4e-9, 0.5e-12)
+    taps, moment = [], 2.0e-9
+    for index in range(9):
+        if index:
+            moment += delay_rise if index % 2 == 0 else delay_fall
+        edge = numpy.clip((time - moment) / 20e-12 + 0.5, 0, 1) * level
+        taps.append(edge if index % 2 == 0 else level - edge)
+    return time, taps
+
+
+def test_crossing_interpolates_and_keeps_direction():
+    time = numpy.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    volts = numpy.array([0.0, 1.0, 0.0, 1.0, 0.0])
+    assert burst.crossing(time, volts, 0.25, True, -1) == pytest.approx(0.25)
+    assert burst.crossing(time, volts, 0.25, False, -1) == pytest.approx(1.75)
+    assert burst.crossing(time, volts, 0.25, True, 1.5) == pytest.approx(2.25)
+
+
+def test_crossing_missing_is_an_error():
+    with pytest.raises(ngspice.SimulationError):
+        burst.crossing(numpy.array([0.0, 1.0]), numpy.array([0.0, 0.1]), 0.5, True, -1)
+
+
+def test_stage_delays_separate_rise_and_fall():
+    time, taps = ramp_taps(70e-12, 50e-12)
+    _, rises, falls = burst.stage_delays(time, taps, 0.6, 2.1e-9)
+    assert rises == pytest.approx([70e-12] * 4, abs=0.2e-12)
+    assert falls == pytest.approx([50e-12] * 4, abs=0.2e-12)
+    time, taps = ramp_taps(50e-12, 70e-12)
+    _, rises, falls = burst.stage_delays(time, taps, 0.6, 2.1e-9)
+    assert rises.mean() < falls.mean()
+
+
+def test_bracket_picks_the_best_code_in_either_order():
+    inside, edge = (7900.0, 8100.0), (7980.0, 8500.0)
+    expected = min(8100 - 7987.2, 7987.2 - 7900) / 7987.2 * 100
+    assert burst.bracket_pct([inside, edge], 7987.2) == pytest.approx(expected)
+    assert burst.bracket_pct([edge, inside], 7987.2) == pytest.approx(expected)
+
+
+def test_bracket_is_negative_when_no_code_reaches():
+    assert burst.bracket_pct([(8100.0, 8500.0), (8600.0, 9000.0)], 7987.2) == pytest.approx(-112.8 / 7987.2 * 100)
+    with pytest.raises(ValueError):
+        burst.bracket_pct([], 7987.2)
+
+
+def test_overlap_sign():
+    assert burst.overlap_pct((8000.0, 9000.0), (7500.0, 8200.0)) > 0
+    assert burst.overlap_pct((8000.0, 9000.0), (7000.0, 7900.0)) < 0
+
+
+def test_candidates_prefer_the_balanced_code_in_either_order():
+    table = {
+        (2, 0.1): (55e-12, 1e-12), (2, 0.6): (60e-12, 4e-12), (2, 1.1): (70e-12, 9e-12),
+        (3, 0.1): (58e-12, 0.5e-12), (3, 0.6): (62e-12, 1e-12), (3, 1.1): (72e-12, 2e-12),
+        (4, 0.1): (80e-12, 0.0), (4, 0.6): (85e-12, 0.0), (4, 1.1): (95e-12, 0.0),
+    }
+    target = 61e-12
+    found = burst.candidates(table, target)
+    assert [code for code, _ in found] == [3, 2]
+    assert 0.1 < found[0][1] < 0.6
+    swapped = {(5 - code if code in (2, 3) else code, vctrl): value for (code, vctrl), value in table.items()}
+    assert [code for code, _ in burst.candidates(swapped, target)] == [2, 3]
+
+
+def test_next_control_moves_toward_the_goal():
+    assert burst.next_control([(0.5, 8200.0, None)], 7987.2) == pytest.approx(0.6)
+    assert burst.next_control([(0.5, 7800.0, None)], 7987.2) == pytest.approx(0.4)
+    step = burst.next_control([(0.5, 8200.0, None), (0.6, 8000.0, None)], 7987.2)
+    assert step == pytest.approx(0.6 + 12.8 * 0.1 / 200)
+    assert burst.next_control([(1.1, 8200.0, None)], 7987.2) is None
