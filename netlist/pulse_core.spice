@@ -1,8 +1,7 @@
 .include sci_stage.spice
-.include comb_nand.spice
-.include comb_nor.spice
+.include tap_buffer.spice
 
-.subckt pulse_core t0 vctrl trim0 trim1 trim2 up0 up2 up4 up6 dn1 dn3 dn5 dn7 vdd vss
+.subckt pulse_core t0 vctrl trim0 trim1 trim2 e0 e1 e2 e3 e4 e5 e6 e7 e8 vdd vss
 
 * delay line
 xstage1 t0 t1 vctrl trim0 trim1 trim2 vdd vss sci_stage
@@ -14,22 +13,19 @@ xstage6 t5 t6 vctrl trim0 trim1 trim2 vdd vss sci_stage
 xstage7 t6 t7 vctrl trim0 trim1 trim2 vdd vss sci_stage
 xstage8 t7 t8 vctrl trim0 trim1 trim2 vdd vss sci_stage
 
-* load matching on the ends
+* t8 sees the same next stage as every other tap
 xstage9 t8 tail vctrl trim0 trim1 trim2 vdd vss sci_stage
-xnand8 t8 vss spare_up vdd vss comb_nand
-xnor0 vdd t0 spare_dn vdd vss comb_nor
 
-* up pulses
-xnand0 t0 t1 up0 vdd vss comb_nand
-xnand2 t2 t3 up2 vdd vss comb_nand
-xnand4 t4 t5 up4 vdd vss comb_nand
-xnand6 t6 t7 up6 vdd vss comb_nand
-
-* down pulses
-xnor1 t1 t2 dn1 vdd vss comb_nor
-xnor3 t3 t4 dn3 vdd vss comb_nor
-xnor5 t5 t6 dn5 vdd vss comb_nor
-xnor7 t7 t8 dn7 vdd vss comb_nor
+* tap buffers
+xbuffer0 t0 e0 vdd vss tap_buffer
+xbuffer1 t1 e1 vdd vss tap_buffer
+xbuffer2 t2 e2 vdd vss tap_buffer
+xbuffer3 t3 e3 vdd vss tap_buffer
+xbuffer4 t4 e4 vdd vss tap_buffer
+xbuffer5 t5 e5 vdd vss tap_buffer
+xbuffer6 t6 e6 vdd vss tap_buffer
+xbuffer7 t7 e7 vdd vss tap_buffer
+xbuffer8 t8 e8 vdd vss tap_buffer
 
 * tap wiring
 xwire1 t1 vss cparasitic c=3f
@@ -42,13 +38,14 @@ xwire7 t7 vss cparasitic c=3f
 xwire8 t8 vss cparasitic c=3f
 
 * routes to the output driver
-xroute0 up0 vss cparasitic c=5f
-xroute2 up2 vss cparasitic c=5f
-xroute4 up4 vss cparasitic c=5f
-xroute6 up6 vss cparasitic c=5f
-xroute1 dn1 vss cparasitic c=5f
-xroute3 dn3 vss cparasitic c=5f
-xroute5 dn5 vss cparasitic c=5f
-xroute7 dn7 vss cparasitic c=5f
+xroute0 e0 vss cparasitic c=5f
+xroute1 e1 vss cparasitic c=5f
+xroute2 e2 vss cparasitic c=5f
+xroute3 e3 vss cparasitic c=5f
+xroute4 e4 vss cparasitic c=5f
+xroute5 e5 vss cparasitic c=5f
+xroute6 e6 vss cparasitic c=5f
+xroute7 e7 vss cparasitic c=5f
+xroute8 e8 vss cparasitic c=5f
 
 .ends

@@ -1,20 +1,20 @@
 .subckt sci_stage in out vctrl trim0 trim1 trim2 vdd vss
 
 * inverter
-xmn out in vss vss sg13_lv_nmos w=6u l=0.13u ng=2 $ code 0 must stay under 60 ps at ss against the combining gates
-xmp out in vdd vdd sg13_lv_pmos w=12.4u l=0.13u ng=2 $ skewed strong so rise and fall match near mid vctrl
+xmn out in vss vss sg13_lv_nmos w=6u l=0.13u ng=2 $ code 0 stays under 60 ps at ss with its fixed load
+xmp out in vdd vdd sg13_lv_pmos w=12.4u l=0.13u ng=2 $ about twice wn so both edges start level
 
 * fine tuning
-xpass out vctrl cnode vss sg13_lv_nmos w=6u l=0.13u ng=2 $ charges the mos cap within the rising edge, shared drain on out
-xmoscap vdd cnode vdd vdd sg13_lv_pmos w=8u l=1u ng=2 $ about 3.5 coarse steps of range at tt
+xpass out vctrl cnode vss sg13_lv_nmos w=6u l=0.13u ng=2 $ charges the mos cap within a rising edge
+xmoscap vdd cnode vdd vdd sg13_lv_pmos w=8u l=1u ng=2 $ stays inverted over the 0 to 0.7 v it sees
 
 * coarse trim
-* unit 3.5u x 3.5u is 19 ff, from 0.42 ps/ff for an 8 ps step
-xc0 out bottom0 cap_cmim w=3.5u l=3.5u $ one unit
-xc1 out bottom1 cap_cmim w=3.5u l=7u $ two units
-xc2 out bottom2 cap_cmim w=7u l=7u $ four units
-xs0 bottom0 trim0 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=2 $ on resistance times unit cap under 20 ps, small off junction
-xs1 bottom1 trim1 vss vss sg13_lv_nmos w=3u l=0.13u ng=2 $ scaled with its cap
-xs2 bottom2 trim2 vss vss sg13_lv_nmos w=6u l=0.13u ng=4 $ scaled with its cap
+* a 4.3u square unit is about 28 ff, sized so code 7 reaches channel 5 at ff with bcs mim
+xc0 out bottom0 cap_cmim w=4.3u l=4.3u $ one unit
+xc1 out bottom1 cap_cmim w=4.3u l=8.6u $ two units
+xc2 out bottom2 cap_cmim w=8.6u l=8.6u $ four units
+xs0 bottom0 trim0 vss vss sg13_lv_nmos w=2.25u l=0.13u ng=2 $ on resistance times unit cap under 20 ps
+xs1 bottom1 trim1 vss vss sg13_lv_nmos w=4.5u l=0.13u ng=2 $ scaled with its cap
+xs2 bottom2 trim2 vss vss sg13_lv_nmos w=9u l=0.13u ng=4 $ scaled with its cap
 
 .ends
