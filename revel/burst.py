@@ -167,7 +167,7 @@ vtrim2 trim2 0 0
 vsupply vdd 0 {{vdd}}
 xclock clk t0 vdd 0 clock_rx
 xfilter vctrl 0 ctrl_filter
-xcore t0 vctrl trim0 trim1 trim2 up0 up2 up4 up6 dn1 dn3 dn5 dn7 vdd 0 pulse_core
+xcore t0 vctrl trim0 trim1 trim2 e0 e1 e2 e3 e4 e5 e6 e7 e8 vdd 0 pulse_core
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
