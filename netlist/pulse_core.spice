@@ -17,15 +17,15 @@ xstage8 t7 t8 vctrl trim0 trim1 trim2 vdd vss sci_stage
 xstage9 t8 tail vctrl trim0 trim1 trim2 vdd vss sci_stage
 
 * tap buffers
-xbuffer0 t0 e0 vdd vss tap_buffer
-xbuffer1 t1 e1 vdd vss tap_buffer
-xbuffer2 t2 e2 vdd vss tap_buffer
-xbuffer3 t3 e3 vdd vss tap_buffer
-xbuffer4 t4 e4 vdd vss tap_buffer
-xbuffer5 t5 e5 vdd vss tap_buffer
-xbuffer6 t6 e6 vdd vss tap_buffer
-xbuffer7 t7 e7 vdd vss tap_buffer
-xbuffer8 t8 e8 vdd vss tap_buffer
+xbuffer0 t0 e0 vdd vss tap_buffer_up
+xbuffer1 t1 e1 vdd vss tap_buffer_down
+xbuffer2 t2 e2 vdd vss tap_buffer_up
+xbuffer3 t3 e3 vdd vss tap_buffer_down
+xbuffer4 t4 e4 vdd vss tap_buffer_up
+xbuffer5 t5 e5 vdd vss tap_buffer_down
+xbuffer6 t6 e6 vdd vss tap_buffer_up
+xbuffer7 t7 e7 vdd vss tap_buffer_down
+xbuffer8 t8 e8 vdd vss tap_buffer_up
 
 * tap wiring
 xwire1 t1 vss cparasitic c=3f

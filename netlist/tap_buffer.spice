@@ -1,8 +1,18 @@
-.subckt tap_buffer tap edge vdd vss
+* two inverters from a delay tap to the segment gates, skewed: the edges that the rising clock
+* sends are fast, those of the falling clock slow, so the charge that the segment gates couple
+* into the pad is small when no burst is due
+* even taps rise on the rising clock and use tap_buffer_up, odd taps use tap_buffer_down
 
-xn1 mid tap vss vss sg13_lv_nmos w=3u l=0.13u $ 9u of input, a third of the fixed tap load
-xp1 mid tap vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 $ twice wn, trip near mid-supply
-xn2 edge mid vss vss sg13_lv_nmos w=11u l=0.13u ng=4 $ fanout 4 into the largest pair of segment gates
-xp2 edge mid vdd vdd sg13_lv_pmos w=24u l=0.13u ng=8 $ matched to xn2 so both edges reach the segments together
+.subckt tap_buffer_up tap edge vdd vss
+xn1 mid tap vss vss sg13_lv_nmos w=4u l=0.13u $ fast fall of mid on the rising clock
+xp1 mid tap vdd vdd sg13_lv_pmos w=4u l=0.13u $ slow rise; 8u of input, as in tap_buffer_down
+xn2 edge mid vss vss sg13_lv_nmos w=1u l=0.13u $ slow fall: 150 to 280 ps (10-90 %) into the large segments at tt
+xp2 edge mid vdd vdd sg13_lv_pmos w=24u l=0.13u ng=8 $ fast rise into up to 56u of segment gates
+.ends
 
+.subckt tap_buffer_down tap edge vdd vss
+xn1 mid tap vss vss sg13_lv_nmos w=1u l=0.13u $ slow fall of mid
+xp1 mid tap vdd vdd sg13_lv_pmos w=7u l=0.13u ng=2 $ fast rise of mid on the rising clock
+xn2 edge mid vss vss sg13_lv_nmos w=11u l=0.13u ng=4 $ fast fall into up to 51u of segment gates
+xp2 edge mid vdd vdd sg13_lv_pmos w=2u l=0.13u $ slow rise: 100 to 200 ps (10-90 %) at tt
 .ends

@@ -11,6 +11,11 @@ PERIOD = 1 / 62.4e6
 CONTROL_RANGE = (0.1, 1.1)
 TAPS = [f"t{index}" for index in range(9)]
 
+
+def tap_nodes(prefix):
+    """Tap nodes under an instance prefix: t0 is a port of pulse_core, t1 to t8 lie inside it."""
+    return [f"{prefix}t0"] + [f"{prefix}xcore.{tap}" for tap in TAPS[1:]]
+
 # The first clock low phase is cut to 2.5 ns to keep whole-IP runs short. It still passes one
 # falling edge through every stage, which clamps the off trim capacitors before the measured edge.
 CLOCK_DELAY = 0.1e-9
@@ -98,7 +103,7 @@ class Runner:
 
     def burst(self, code, vctrl, offset=0.0, rest=None):
         name = self.name("burst")
-        probes = ["v(port)", "v(pad)", "i(vsupply)"] + [f"v(xdut.xcore.{tap})" for tap in TAPS]
+        probes = ["v(port)", "v(pad)", "i(vsupply)"] + [f"v({node})" for node in tap_nodes("xdut.")]
         if self.gate_probe:
             probes.append(f"v({self.gate_probe})")
         initial = f".ic v(coupled)={rest + offset:.6f}" if offset else ""
@@ -152,7 +157,7 @@ wrdata {name}.txt {' '.join(probes)}
                 lines.append(f"alter vtrim{bit} dc={value * self.vdd:.4f}")
             lines.append(f"alter vcontrol dc={vctrl:.4f}")
             lines.append(f"tran 1p {EDGE + 1.6e-9:.6g} 0 2p")
-            lines.append(f"wrdata {name}_{index}.txt " + " ".join(f"v(xcore.{tap})" for tap in TAPS))
+            lines.append(f"wrdata {name}_{index}.txt " + " ".join(f"v({node})" for node in tap_nodes("")))
             lines.append("destroy all")
         body = f"""
 {parameters(0, 0.1)}
