@@ -1,11 +1,7 @@
-"""Burst on one channel: trim search, settled pad offset and the burst figures."""
 import argparse
 import sys
 
 from revel import burst, ngspice, spectrum
-
-GATE_PROBE = "xdut.xdriver.gate4"
-
 
 def main():
     parser = argparse.ArgumentParser()
@@ -14,9 +10,9 @@ def main():
     channel = parser.parse_args().channel
     power = parser.parse_args().power
 
-    runner = burst.Runner(GATE_PROBE)
+    runner = burst.Runner(centre=True)
     table = runner.seed(range(8))
-    for (code, vctrl), (delay, skew) in sorted(table.items()):
+    for (code, vctrl), (delay, skew, _) in sorted(table.items()):
         burst.log(f"seed code {code} vctrl {vctrl}: mean stage delay {delay * 1e12:.2f} ps, skew {skew * 1e12:+.2f} ps")
     try:
         first = burst.search(runner, channel, table)

@@ -1,4 +1,3 @@
-"""Edges handled over three clock periods, and the burst-to-burst change of centre frequency."""
 import os
 import sys
 from pathlib import Path

@@ -1,4 +1,3 @@
-"""Clock-to-envelope jitter, estimated from .noise and transient slews (ngspice devices are silent in transient)."""
 import math
 import re
 import sys
@@ -10,29 +9,37 @@ from revel import burst, ngspice, spectrum
 LOW, HIGH = "1k", "20G"
 
 # path to the envelope centre on a rising clock edge: probe node in the whole IP, its edge, and the
-# testbench that holds the stage's input at its trip point with the stage's real load
+# testbench that holds the stage's input at its trip point with the stage's real load. The centre
+# cell conducts from the rise of e4 to the fall of e5; the path to e5 is the longer and is taken.
+# The segments' own channel noise moves the burst's amplitude, not its timing, and is not counted.
 STAGES = [
     ("clock_input", "xdut.xclock.mid", False,
      "xstage in out vdd 0 clock_rx_input\nxload out next vdd 0 clock_rx_output"),
     ("clock_output", "xdut.t0", True,
-     "xstage in out vdd 0 clock_rx_output\n{tap_load}"),
+     "xstage in out vdd 0 clock_rx_output\n{load_t0}"),
 ] + [
     (f"stage{index}", f"xdut.xcore.t{index}", index % 2 == 0,
-     "xstage in out vctrl trim0 trim1 trim2 vdd 0 sci_stage\n{tap_load}")
+     f"xstage in out vctrl trim0 trim1 trim2 vdd 0 sci_stage\n{{load_t{index}}}")
     for index in range(1, 6)
 ] + [
-    ("combine", "xdut.up4", False,
-     "xstage in vdd out vdd 0 comb_nand\nxload out pad vdd 0 slice_up_95\ncwire out 0 {output_wire}"),
-    ("predriver1", "xdut.xdriver.xup4.a", True,
-     "xstage in out vdd 0 driver_up_first_95\nxload out next vdd 0 driver_up_second_95"),
-    ("predriver2", "xdut.xdriver.xup4.g", False,
-     "xstage in out vdd 0 driver_up_second_95\nxload out pad vdd 0 segment_up_95"),
+    ("buffer5_first", "xdut.xcore.xbuffer5.mid", True,
+     "xstage in out vdd 0 tap_buffer_down_first\nxload out edge vdd 0 tap_buffer_down_second\n"
+     "xcentre vdd edge pad vdd 0 comb_nand_95\nxnext edge vdd pad vdd 0 comb_nor_64\nxroute edge 0 cparasitic c={route_e5}"),
+    ("buffer5_second", "xdut.e5", False,
+     "xstage in out vdd 0 tap_buffer_down_second\n"
+     "xcentre vdd out pad vdd 0 comb_nand_95\nxnext out vdd pad vdd 0 comb_nor_64\nxroute out 0 cparasitic c={route_e5}"),
 ]
 
+# a tap drives the next stage and its buffer: up for even taps, down for odd taps
 TAP_LOAD = """xnext out next vctrl trim0 trim1 trim2 vdd 0 sci_stage
-xnand out vdd nand_out vdd 0 comb_nand
-xnor out 0 nor_out vdd 0 comb_nor
-cwire out 0 {tap_wire}"""
+xbuffer out edge vdd 0 tap_buffer_{kind}"""
+
+
+def tap_load(index, netlist):
+    load = TAP_LOAD.format(kind="up" if index % 2 == 0 else "down")
+    if index:
+        load += f"\nxwire out 0 cparasitic c={wire(netlist, f't{index}')}"
+    return load
 
 
 def wire(netlist, net):
@@ -124,7 +131,7 @@ wrdata {run}.txt {' '.join(probes)}
 
 
 def sensitivity(runner, code, vctrl, step=0.01):
-    """Shift of the envelope centre (tap t5) per volt of vctrl, from two seed runs."""
+    """Shift of the envelope's end (tap t5) per volt of vctrl, from two seed runs."""
     table = runner.seed([code], (vctrl - step, vctrl + step))
     return abs(table[code, vctrl + step][2][5] - table[code, vctrl - step][2][5]) / (2 * step)
 
@@ -137,7 +144,8 @@ def channel_jitter(runner, channel, table, netlist):
     else:
         code, vctrl = burst.nearest(table, target)
         print(f"channel {channel} is bracketed by no code; noise is taken at the nearest code {code}, vctrl {vctrl} V")
-    loads = {"tap_load": TAP_LOAD.format(tap_wire=wire(netlist, "t4")), "output_wire": wire(netlist, "up4")}
+    loads = {f"load_t{index}": tap_load(index, netlist) for index in range(6)}
+    loads["route_e5"] = wire(netlist, "e5")
     terms = []
     for (name, _, _, circuit), slope in zip(STAGES, slews(runner, code, vctrl)):
         noise = stage_noise(runner, name, circuit.format(**loads), code, vctrl)

@@ -8,11 +8,12 @@ revel tap delay t4 to t5
 
 .options method=gear reltol=1e-4
 .tran 1p 4.5n 0 2p
-.meas tran tap_delay trig v(xdut.xcore.t4) val='vdd/2' rise=1 td=2.4n targ v(xdut.xcore.t5) val='vdd/2' fall=1 td=2.4n
 
 .control
 set num_threads=1
 run
+let half = maximum(v(vdd)) / 2
+meas tran tap_delay trig v(xdut.xcore.t4) val=$&half rise=1 td=2.4n targ v(xdut.xcore.t5) val=$&half fall=1 td=2.4n
 let tap_delay_ps = tap_delay * 1e12
 echo "tap_delay_ps = $&tap_delay_ps"
 .endc

@@ -1,4 +1,3 @@
-"""Tuning range: spectral peak of the whole IP at every coarse code, at both ends of vctrl."""
 import sys
 
 from revel import burst, ngspice, spectrum

@@ -24,6 +24,9 @@ EDGE = CLOCK_DELAY + 100e-12 + CLOCK_LOW + 50e-12
 STOP = EDGE + 3.05e-9
 
 SEARCH_RUNS = 8
+SETTLE_RUNS = 6
+SETTLE_TOLERANCE = 1.0  # % of the burst's absolute charge
+OFFSET_RANGE = 0.4
 SEED_GAIN = 0.96
 
 
@@ -91,11 +94,11 @@ class Burst:
 class Runner:
     """Whole-IP burst runs in one run folder, numbered as they go."""
 
-    def __init__(self, gate_probe=None):
+    def __init__(self, centre=False):
         self.header, self.netlist, self.folder = ngspice.environment()
         self.vdd = supply()
         self.count = 0
-        self.gate_probe = gate_probe
+        self.centre = centre
 
     def name(self, stem):
         self.count += 1
@@ -104,8 +107,8 @@ class Runner:
     def burst(self, code, vctrl, offset=0.0, rest=None):
         name = self.name("burst")
         probes = ["v(port)", "v(pad)", "i(vsupply)"] + [f"v({node})" for node in tap_nodes("xdut.")]
-        if self.gate_probe:
-            probes.append(f"v({self.gate_probe})")
+        if self.centre:
+            probes += ["v(xdut.e4)", "v(xdut.e5)"]
         initial = f".ic v(coupled)={rest + offset:.6f}" if offset else ""
         body = f"""
 {parameters(code, vctrl)}
@@ -132,13 +135,10 @@ wrdata {name}.txt {' '.join(probes)}
         energy = -self.vdd * numpy.trapezoid(current, time)
         idle = -self.vdd * current[time > STOP - 0.2e-9].mean()
         burst = Burst(code, vctrl, offset, figures, rises, falls, charge, charge_abs, pad[0] - offset, energy, idle)
-        if self.gate_probe:
-            gate = vectors[12]
-            level = self.vdd / 2
-            low = gate.min() < level
-            start = crossing(time, gate, level, not (gate[0] > level), EDGE)
-            stop = crossing(time, gate, level, gate[0] > level, start)
-            burst.gate_width = (stop - start) if low else float("nan")
+        if self.centre:
+            # the centre segment conducts while both of its gates, e4 and e5, are high
+            start = crossing(time, vectors[12], self.vdd / 2, True, EDGE)
+            burst.gate_width = crossing(time, vectors[13], self.vdd / 2, False, start) - start
         log(f"{name}: code {code} vctrl {vctrl:.4f} offset {offset * 1e3:+.2f} mV: fc {figures.fc_mhz:.1f} MHz, "
             f"skew {burst.skew_ps:+.2f} ps, net charge {burst.net_charge_pct:+.2f} %")
         return burst
@@ -313,17 +313,33 @@ class Unreached(Exception):
                          f"over vctrl {CONTROL_RANGE[0]} to {CONTROL_RANGE[1]} V (codes tried: {tried or 'none'})")
 
 
-def settle(runner, first, resistance):
-    """Settled pad offset: from the first burst and one at a trial offset, solve for zero net charge
-    per period, and check with a third burst there."""
-    first_charge = period_charge(first, resistance)
-    trial = -0.1 * first_charge * resistance / PERIOD
+def settle(runner, first, resistance, runs=SETTLE_RUNS, tolerance=SETTLE_TOLERANCE):
+    """Settled pad offset: the offset at which the net charge per period is zero, found by secant
+    steps from the first burst and one at a trial offset, then by false position once two bursts
+    bracket it. The last burst run is the settled one; its residual is printed with it."""
+    charge = lambda burst: period_charge(burst, resistance) / burst.charge_abs
+    first_share = charge(first)
+    trial = -0.1 * period_charge(first, resistance) * resistance / PERIOD
     trial = max(min(trial, 0.05), -0.05) or 0.005
-    second = runner.burst(first.code, first.vctrl, trial, first.rest)
-    second_charge = period_charge(second, resistance)
-    if second_charge == first_charge:
-        raise ngspice.SimulationError("pad offset does not move the net charge")
-    solved = -first_charge * trial / (second_charge - first_charge)
-    settled = runner.burst(first.code, first.vctrl, solved, first.rest)
-    settled.extra["residual_pct"] = 100 * period_charge(settled, resistance) / settled.charge_abs
+    points = [(0.0, first_share, first)]
+    offset = trial
+    for _ in range(runs):
+        burst = runner.burst(first.code, first.vctrl, offset, first.rest)
+        share = charge(burst)
+        points.append((offset, share, burst))
+        if abs(share) * 100 <= tolerance:
+            break
+        below = [point for point in points if point[1] < 0]
+        above = [point for point in points if point[1] > 0]
+        if below and above:
+            low = min(below, key=lambda point: abs(point[0] - offset))
+            high = min(above, key=lambda point: abs(point[0] - offset))
+        else:
+            low, high = points[-2], points[-1]
+        if low[1] == high[1]:
+            raise ngspice.SimulationError("pad offset does not move the net charge")
+        offset = low[0] - low[1] * (high[0] - low[0]) / (high[1] - low[1])
+        offset = max(min(offset, OFFSET_RANGE), -OFFSET_RANGE)
+    settled = points[-1][2]
+    settled.extra["residual_pct"] = 100 * points[-1][1]
     return settled
