@@ -17,7 +17,37 @@ odd pair, so that only edges travel through gates. The function bench at tt then
 Residue after the falling edge
 ------------------------------
 
-With the stacked segments the function bench at tt shows 20.3 to 21.2 mV pp after each
-falling edge, just over the 20 mV that the function rows allow, so edges_ok is 3 of 6.
-The cause is not yet found; the overlap of the two stack devices as one turns off and the
-other turns on, and gate-drain coupling of the large segments, are the first suspects.
+With the stacked segments the function bench at tt gave 20.3 to 21.2 mV pp at the port after
+each falling clock edge, over the 20 mV that the function rows allow. Each tap edge couples
+charge into the pad through the overlap and Miller capacitance of the stack device whose drain
+is the pad, and the falling clock sends the same edges as the rising one in the other order. A
+late input at the pad side also shares the stack's middle node with the pad on the falling
+clock. Moving the early input to the pad side removed the sharing but raised the residue to
+31 mV, because the sharing had been cancelling part of the coupled charge.
+
+The fix keeps the early input at the pad side and skews the tap buffers: even taps get a fast
+rise and a slow fall (tap_buffer_up), odd taps the reverse (tap_buffer_down). The rising clock
+still sends fast edges, and the falling clock's edges take 100 to 280 ps (10 to 90 %) at tt. The
+function bench at tt then gives 9.8 to 10.2 mV after each falling edge and 318 to 319 mV pp after
+each rising edge, so edges_ok is 6 (signoff sim, function, tt). A one-edge transient of the whole
+IP at ff, code 7, vctrl 1.1 V gave 16.8 mV.
+
+Jitter of the tap buffer
+------------------------
+
+The first jitter bench took the two-inverter tap buffer as one stage and gave 0.52 ps for it
+alone, 0.57 ps in all at tt. With its input held at the trip point, the first inverter's noise
+reaches the output through the second inverter's small-signal gain, which is far larger than
+the ratio of the two slews during an edge. Each inverter is now its own subcircuit and its own
+term (80 fs and 37 fs), and the total at tt is 0.23 ps (signoff sim, jitter, tt).
+
+Settled pad offset
+------------------
+
+The plan solves the settled pad offset from two bursts and checks it with a third. On channel 9
+at tt that solve put the offset at +491 mV, where the third burst still carried -40 % net
+charge, because the net charge bends strongly with the offset once one set of segments runs out
+of headroom. The bench now takes secant steps and then false position between bursts of opposite
+sign, up to six bursts, until the residual is within 1 % of the burst's absolute charge. On
+channel 5 at tt it settled at +234.7 mV with 0.47 % residual in four bursts (signoff sim,
+burst_ch5, tt).

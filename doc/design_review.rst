@@ -1,9 +1,9 @@
 Design review findings
 ======================
 
-The plan was read by reviewers outside the design, who worked concrete cases by hand. Each
-finding below changed the plan as stated, and the last column names the bench, row or run in this
-project that shows the case. Rows are those of ``signoff/revel.toml`` and its locked limits.
+These are the findings of the plan's design reviews, found by reading and hand calculation. Each
+changed the plan as stated, and the last column names the bench, row or run in this project that
+shows the case. Rows are those of ``signoff/revel.toml`` and its locked limits.
 
 First review
 ------------
@@ -117,3 +117,43 @@ Second review
      - Jitter is never simulated at 85 C, where noise is about 20% higher.
      - The jitter bench also runs at ss, 1.08 V, 85 C with the same limit.
      - Project row jitter_hot.
+
+Departures from the plan
+------------------------
+
+These changes were found in simulation and are recorded here because they change the plan's
+blocks or benches. The design notes give the runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 35 30 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR15
+     - serious
+     - NAND and NOR cells on the raw taps lose the pulses. The taps' 10 to 90 % edges (about
+       120 ps at tt) are longer than a stage delay, so the port saw 121 mV pp at tt and nothing
+       at code 0 at any corner.
+     - Every tap is buffered (tap_buffer_up, tap_buffer_down) and the combining is done in the
+       output segments: NMOS stacks on even tap pairs and PMOS stacks on odd pairs. The plan's
+       comb_nand and comb_nor are these stacks, and output_driver holds the eight of them.
+     - Function bench (edges_ok, rows function_tt and function); swing rows in burst_ch5 and
+       burst_ch9 at every corner.
+   * - DR16
+     - serious
+     - The segment gates couple charge into the pad on the falling clock as well, 20 to 31 mV pp
+       at tt against the 20 mV allowed after a falling edge.
+     - Early input at the pad side of each stack; tap buffers skewed so that the falling
+       clock's edges are slow.
+     - Function bench (fall1_vpp_mv to fall3_vpp_mv); the planted fault
+       ``tests/faults/buffer4_wrong_skew.patch`` on row function_tt.
+   * - DR17
+     - major
+     - Two bursts and a check do not find the settled pad offset when net charge bends with the
+       offset (+491 mV and -40 % residual on channel 9 at tt).
+     - Secant and false-position steps, up to six bursts, to 1 % residual.
+     - burst_ch5 and burst_ch9 print settle_residual_pct; ``tests/test_burst.py``.

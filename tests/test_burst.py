@@ -76,3 +76,35 @@ def test_next_control_moves_toward_the_goal():
     step = burst.next_control([(0.5, 8200.0, None), (0.6, 8000.0, None)], 7987.2)
     assert step == pytest.approx(0.6 + 12.8 * 0.1 / 200)
     assert burst.next_control([(1.1, 8200.0, None)], 7987.2) is None
+
+
+class ChargeRunner:
+    """Stands in for whole-IP runs: net charge falls with pad offset along a bent curve."""
+
+    def __init__(self, zero):
+        self.zero = zero
+        self.offsets = []
+
+    def burst(self, code, vctrl, offset=0.0, rest=0.6):
+        self.offsets.append(offset)
+        share = 0.5 * numpy.tanh((self.zero - offset) / 0.15)
+        figures = None
+        return burst.Burst(code, vctrl, offset, figures, numpy.zeros(4), numpy.zeros(4),
+                           share * 1e-12, 1e-12, rest, 0.0, 0.0)
+
+
+@pytest.mark.parametrize("zero", [0.25, -0.12])
+def test_settle_finds_a_bent_root_on_either_side(zero):
+    runner = ChargeRunner(zero)
+    first = runner.burst(3, 0.5)
+    settled = burst.settle(runner, first, resistance=1e15)
+    assert abs(settled.extra["residual_pct"]) <= burst.SETTLE_TOLERANCE
+    assert settled.offset == pytest.approx(zero, abs=0.01)
+    assert len(runner.offsets) <= 1 + burst.SETTLE_RUNS
+
+
+def test_settle_reports_the_residual_when_runs_run_out():
+    runner = ChargeRunner(0.25)
+    first = runner.burst(3, 0.5)
+    settled = burst.settle(runner, first, resistance=1e15, runs=1)
+    assert abs(settled.extra["residual_pct"]) > burst.SETTLE_TOLERANCE

@@ -7,13 +7,26 @@ Each half-cycle lasts one stage delay of a shunt-capacitor inverter delay line. 
 pins select a coarse delay and the analog input vctrl tunes it finely.
 
 ```
- clk --> clock_rx --t0--> pulse_core: sci_stage x8, t0 .. t8, with comb_nand and comb_nor on tap pairs
- vctrl --> ctrl_filter        |  up0 up2 up4 up6 (active low)    dn1 dn3 dn5 dn7 (active high)
- trim2..0 ------------------> v                                  v
-                         output_driver: eight slices, PMOS segments to vdd, NMOS to vss, Gaussian taper
-                                              |
-                  pad_bias (rhigh) ---------- pad --> 100 fF, 0.5 nH bondwire, AC coupling, 50 ohm port
+ clk ---> clock_rx --t0--> pulse_core ---------------------------------------------+
+                           sci_stage x8 (+1 dummy), taps t0 .. t8                  | e0 .. e8
+ vctrl -> ctrl_filter ---> tap_buffer_up on even taps, tap_buffer_down on odd taps |
+ trim2..0 ---------------> (coarse trim MIMs in every stage)                       v
+                                                  output_driver: NMOS stacks on even tap pairs,
+                                                  PMOS stacks on odd tap pairs, Gaussian taper
+                                                                   |
+                      pad_bias (2 x rhigh) ---------------------- pad --> 100 fF, 0.5 nH, 100 pF, 50 ohm port
 ```
+
+A rising clock edge runs down the delay line. Even taps rise and odd taps fall, one stage delay
+apart. An NMOS stack on taps (e2k, e2k+1) conducts from the rise of the first to the fall of the
+second and pulls the pad down for one stage delay; a PMOS stack on (e2k+1, e2k+2) then pulls it up.
+The eight stacks alternate, so the pad carries eight half-cycles whose amplitude follows the stack
+widths (0.09, 0.30, 0.64, 0.95 of the centre cell). A falling clock edge runs the line back with
+the tap pairs in the other order, so no stack conducts. The tap buffers send the falling clock's
+edges slowly, to keep the charge that the segment gates couple into the pad small.
+
+The pad is AC-coupled, so between bursts pad_bias holds it near mid-supply, and in steady operation
+it settles at the offset where each burst's net charge is zero.
 
 ## Results
 
