@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/revel.toml
 CORNER ?= tt
 
-.PHONY: all test signoff sim-ch9 crossings clean
+.PHONY: all test signoff sim-ch9 clean
 
 all: test
 
@@ -14,9 +14,6 @@ signoff:
 
 sim-ch9:
 	signoff sim $(CONFIG) burst_ch9 --corner $(CORNER)
-
-crossings:
-	PYTHONPATH=$(CURDIR) $(PYTHON) benches/crossings.py
 
 clean:
 	rm -rf build

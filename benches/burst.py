@@ -23,6 +23,9 @@ def main():
     resistance = runner.thevenin(first.rest)
     settled = burst.settle(runner, first, resistance)
     figures = settled.figures
+    if abs(settled.extra["residual_pct"]) > burst.SETTLE_TOLERANCE:
+        burst.log(f"the pad offset search ended without balance; the settled figures are taken at "
+                  f"{settled.offset * 1e3:+.1f} mV, the nearest to balance, with {settled.extra['residual_pct']:+.2f} % net charge left")
 
     print(f"fc_mhz = {figures.fc_mhz:.2f}")
     print(f"code = {settled.code}")

@@ -26,7 +26,7 @@ STOP = EDGE + 3.05e-9
 SEARCH_RUNS = 8
 SETTLE_RUNS = 6
 SETTLE_TOLERANCE = 1.0  # % of the burst's absolute charge
-OFFSET_RANGE = 0.4
+RAIL_MARGIN = 0.02
 SEED_GAIN = 0.96
 
 
@@ -156,7 +156,7 @@ wrdata {name}.txt {' '.join(probes)}
             for bit, value in enumerate(bits(code)):
                 lines.append(f"alter vtrim{bit} dc={value * self.vdd:.4f}")
             lines.append(f"alter vcontrol dc={vctrl:.4f}")
-            lines.append(f"tran 1p {EDGE + 1.6e-9:.6g} 0 2p")
+            lines.append(f"tran 1p {STOP:.6g} 0 2p")
             lines.append(f"wrdata {name}_{index}.txt " + " ".join(f"v({node})" for node in tap_nodes("")))
             lines.append("destroy all")
         body = f"""
@@ -316,12 +316,13 @@ class Unreached(Exception):
 def settle(runner, first, resistance, runs=SETTLE_RUNS, tolerance=SETTLE_TOLERANCE):
     """Settled pad offset: the offset at which the net charge per period is zero, found by secant
     steps from the first burst and one at a trial offset, then by false position once two bursts
-    bracket it. The last burst run is the settled one; its residual is printed with it."""
+    bracket it. The pad cannot leave the supply range, so where no offset inside it balances the
+    charge, the burst nearest balance is the settled one. Its residual is printed with it."""
     charge = lambda burst: period_charge(burst, resistance) / burst.charge_abs
-    first_share = charge(first)
+    lowest, highest = -first.rest + RAIL_MARGIN, runner.vdd - first.rest - RAIL_MARGIN
     trial = -0.1 * period_charge(first, resistance) * resistance / PERIOD
     trial = max(min(trial, 0.05), -0.05) or 0.005
-    points = [(0.0, first_share, first)]
+    points = [(0.0, charge(first), first)]
     offset = trial
     for _ in range(runs):
         burst = runner.burst(first.code, first.vctrl, offset, first.rest)
@@ -337,9 +338,12 @@ def settle(runner, first, resistance, runs=SETTLE_RUNS, tolerance=SETTLE_TOLERAN
         else:
             low, high = points[-2], points[-1]
         if low[1] == high[1]:
-            raise ngspice.SimulationError("pad offset does not move the net charge")
-        offset = low[0] - low[1] * (high[0] - low[0]) / (high[1] - low[1])
-        offset = max(min(offset, OFFSET_RANGE), -OFFSET_RANGE)
-    settled = points[-1][2]
-    settled.extra["residual_pct"] = 100 * points[-1][1]
+            break
+        following = low[0] - low[1] * (high[0] - low[0]) / (high[1] - low[1])
+        following = max(min(following, highest), lowest)
+        if any(abs(following - point[0]) < 1e-4 for point in points):
+            break
+        offset = following
+    _, share, settled = min(points[1:], key=lambda point: abs(point[1]))
+    settled.extra["residual_pct"] = 100 * share
     return settled

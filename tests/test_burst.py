@@ -81,8 +81,9 @@ def test_next_control_moves_toward_the_goal():
 class ChargeRunner:
     """Stands in for whole-IP runs: net charge falls with pad offset along a bent curve."""
 
-    def __init__(self, zero):
+    def __init__(self, zero, vdd=1.2):
         self.zero = zero
+        self.vdd = vdd
         self.offsets = []
 
     def burst(self, code, vctrl, offset=0.0, rest=0.6):
@@ -108,3 +109,11 @@ def test_settle_reports_the_residual_when_runs_run_out():
     first = runner.burst(3, 0.5)
     settled = burst.settle(runner, first, resistance=1e15, runs=1)
     assert abs(settled.extra["residual_pct"]) > burst.SETTLE_TOLERANCE
+
+
+def test_settle_stops_at_the_rail_when_no_offset_balances():
+    runner = ChargeRunner(0.9)
+    first = runner.burst(3, 0.5)
+    settled = burst.settle(runner, first, resistance=1e15)
+    assert settled.offset == pytest.approx(runner.vdd - 0.6 - burst.RAIL_MARGIN)
+    assert settled.extra["residual_pct"] > burst.SETTLE_TOLERANCE
