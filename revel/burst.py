@@ -315,14 +315,17 @@ class Unreached(Exception):
 
 def settle(runner, first, resistance, runs=SETTLE_RUNS, tolerance=SETTLE_TOLERANCE):
     """Settled pad offset: the offset at which the net charge per period is zero, found by secant
-    steps from the first burst and one at a trial offset, then by false position once two bursts
-    bracket it. The pad cannot leave the supply range, so where no offset inside it balances the
-    charge, the burst nearest balance is the settled one. Its residual is printed with it."""
+    steps from the first burst and one at a trial offset, then by false position (Illinois) once
+    two bursts bracket it. The pad cannot leave the supply range, so where no offset inside it
+    balances the charge, the burst nearest balance is the settled one. Its residual is printed
+    with it."""
     charge = lambda burst: period_charge(burst, resistance) / burst.charge_abs
     lowest, highest = -first.rest + RAIL_MARGIN, runner.vdd - first.rest - RAIL_MARGIN
     trial = -0.1 * period_charge(first, resistance) * resistance / PERIOD
     trial = max(min(trial, 0.05), -0.05) or 0.005
     points = [(0.0, charge(first), first)]
+    bracket = None
+    kept = 0
     offset = trial
     for _ in range(runs):
         burst = runner.burst(first.code, first.vctrl, offset, first.rest)
@@ -330,16 +333,25 @@ def settle(runner, first, resistance, runs=SETTLE_RUNS, tolerance=SETTLE_TOLERAN
         points.append((offset, share, burst))
         if abs(share) * 100 <= tolerance:
             break
-        below = [point for point in points if point[1] < 0]
-        above = [point for point in points if point[1] > 0]
-        if below and above:
-            low = min(below, key=lambda point: abs(point[0] - offset))
-            high = min(above, key=lambda point: abs(point[0] - offset))
+        if bracket is None:
+            opposite = [point for point in points[:-1] if (point[1] > 0) != (share > 0)]
+            if opposite:
+                near = min(opposite, key=lambda point: abs(point[0] - offset))
+                bracket = [(near[0], near[1]), (offset, share)]
+                kept = 0
         else:
-            low, high = points[-2], points[-1]
-        if low[1] == high[1]:
+            if (share > 0) == (bracket[1][1] > 0):
+                bracket[1] = (offset, share)
+                kept += 1
+                if kept > 1:
+                    bracket[0] = (bracket[0][0], bracket[0][1] / 2)
+            else:
+                bracket = [bracket[1], (offset, share)]
+                kept = 0
+        (x0, f0), (x1, f1) = bracket if bracket else (points[-2][:2], points[-1][:2])
+        if f0 == f1:
             break
-        following = low[0] - low[1] * (high[0] - low[0]) / (high[1] - low[1])
+        following = x1 - f1 * (x1 - x0) / (f1 - f0)
         following = max(min(following, highest), lowest)
         if any(abs(following - point[0]) < 1e-4 for point in points):
             break
