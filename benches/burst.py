@@ -22,6 +22,17 @@ def main():
 
     resistance = runner.thevenin(first.rest)
     settled = burst.settle(runner, first, resistance)
+
+    # the settled offset moves the peak, so vctrl is trimmed again where the pad settles
+    goal = burst.CHANNELS_MHZ[channel]
+    for _ in range(burst.RETRIM_ROUNDS):
+        if abs(settled.figures.fc_mhz / goal - 1) <= burst.TRIM_TOLERANCE:
+            break
+        retrimmed = burst.trim(runner, channel, settled.code, settled.vctrl, settled.offset, first.rest)
+        if retrimmed is None:
+            burst.log(f"vctrl cannot bring the settled burst onto channel {channel}")
+            break
+        settled = burst.settle(runner, retrimmed, resistance)
     figures = settled.figures
     if abs(settled.extra["residual_pct"]) > burst.SETTLE_TOLERANCE:
         burst.log(f"the pad offset search ended without balance; the settled figures are taken at "

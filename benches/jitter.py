@@ -139,8 +139,9 @@ def sensitivity(runner, code, vctrl, step=0.01):
 def channel_jitter(runner, channel, table, netlist):
     target = burst.target_delay(channel)
     choices = burst.candidates(table, target)
+    inside = [choice for choice in choices if burst.CONTROL_RANGE[0] < choice[1] < burst.CONTROL_RANGE[1]]
     if choices:
-        code, vctrl = choices[0]
+        code, vctrl = (inside or choices)[0]
     else:
         code, vctrl = burst.nearest(table, target)
         print(f"channel {channel} is bracketed by no code; noise is taken at the nearest code {code}, vctrl {vctrl} V")

@@ -24,6 +24,8 @@ EDGE = CLOCK_DELAY + 100e-12 + CLOCK_LOW + 50e-12
 STOP = EDGE + 3.05e-9
 
 SEARCH_RUNS = 8
+TRIM_TOLERANCE = 1e-3
+RETRIM_ROUNDS = 2
 SETTLE_RUNS = 6
 SETTLE_TOLERANCE = 1.0  # % of the burst's absolute charge
 RAIL_MARGIN = 0.02
@@ -268,25 +270,32 @@ def candidates(table, target, controls=(0.1, 0.6, 1.1)):
     return [(code, start) for _, code, start in sorted(found)]
 
 
-def search(runner, channel, table, tolerance=1e-3):
+def search(runner, channel, table, tolerance=TRIM_TOLERANCE):
     """The working code and vctrl: among codes that bracket the channel, the best balanced one,
     with vctrl moved by secant steps until the spectral peak is within tolerance of the channel."""
-    goal = CHANNELS_MHZ[channel]
     tried = []
     for code, start in candidates(table, target_delay(channel))[:3]:
-        points = []
-        vctrl = start
-        for _ in range(SEARCH_RUNS):
-            burst = runner.burst(code, vctrl)
-            points.append((vctrl, burst.figures.fc_mhz, burst))
-            error = burst.figures.fc_mhz / goal - 1
-            if abs(error) <= tolerance:
-                return burst
-            vctrl = next_control(points, goal)
-            if vctrl is None:
-                break
+        found = trim(runner, channel, code, start, tolerance=tolerance)
+        if found is not None:
+            return found
         tried.append(code)
     raise Unreached(channel, tried)
+
+
+def trim(runner, channel, code, vctrl, offset=0.0, rest=None, tolerance=TRIM_TOLERANCE):
+    """Secant steps of vctrl at one code and pad offset until the peak is on the channel; None if
+    vctrl runs out of range or steps."""
+    goal = CHANNELS_MHZ[channel]
+    points = []
+    for _ in range(SEARCH_RUNS):
+        burst = runner.burst(code, vctrl, offset, rest)
+        points.append((vctrl, burst.figures.fc_mhz, burst))
+        if abs(burst.figures.fc_mhz / goal - 1) <= tolerance:
+            return burst
+        vctrl = next_control(points, goal)
+        if vctrl is None:
+            return None
+    return None
 
 
 def next_control(points, goal):
@@ -321,13 +330,13 @@ def settle(runner, first, resistance, runs=SETTLE_RUNS, tolerance=SETTLE_TOLERAN
     with it."""
     charge = lambda burst: period_charge(burst, resistance) / burst.charge_abs
     lowest, highest = -first.rest + RAIL_MARGIN, runner.vdd - first.rest - RAIL_MARGIN
-    trial = -0.1 * period_charge(first, resistance) * resistance / PERIOD
-    trial = max(min(trial, 0.05), -0.05) or 0.005
-    points = [(0.0, charge(first), first)]
+    step = -0.1 * period_charge(first, resistance) * resistance / PERIOD
+    trial = first.offset + (max(min(step, 0.05), -0.05) or 0.005)
+    points = [(first.offset, charge(first), first)]
     bracket = None
     kept = 0
     offset = trial
-    for _ in range(runs):
+    for _ in range(runs if abs(points[0][1]) * 100 > tolerance else 0):
         burst = runner.burst(first.code, first.vctrl, offset, first.rest)
         share = charge(burst)
         points.append((offset, share, burst))
@@ -356,6 +365,6 @@ def settle(runner, first, resistance, runs=SETTLE_RUNS, tolerance=SETTLE_TOLERAN
         if any(abs(following - point[0]) < 1e-4 for point in points):
             break
         offset = following
-    _, share, settled = min(points[1:], key=lambda point: abs(point[1]))
+    _, share, settled = min(points, key=lambda point: abs(point[1]))
     settled.extra["residual_pct"] = 100 * share
     return settled
