@@ -155,5 +155,6 @@ blocks or benches. The design notes give the runs.
      - major
      - Two bursts and a check do not find the settled pad offset when net charge bends with the
        offset (+491 mV and -40 % residual on channel 9 at tt).
-     - Secant and false-position steps, up to six bursts, to 1 % residual.
+     - Secant and false-position steps, up to six bursts, to 1 % residual, then vctrl trimmed
+       again at the settled offset, which moves the peak by up to 2 %.
      - burst_ch5 and burst_ch9 print settle_residual_pct; ``tests/test_burst.py``.
