@@ -6,21 +6,21 @@
 * and the pad swing changes the drive of each slice
 
 .subckt comb_nand_95 a b pad vdd vss
-xna pad a mid vss sg13_lv_nmos w=16.8u l=0.13u ng=8 $ with comb_nor_95 about 2.5 mA into the port at tt
-xnb mid b vss vss sg13_lv_nmos w=16.8u l=0.13u ng=8
+xna pad a mid vss sg13_lv_nmos w=20.16u l=0.13u ng=10 $ with comb_nor_95 about 2.5 mA into the port at tt
+xnb mid b vss vss sg13_lv_nmos w=20.16u l=0.13u ng=10
 .ends
 
 .subckt comb_nand_64 a b pad vdd vss
-xna pad a mid vss sg13_lv_nmos w=7.25u l=0.13u ng=4
-xnb mid b vss vss sg13_lv_nmos w=7.25u l=0.13u ng=4
+xna pad a mid vss sg13_lv_nmos w=8.7u l=0.13u ng=4
+xnb mid b vss vss sg13_lv_nmos w=8.7u l=0.13u ng=4
 .ends
 
 .subckt comb_nand_30 a b pad vdd vss
-xna pad a mid vss sg13_lv_nmos w=4.89u l=0.13u ng=3
-xnb mid b vss vss sg13_lv_nmos w=4.89u l=0.13u ng=3
+xna pad a mid vss sg13_lv_nmos w=5.87u l=0.13u ng=3
+xnb mid b vss vss sg13_lv_nmos w=5.87u l=0.13u ng=3
 .ends
 
 .subckt comb_nand_09 a b pad vdd vss
-xna pad a mid vss sg13_lv_nmos w=0.98u l=0.13u
-xnb mid b vss vss sg13_lv_nmos w=0.98u l=0.13u
+xna pad a mid vss sg13_lv_nmos w=1.18u l=0.13u
+xnb mid b vss vss sg13_lv_nmos w=1.18u l=0.13u
 .ends

@@ -5,21 +5,21 @@
 * slice delivers at tt
 
 .subckt comb_nor_95 a b pad vdd vss
-xpa pad a mid vdd sg13_lv_pmos w=27.34u l=0.13u ng=11 $ sum of pull-up charge equal to comb_nand at tt, pad at mid-supply
-xpb mid b vdd vdd sg13_lv_pmos w=27.34u l=0.13u ng=11
+xpa pad a mid vdd sg13_lv_pmos w=32.81u l=0.13u ng=14 $ sum of pull-up charge equal to comb_nand at tt, pad at mid-supply
+xpb mid b vdd vdd sg13_lv_pmos w=32.81u l=0.13u ng=14
 .ends
 
 .subckt comb_nor_64 a b pad vdd vss
-xpa pad a mid vdd sg13_lv_pmos w=23.26u l=0.13u ng=10
-xpb mid b vdd vdd sg13_lv_pmos w=23.26u l=0.13u ng=10
+xpa pad a mid vdd sg13_lv_pmos w=27.91u l=0.13u ng=12
+xpb mid b vdd vdd sg13_lv_pmos w=27.91u l=0.13u ng=12
 .ends
 
 .subckt comb_nor_30 a b pad vdd vss
-xpa pad a mid vdd sg13_lv_pmos w=7.53u l=0.13u ng=4
-xpb mid b vdd vdd sg13_lv_pmos w=7.53u l=0.13u ng=4
+xpa pad a mid vdd sg13_lv_pmos w=9.04u l=0.13u ng=4
+xpb mid b vdd vdd sg13_lv_pmos w=9.04u l=0.13u ng=4
 .ends
 
 .subckt comb_nor_09 a b pad vdd vss
-xpa pad a mid vdd sg13_lv_pmos w=2.48u l=0.13u
-xpb mid b vdd vdd sg13_lv_pmos w=2.48u l=0.13u
+xpa pad a mid vdd sg13_lv_pmos w=2.98u l=0.13u ng=2
+xpb mid b vdd vdd sg13_lv_pmos w=2.98u l=0.13u ng=2
 .ends

@@ -17,7 +17,7 @@ xp y a vdd vdd sg13_lv_pmos w=2.5u l=0.13u $ trip point a little under mid-suppl
 
 .subckt tap_buffer_up_second a y vdd vss
 xn y a vss vss sg13_lv_nmos w=1u l=0.13u $ slow fall on the falling clock
-xp y a vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 $ rise into up to 45u of segment gates, sized for swing at ss
+xp y a vdd vdd sg13_lv_pmos w=13u l=0.13u ng=5 $ rise into up to 55u of segment gates, sized for swing at ss
 .ends
 
 .subckt tap_buffer_down tap edge vdd vss
@@ -31,6 +31,6 @@ xp y a vdd vdd sg13_lv_pmos w=3u l=0.13u $ fast rise of mid on the rising clock
 .ends
 
 .subckt tap_buffer_down_second a y vdd vss
-xn y a vss vss sg13_lv_nmos w=8.4u l=0.13u ng=4 $ delay matched to tap_buffer_up at tt
+xn y a vss vss sg13_lv_nmos w=9u l=0.13u ng=4 $ delay matched to tap_buffer_up at tt
 xp y a vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ slow rise on the falling clock
 .ends
