@@ -2,8 +2,6 @@
 * sends are fast, those of the falling clock slow, so the charge that the segment gates couple
 * into the pad is small when no burst is due
 * even taps rise on the rising clock and use tap_buffer_up, odd taps use tap_buffer_down
-* both first stages present about 5u of gate to their tap, so the rise and fall skew of the
-* delay line stays within a few ps at the working code of either channel
 
 .subckt tap_buffer_up tap edge vdd vss
 xfirst tap mid vdd vss tap_buffer_up_first
@@ -12,12 +10,12 @@ xsecond mid edge vdd vss tap_buffer_up_second
 
 .subckt tap_buffer_up_first a y vdd vss
 xn y a vss vss sg13_lv_nmos w=2.5u l=0.13u $ fast fall of mid on the rising clock
-xp y a vdd vdd sg13_lv_pmos w=2.5u l=0.13u $ trip point a little under mid-supply
+xp y a vdd vdd sg13_lv_pmos w=2.5u l=0.13u $ 5u of load on the tap, trip point a little under mid-supply
 .ends
 
 .subckt tap_buffer_up_second a y vdd vss
 xn y a vss vss sg13_lv_nmos w=1u l=0.13u $ slow fall on the falling clock
-xp y a vdd vdd sg13_lv_pmos w=13u l=0.13u ng=5 $ rise into up to 55u of segment gates, sized for swing at ss
+xp y a vdd vdd sg13_lv_pmos w=13u l=0.13u ng=5 $ rise into up to 53u of segment gates, sized for swing at ss
 .ends
 
 .subckt tap_buffer_down tap edge vdd vss
@@ -26,11 +24,11 @@ xsecond mid edge vdd vss tap_buffer_down_second
 .ends
 
 .subckt tap_buffer_down_first a y vdd vss
-xn y a vss vss sg13_lv_nmos w=1.5u l=0.13u $ slower fall of mid
-xp y a vdd vdd sg13_lv_pmos w=3u l=0.13u $ fast rise of mid on the rising clock
+xn y a vss vss sg13_lv_nmos w=1.5u l=0.13u $ slow fall of mid on the falling clock
+xp y a vdd vdd sg13_lv_pmos w=3u l=0.13u $ fast rise of mid on the rising clock, 4.5u of load on the tap
 .ends
 
 .subckt tap_buffer_down_second a y vdd vss
-xn y a vss vss sg13_lv_nmos w=9u l=0.13u ng=4 $ delay matched to tap_buffer_up at tt
+xn y a vss vss sg13_lv_nmos w=9u l=0.13u ng=4 $ fall delay matched to the rise of tap_buffer_up at tt
 xp y a vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ slow rise on the falling clock
 .ends
