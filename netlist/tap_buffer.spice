@@ -9,13 +9,13 @@ xsecond mid edge vdd vss tap_buffer_up_second
 .ends
 
 .subckt tap_buffer_up_first a y vdd vss
-xn y a vss vss sg13_lv_nmos w=4u l=0.13u $ fast fall of mid on the rising clock
-xp y a vdd vdd sg13_lv_pmos w=4u l=0.13u $ slow rise; 8u of input, as in tap_buffer_down
+xn y a vss vss sg13_lv_nmos w=2.5u l=0.13u $ fast fall of mid on the rising clock
+xp y a vdd vdd sg13_lv_pmos w=2.5u l=0.13u $ 5u of load on the tap, trip point a little under mid-supply
 .ends
 
 .subckt tap_buffer_up_second a y vdd vss
-xn y a vss vss sg13_lv_nmos w=1u l=0.13u $ slow fall: 150 to 280 ps (10-90 %) into the large segments at tt
-xp y a vdd vdd sg13_lv_pmos w=24u l=0.13u ng=8 $ fast rise into up to 56u of segment gates
+xn y a vss vss sg13_lv_nmos w=1u l=0.13u $ slow fall on the falling clock
+xp y a vdd vdd sg13_lv_pmos w=13u l=0.13u ng=5 $ rise into up to 53u of segment gates, sized for swing at ss
 .ends
 
 .subckt tap_buffer_down tap edge vdd vss
@@ -24,11 +24,11 @@ xsecond mid edge vdd vss tap_buffer_down_second
 .ends
 
 .subckt tap_buffer_down_first a y vdd vss
-xn y a vss vss sg13_lv_nmos w=1u l=0.13u $ slow fall of mid
-xp y a vdd vdd sg13_lv_pmos w=7u l=0.13u ng=2 $ fast rise of mid on the rising clock
+xn y a vss vss sg13_lv_nmos w=1.5u l=0.13u $ slow fall of mid on the falling clock
+xp y a vdd vdd sg13_lv_pmos w=3u l=0.13u $ fast rise of mid on the rising clock, 4.5u of load on the tap
 .ends
 
 .subckt tap_buffer_down_second a y vdd vss
-xn y a vss vss sg13_lv_nmos w=11u l=0.13u ng=4 $ fast fall into up to 51u of segment gates
-xp y a vdd vdd sg13_lv_pmos w=2u l=0.13u $ slow rise: 100 to 200 ps (10-90 %) at tt
+xn y a vss vss sg13_lv_nmos w=9u l=0.13u ng=4 $ fall delay matched to the rise of tap_buffer_up at tt
+xp y a vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ slow rise on the falling clock
 .ends
