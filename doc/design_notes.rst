@@ -56,3 +56,45 @@ the burst nearest balance is taken and its residual printed.
 The settled offset also moves the spectral peak. On channel 9 at ss the peak fell from 7986.5 to
 7822 MHz as the pad settled at +371 mV, so the bench trims vctrl again at the settled offset and
 settles once more, up to two rounds (signoff sim, burst_ch9, ss: 7987.4 MHz at +361 mV).
+
+Charge balance of the output stage
+----------------------------------
+
+The first burst after a clock start, with the pad at mid-supply, carried +25.6 % net charge on
+channel 5 and about +50 % on channel 9 at tt, so its low band was 9.0 and 2.4 dB against 20 dB,
+and the pad settled 235 to 396 mV above mid-supply. The cause was in the tap buffers. The up path
+(even taps) was 12 to 17 ps slower than the down path, and the first inverter of tap_buffer_down
+tripped high and caught the odd taps' falls early, so the pull-down pulses were about 20 ps
+shorter than the pull-up ones (61 against 84 ps on channel 5). The buffers were resized for
+matched delays and trip points. Because one buffer design per polarity drives taps whose loads
+differ about tenfold, each slice's charge still strayed up to 40 % from its taper weight, and
+the low band stayed near 19 dB at zero net charge. The stack widths are therefore trimmed from
+the charge each slice delivers at tt. After the change the first-burst net charge is -1.8 % on
+both channels at tt, with first-burst low bands of 27.0 dB (channel 5) and 24.2 dB (channel 9),
+and all ten mismatch samples of channel 5 are between 21.7 and 28.4 dB (signoff sim, burst_ch5
+and burst_ch9, tt).
+
+A NAND or NOR gate and an inverter driving a single-device segment was also tried. It used less
+power and left almost no residue at tt, but at ss its pulses died (2 to 6 mV at the port), so it
+was dropped.
+
+Imbalance that stays open
+-------------------------
+
+The NMOS to PMOS drive ratio moves at sf and fs, and no static sizing follows it. At fs the first
+burst carries +9.1 % on channel 9 and -9.3 % on channel 5 (first-burst low band 17.6 and
+18.2 dB), and at sf channel 9 carries +25.2 % (9.4 dB). The sf case is made worse by the working
+code: the bench picks code 1 at vctrl 1.06 V, where the slow lower part of the stage's rising
+edge turns +4 ps of skew at the taps into about +10 ps at the segment gates, while code 2 at
+0.65 V would give +6.6 %. The settled low band passes at these corners (21.5 to 27 dB).
+
+Power and swing at ss
+---------------------
+
+At tt on channel 9 the IP draws 226 uW against the 200 uW limit. A breakdown from a one-burst
+deck gives about 135 uW in the delay line, 56 uW in the tap buffers, 24 uW in the output stage
+and 10 uW in clock_rx and the bias. A sizing with 20 % smaller segments and smaller buffers
+reaches about 203 uW but gives about 100 mV at ss and fails the function bench there, so swing
+was kept ahead of power. At ss the first burst reaches 150 mV on channel 9 and 184 mV on
+channel 5, limited by the stacks' drive at 1.08 V and -20 C. 30 % larger buffers give about
+14 % more swing, and 20 % wider segments about 10 %.
