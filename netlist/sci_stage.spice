@@ -1,12 +1,21 @@
+.include mirror_bias.spice
+
 .subckt sci_stage in out vctrl trim0 trim1 trim2 vdd vss
 
 * inverter
-xmn out in vss vss sg13_lv_nmos w=6u l=0.13u ng=2 $ code 0 stays under 60 ps at ss with its fixed load
-xmp out in vdd vdd sg13_lv_pmos w=12.4u l=0.13u ng=2 $ about twice wn so both edges start level
+xmn out in vss vss sg13_lv_nmos w=6.6u l=0.13u ng=2 $ code 0 reaches channel 9 at ss with both tuning branches on out
+xmp out in vdd vdd sg13_lv_pmos w=12.55u l=0.13u ng=2 $ balances rise and fall at tt from code 0 to 7
 
-* fine tuning
-xpass out vctrl cnode vss sg13_lv_nmos w=6u l=0.13u ng=2 $ charges the mos cap within a rising edge
-xmoscap vdd cnode vdd vdd sg13_lv_pmos w=8u l=1u ng=2 $ stays inverted over the 0 to 0.7 v it sees
+* fine tuning, rising edge
+xpass out vctrl cnode vss sg13_lv_nmos w=3u l=0.13u ng=2 $ charges the mos cap within a rising edge
+xmoscap vdd cnode vdd vdd sg13_lv_pmos w=4u l=1u ng=2 $ stays inverted over the 0 to 0.7 v it sees
+
+* fine tuning, falling edge
+* The pass gate below is the mirror image of xpass. Its gate sits near vdd - vctrl, so it loads
+* falling edges as much as xpass loads rising ones, and vctrl leaves the burst balanced.
+xbias vctrl vmirror vdd vss mirror_bias
+xmirror out vmirror mirror_node vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ about 2.7 times xpass for the weaker holes
+xmirrorcap vss mirror_node vss vss sg13_lv_nmos w=4u l=1u ng=2 $ same gate area as xmoscap
 
 * coarse trim
 * a 4.3u square unit is about 28 ff, sized so code 7 reaches channel 5 at ff with bcs mim
