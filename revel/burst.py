@@ -233,8 +233,9 @@ def period_charge(burst, resistance):
 def bracket_pct(ranges, goal):
     """Margin of the best code: how far the goal lies inside a code's (low, high) range, in % of the goal.
     Negative when no range holds it."""
+    ranges = [(low, high) for low, high in ranges if low == low and high == high]
     if not ranges:
-        raise ValueError("no frequency ranges")
+        raise ValueError("no code gave a burst")
     return max(min(high - goal, goal - low) for low, high in ranges) / goal * 100
 
 

@@ -117,3 +117,10 @@ def test_settle_stops_at_the_rail_when_no_offset_balances():
     settled = burst.settle(runner, first, resistance=1e15)
     assert settled.offset == pytest.approx(runner.vdd - 0.6 - burst.RAIL_MARGIN)
     assert settled.extra["residual_pct"] > burst.SETTLE_TOLERANCE
+
+
+def test_bracket_skips_a_code_without_bursts():
+    ranges = [(float("nan"), float("nan")), (6000.0, 7000.0)]
+    assert burst.bracket_pct(ranges, 6500.0) == pytest.approx(500 / 6500 * 100)
+    with pytest.raises(ValueError):
+        burst.bracket_pct([(float("nan"), float("nan"))], 6500.0)
