@@ -98,3 +98,27 @@ reaches about 203 uW but gives about 100 mV at ss and fails the function bench t
 was kept ahead of power. At ss the first burst reaches 150 mV on channel 9 and 184 mV on
 channel 5, limited by the stacks' drive at 1.08 V and -20 C. 30 % larger buffers give about
 14 % more swing, and 20 % wider segments about 10 %.
+
+Rise and fall balance of the stage
+----------------------------------
+
+The NMOS pass gate of each stage conducts only while the output is below about vctrl - Vt, so
+vctrl loaded rising edges alone, and t_rise - t_fall reached +29.7 ps at vctrl 1.1 V at tt
+(seed runs, codes 0 to 7). Each stage now has the plan's mirror branch: a PMOS pass gate to an
+NMOS capacitor, gated by vmirror, which mirror_bias sets near vdd - vctrl. Both branches are
+half the size of the old one, and the inverter grew to 6.6u and 12.55u to keep code 0 on
+channel 9 at ss. The skew at tt is now -2.9 to +3.0 ps over every code and vctrl from 0.1 to
+1.1 V, and -2.2 to +0.9 ps at ff (seed runs of pulse_core alone).
+
+On the way, a common-source NMOS with a PMOS diode load stopped moving vmirror above vctrl 0.8 V
+because the NMOS entered triode, leaving +6 ps at the top of the range, so a follower and a
+mirror replaced it. Long NMOS devices have a threshold of 0.15 V against 0.39 V for short ones,
+so xdiode adds one long-channel threshold to put vmirror at vdd - vctrl. Without xdecap the pass
+gate's kickback weakened the falling branch by about 2 ps at high vctrl. MOS capacitors of 6u
+cost 18 uW and +6.5 ps at code 7 and vctrl 1.1 V, so 4u was kept.
+
+Still open: light stage loads fall slower and heavy loads rise slower, which leaves about 5 ps
+of spread between codes at a fixed vctrl. At ss the bias follows two NMOS threshold shifts but
+one PMOS shift, so vmirror sits about 0.1 V high and the skew spans -7.1 to +4.6 ps. At sf and fs
+the inverters' own N to P imbalance gives -6 to -13 ps and +2 to +21 ps, which vctrl cannot
+reach. The branch and its bias add about 10 uW to pulse_core at tt.
