@@ -102,8 +102,9 @@ Second review
      - After a clock stop the pad has returned to mid-supply, and the first hundred or more
        bursts of each packet carry the single-burst net charge (up to 14% at ss, -12 dB below
        3.1 GHz). The settled low-band row does not see it.
-     - The first burst is judged as a row of its own. Matching rise and fall delays in the
-       stage is the fix for the circuit.
+     - The first burst is judged as a row of its own. The circuit's fix is balance without the
+       pad loop: a mirror branch in every stage matches rise and fall delays over vctrl, and the
+       output stage's widths are set for equal up and down charge at mid-supply.
      - Project rows low_band_first_ch5 and low_band_first_ch9.
    * - DR13
      - serious

@@ -10,7 +10,7 @@ pins select a coarse delay and the analog input vctrl tunes it finely.
  clk ---> clock_rx --t0--> pulse_core ---------------------------------------------+
                            sci_stage x8 (+1 dummy), taps t0 .. t8                  | e0 .. e8
  vctrl -> ctrl_filter ---> tap_buffer_up on even taps, tap_buffer_down on odd taps |
- trim2..0 ---------------> (coarse trim MIMs in every stage)                       v
+ trim2..0 ---------------> (coarse trim MIMs and a mirror_bias in every stage)     v
                                                   output_driver: NMOS stacks on even tap pairs,
                                                   PMOS stacks on odd tap pairs, Gaussian taper
                                                                    |
