@@ -1,4 +1,5 @@
 # prints the README's table of results from the logs of the last `signoff run signoff/revel.toml`
+# usage: python3 doc/results.py [COMMIT the run was made at]
 import re
 import statistics
 import subprocess
@@ -61,7 +62,8 @@ def limit(row):
 
 
 def main():
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+    revision = sys.argv[1] if len(sys.argv) > 1 else "HEAD"
+    commit = subprocess.run(["git", "rev-parse", "--short", revision], cwd=ROOT, capture_output=True,
                             text=True, check=True).stdout.strip()
     names = corners()
     print(f"From `signoff run signoff/revel.toml` at commit {commit}, schematic netlists with estimated "
