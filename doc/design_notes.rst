@@ -122,3 +122,15 @@ of spread between codes at a fixed vctrl. At ss the bias follows two NMOS thresh
 one PMOS shift, so vmirror sits about 0.1 V high and the skew spans -7.1 to +4.6 ps. At sf and fs
 the inverters' own N to P imbalance gives -6 to -13 ps and +2 to +21 ps, which vctrl cannot
 reach. The branch and its bias add about 10 uW to pulse_core at tt.
+
+Bench failures at the corners
+-----------------------------
+
+The first whole signoff run gave no figures at ss. The operating point there failed ("timestep
+too small", trouble at node clk) with vctrl at 1.1 V, where the off trim switches leave the MIM
+bottom plates nearly floating. A shunt of 1 Tohm on every node (`rshunt` in the configuration's
+spice options) lets it converge and draws picoamperes. The seed runs then stopped 1.6 ns after the
+edge, while code 7 at ss needs about 1.8 ns for the eight taps, so they now run as long as the
+bursts. On one design state the tuning bench took a burst whose spectrum peaked at dc (ff,
+code 0, vctrl 0.1 V) as a frequency of 0 Hz, which widened code 0's range and printed an overlap
+of 200 %. A code with such a burst is now taken to reach only its other end.
