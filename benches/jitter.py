@@ -12,6 +12,7 @@ LOW, HIGH = "1k", "20G"
 # testbench that holds the stage's input at its trip point with the stage's real load. The centre
 # cell conducts from the rise of e4 to the fall of e5; the path to e5 is the longer and is taken.
 # The segments' own channel noise moves the burst's amplitude, not its timing, and is not counted.
+# Noise on vmirror from mirror_bias is not counted either.
 STAGES = [
     ("clock_input", "xdut.xclock.mid", False,
      "xstage in out vdd 0 clock_rx_input\nxload out next vdd 0 clock_rx_output"),
@@ -23,12 +24,15 @@ STAGES = [
     for index in range(1, 6)
 ] + [
     ("buffer5_first", "xdut.xcore.xbuffer5.mid", True,
-     "xstage in out vdd 0 tap_buffer_down_first\nxload out edge vdd 0 tap_buffer_down_second\n"
-     "xcentre vdd edge pad vdd 0 comb_nand_95\nxnext edge vdd pad vdd 0 comb_nor_64\nxroute edge 0 cparasitic c={route_e5}"),
+     "xstage in out vdd 0 tap_buffer_down_first\nxload out edge vdd 0 tap_buffer_down_second\n{load_e5_edge}"),
     ("buffer5_second", "xdut.e5", False,
-     "xstage in out vdd 0 tap_buffer_down_second\n"
-     "xcentre vdd out pad vdd 0 comb_nand_95\nxnext out vdd pad vdd 0 comb_nor_64\nxroute out 0 cparasitic c={route_e5}"),
+     "xstage in out vdd 0 tap_buffer_down_second\n{load_e5_out}"),
 ]
+
+# e5 drives the late gate of the centre pull-down stack and the early gate of the next pull-up stack
+E5_LOAD = """xcentre vdd {node} pad vdd 0 comb_nand_95
+xnext {node} vdd pad vdd 0 comb_nor_64
+xroute {node} 0 cparasitic c={route}"""
 
 # a tap drives the next stage and its buffer: up for even taps, down for odd taps
 TAP_LOAD = """xnext out next vctrl trim0 trim1 trim2 vdd 0 sci_stage
@@ -146,7 +150,8 @@ def channel_jitter(runner, channel, table, netlist):
         code, vctrl = burst.nearest(table, target)
         print(f"channel {channel} is bracketed by no code; noise is taken at the nearest code {code}, vctrl {vctrl} V")
     loads = {f"load_t{index}": tap_load(index, netlist) for index in range(6)}
-    loads["route_e5"] = wire(netlist, "e5")
+    for node in ("edge", "out"):
+        loads[f"load_e5_{node}"] = E5_LOAD.format(node=node, route=wire(netlist, "e5"))
     terms = []
     for (name, _, _, circuit), slope in zip(STAGES, slews(runner, code, vctrl)):
         noise = stage_noise(runner, name, circuit.format(**loads), code, vctrl)

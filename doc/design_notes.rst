@@ -48,10 +48,11 @@ The plan solves the settled pad offset from two bursts and checks it with a thir
 at tt that solve put the offset at +491 mV, where the third burst still carried -40 % net
 charge, because the net charge bends strongly with the offset once one set of segments runs out
 of headroom. On channel 9 at fs no offset up to +400 mV balanced the burst, and the bench
-stopped. The bench now takes secant steps and then Illinois false-position steps between bursts
-of opposite sign, up to six bursts, until the residual is within 1 % of the burst's absolute
-charge. The offset may go to 20 mV inside either rail, and where no offset balances the burst,
-the burst nearest balance is taken and its residual printed.
+stopped. The bench now takes secant steps and then false-position steps between bursts of opposite sign,
+halving the kept end's charge when one end has moved three times in a row, up to six bursts,
+until the residual is within 1 % of the burst's absolute charge. The offset may go to 20 mV
+inside either rail, and where no offset balances the burst, the burst nearest balance is taken
+and its residual printed.
 
 The settled offset also moves the spectral peak. On channel 9 at ss the peak fell from 7986.5 to
 7822 MHz as the pad settled at +371 mV, so the bench trims vctrl again at the settled offset and

@@ -1,15 +1,13 @@
-# prints the README's table of results from the logs of the last `signoff run signoff/revel.toml`
+# prints the README's table of results from spec/values.csv of the last `signoff run signoff/revel.toml`
 # usage: python3 doc/results.py [COMMIT the run was made at]
-import re
-import statistics
+import csv
 import subprocess
 import sys
 import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-RUNS = ROOT / "build" / "signoff" / "revel" / "spec"
-FIGURE = re.compile(r"(?m)^([A-Za-z0-9_]+) = (\S+)\s*$")
+VALUES = ROOT / "build" / "signoff" / "revel" / "spec" / "values.csv"
 
 
 def rows():
@@ -24,36 +22,25 @@ def corners():
     return [corner["name"] for corner in limits["corner"]]
 
 
-def printed(folder):
-    for log in ("command.log", "post.log", "run.log"):
-        path = folder / log
-        if path.exists():
-            return dict(FIGURE.findall(path.read_text(errors="replace")))
-    return None
+def values():
+    table = {}
+    with open(VALUES, newline="") as stream:
+        for record in csv.DictReader(stream):
+            corner = record["where"].split()[0].rstrip(",")
+            table.setdefault((record["row"], corner), []).append((record["where"], float(record["value"])))
+    return table
 
 
-def cell(row, corner):
-    bench, figure = row["figure"].split(".", 1)
-    if "samples" in row:
-        folders = sorted((RUNS / bench).glob(f"{corner}_sample_*"))
-    else:
-        suffix = "".join(f"_{key}_{value}" for key, value in row.get("at", {}).items())
-        folders = [RUNS / bench / f"{corner}{suffix}"]
-    values = []
-    for folder in folders:
-        figures = printed(folder)
-        if figures is None:
-            return "not run"
-        if figure not in figures:
-            return "no value"
-        values.append(float(figures[figure]))
-    if not values:
-        return "not run"
-    if len(values) == 1:
-        return f"{values[0]:g}"
-    if row.get("statistic") == "sigma":
-        return f"sigma {statistics.stdev(values):.4g} ({len(values)} samples)"
-    return f"{min(values):g} to {max(values):g} ({len(values)} samples)"
+def cell(found):
+    if found is None:
+        return "no value"
+    if len(found) == 1:
+        where, value = found[0]
+        if "sigma of" in where:
+            return f"sigma {value:.4g} ({where.split('sigma of ')[1]})"
+        return f"{value:.6g}"
+    numbers = [value for _, value in found]
+    return f"{min(numbers):g} to {max(numbers):g} ({len(numbers)} samples)"
 
 
 def limit(row):
@@ -66,16 +53,18 @@ def main():
     commit = subprocess.run(["git", "rev-parse", "--short", revision], cwd=ROOT, capture_output=True,
                             text=True, check=True).stdout.strip()
     names = corners()
+    table = values()
     print(f"From `signoff run signoff/revel.toml` at commit {commit}, schematic netlists with estimated "
           f"wire loads. Each cell is the figure that its bench printed at the corner of its column.\n")
     print("| Row | Limit | " + " | ".join(names) + " |")
     print("|---|---|" + "---|" * len(names))
+    benches = {bench["name"] for bench in tomllib.loads((ROOT / "signoff" / "revel.toml").read_text())["bench"]}
     for row in rows():
-        if row["figure"].split(".")[0] not in {path.name for path in RUNS.iterdir()}:
-            cells = ["bench not built"] * len(names)
-        else:
-            allowed = ["tt"] if "samples" in row else row.get("corners", names)
-            cells = [cell(row, corner) if corner in allowed else "-" for corner in names]
+        if row["figure"].split(".")[0] not in benches:
+            print(f"| {row['name']} | {limit(row)} | " + " | ".join(["bench not built"] * len(names)) + " |")
+            continue
+        allowed = ["tt"] if "samples" in row else row.get("corners", names)
+        cells = [cell(table.get((row["name"], corner))) if corner in allowed else "-" for corner in names]
         print(f"| {row['name']} | {limit(row)} | " + " | ".join(cells) + " |")
 
 

@@ -325,8 +325,8 @@ class Unreached(Exception):
 
 def settle(runner, first, resistance, runs=SETTLE_RUNS, tolerance=SETTLE_TOLERANCE):
     """Settled pad offset: the offset at which the net charge per period is zero, found by secant
-    steps from the first burst and one at a trial offset, then by false position (Illinois) once
-    two bursts bracket it. The pad cannot leave the supply range, so where no offset inside it
+    steps from the first burst and one at a trial offset, then by false position once two bursts
+    bracket it, with the kept end's charge halved whenever one end has moved three times in a row. The pad cannot leave the supply range, so where no offset inside it
     balances the charge, the burst nearest balance is the settled one. Its residual is printed
     with it."""
     charge = lambda burst: period_charge(burst, resistance) / burst.charge_abs
