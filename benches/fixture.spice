@@ -3,15 +3,17 @@ vclock clock_source 0 pulse({vdd} 0 {clock_delay} 100p 100p {clock_low} {clock_p
 rclock clock_source clk 50
 cclock clk 0 100f
 
-* control and trim
+* control, trim and drive
 vcontrol control_source 0 {vctrl}
 rcontrol control_source vctrl 10k
 vtrim0 trim0 0 {vdd*trim_bit0}
 vtrim1 trim1 0 {vdd*trim_bit1}
 vtrim2 trim2 0 {vdd*trim_bit2}
+vdrive0 drive0 0 {vdd*drive_bit0}
+vdrive1 drive1 0 {vdd*drive_bit1}
 
 vsupply vdd 0 {vdd}
-xdut clk vctrl trim0 trim1 trim2 pad vdd 0 revel
+xdut clk vctrl trim0 trim1 trim2 drive0 drive1 pad vdd 0 revel
 
 * pad, bondwire, ac coupling and port
 cpad pad 0 100f

@@ -3,7 +3,7 @@ revel function over three clock periods
 .include ../netlist/revel.spice
 
 * code 4, vctrl 0.6 v, 62.4 mhz clock starting high
-.param vctrl=0.6 trim_bit0=0 trim_bit1=0 trim_bit2=1
+.param vctrl=0.6 trim_bit0=0 trim_bit1=0 trim_bit2=1 drive_bit0=0 drive_bit1=0
 .param clock_delay=1n clock_low=7.913n clock_period=16.026n
 
 * the large maximum step lets ngspice stride between edges

@@ -20,12 +20,12 @@ STAGES = [
      "xstage in out vdd 0 clock_rx_output\n{load_t0}"),
 ] + [
     (f"stage{index}", f"xdut.xcore.t{index}", index % 2 == 0,
-     f"xstage in out vctrl trim0 trim1 trim2 vdd 0 sci_stage\n{{load_t{index}}}")
+     f"xstage in out vctrl vmirror trim0 trim1 trim2 vdd 0 sci_stage\n{{load_t{index}}}")
     for index in range(1, 6)
 ] + [
     ("buffer5_first", "xdut.xcore.xbuffer5.mid", True,
      "xstage in out vdd 0 tap_buffer_down_first\nxload out edge vdd 0 tap_buffer_down_second\n{load_e5_edge}"),
-    ("buffer5_second", "xdut.e5", False,
+    ("buffer5_second", "xdut.xcore.e5", False,
      "xstage in out vdd 0 tap_buffer_down_second\n{load_e5_out}"),
 ]
 
@@ -35,7 +35,7 @@ xnext {node} vdd pad vdd 0 comb_nor_64
 xroute {node} 0 cparasitic c={route}"""
 
 # a tap drives the next stage and its buffer: up for even taps, down for odd taps
-TAP_LOAD = """xnext out next vctrl trim0 trim1 trim2 vdd 0 sci_stage
+TAP_LOAD = """xnext out next vctrl vmirror trim0 trim1 trim2 vdd 0 sci_stage
 xbuffer out edge vdd 0 tap_buffer_{kind}"""
 
 
@@ -60,7 +60,8 @@ def wire(netlist, net):
 
 def common(code, vctrl, vdd):
     trims = " ".join(f"vtrim{bit} trim{bit} 0 {value * vdd:.4f}\n" for bit, value in enumerate(burst.bits(code)))
-    return f"vsupply vdd 0 {{vdd}}\nvcontrol vctrl 0 {vctrl:.4f}\n{trims}vpad pad 0 {vdd / 2:.4f}\n"
+    return (f"vsupply vdd 0 {{vdd}}\nvcontrol vctrl 0 {vctrl:.4f}\n{trims}vpad pad 0 {vdd / 2:.4f}\n"
+            "xbias vctrl vmirror vdd 0 mirror_bias\n")
 
 
 def stage_noise(runner, name, circuit, code, vctrl):
@@ -95,7 +96,9 @@ vsupply vdd 0 {{vdd}}
 vclock clk 0 {{vdd}}
 {trims}vcontrol control_source 0 dc {vctrl:.4f} ac 1
 rcontrol control_source vctrl 10k
-xdut clk vctrl trim0 trim1 trim2 pad vdd 0 revel
+vdrive0 drive0 0 0
+vdrive1 drive1 0 0
+xdut clk vctrl trim0 trim1 trim2 drive0 drive1 pad vdd 0 revel
 rpad pad 0 1meg
 .control
 set num_threads=1

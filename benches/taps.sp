@@ -3,7 +3,7 @@ revel tap delay t4 to t5
 .include ../netlist/revel.spice
 
 * code 4, vctrl 0.6 v; the clock falls once before the measured rising edge at 2.65 ns
-.param vctrl=0.6 trim_bit0=0 trim_bit1=0 trim_bit2=1
+.param vctrl=0.6 trim_bit0=0 trim_bit1=0 trim_bit2=1 drive_bit0=0 drive_bit1=0
 .param clock_delay=0.1n clock_low=2.4n clock_period=16.026n
 
 .options method=gear reltol=1e-4

@@ -1,6 +1,4 @@
-.include mirror_bias.spice
-
-.subckt sci_stage in out vctrl trim0 trim1 trim2 vdd vss
+.subckt sci_stage in out vctrl vmirror trim0 trim1 trim2 vdd vss
 
 * inverter
 xmn out in vss vss sg13_lv_nmos w=6.6u l=0.13u ng=2 $ code 0 reaches channel 9 at ss with both tuning branches on out
@@ -13,7 +11,6 @@ xmoscap vdd cnode vdd vdd sg13_lv_pmos w=4u l=1u ng=2 $ stays inverted over the 
 * fine tuning, falling edge
 * The pass gate below is the mirror image of xpass. Its gate sits near vdd - vctrl, so it loads
 * falling edges as much as xpass loads rising ones, and vctrl leaves the burst balanced.
-xbias vctrl vmirror vdd vss mirror_bias
 xmirror out vmirror mirror_node vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ about 2.7 times xpass for the weaker holes
 xmirrorcap vss mirror_node vss vss sg13_lv_nmos w=4u l=1u ng=2 $ same gate area as xmoscap
 

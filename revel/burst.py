@@ -44,9 +44,25 @@ def bits(code):
     return [(code >> bit) & 1 for bit in range(3)]
 
 
-def parameters(code, vctrl, period=16.026e-9, low=CLOCK_LOW):
+def drive_code(process=None):
+    """Drive code of a process corner, from the project's table."""
+    process = process or os.environ["SIGNOFF_PROCESS"]
+    table = {}
+    for line in (ngspice.ROOT / "benches" / "drive_code.txt").read_text().splitlines():
+        words = line.split("#")[0].split()
+        if words:
+            table[words[0]] = int(words[1])
+    if process not in table:
+        raise ngspice.SimulationError(f"no drive code for process {process} in benches/drive_code.txt")
+    return table[process]
+
+
+def parameters(code, vctrl, period=16.026e-9, low=CLOCK_LOW, drive=None):
+    drive = drive_code() if drive is None else drive
     trim = " ".join(f"trim_bit{bit}={value}" for bit, value in enumerate(bits(code)))
-    return f".param vctrl={vctrl:.6g} {trim} clock_delay={CLOCK_DELAY:.6g} clock_low={low:.6g} clock_period={period:.6g}"
+    strength = " ".join(f"drive_bit{bit}={(drive >> bit) & 1}" for bit in range(2))
+    return (f".param vctrl={vctrl:.6g} {trim} {strength} clock_delay={CLOCK_DELAY:.6g} clock_low={low:.6g} "
+            f"clock_period={period:.6g}")
 
 
 def crossing(time, volts, level, rising, after):
@@ -110,7 +126,7 @@ class Runner:
         name = self.name("burst")
         probes = ["v(port)", "v(pad)", "i(vsupply)"] + [f"v({node})" for node in tap_nodes("xdut.")]
         if self.centre:
-            probes += ["v(xdut.e4)", "v(xdut.e5)"]
+            probes += ["v(xdut.xcore.e4)", "v(xdut.xcore.e5)"]
         initial = f".ic v(coupled)={rest + offset:.6f}" if offset else ""
         body = f"""
 {parameters(code, vctrl)}
@@ -171,10 +187,13 @@ rcontrol control_source vctrl 10k
 vtrim0 trim0 0 0
 vtrim1 trim1 0 0
 vtrim2 trim2 0 0
+vdrive0 drive0 0 {{vdd*drive_bit0}}
+vdrive1 drive1 0 {{vdd*drive_bit1}}
 vsupply vdd 0 {{vdd}}
 xclock clk t0 vdd 0 clock_rx
 xfilter vctrl 0 ctrl_filter
-xcore t0 vctrl trim0 trim1 trim2 e0 e1 e2 e3 e4 e5 e6 e7 e8 vdd 0 pulse_core
+xcore t0 vctrl trim0 trim1 trim2 drive0 drive1 pad vdd 0 pulse_core
+vpad pad 0 {{vdd/2}}
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
@@ -199,8 +218,10 @@ vcontrol vctrl 0 {{vctrl}}
 vtrim0 trim0 0 0
 vtrim1 trim1 0 0
 vtrim2 trim2 0 0
+vdrive0 drive0 0 {{vdd*drive_bit0}}
+vdrive1 drive1 0 {{vdd*drive_bit1}}
 vsupply vdd 0 {{vdd}}
-xdut clk vctrl trim0 trim1 trim2 pad vdd 0 revel
+xdut clk vctrl trim0 trim1 trim2 drive0 drive1 pad vdd 0 revel
 vpad pad 0 {rest:.6f}
 .control
 set num_threads=1
