@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/revel.toml
 CORNER ?= tt
 
-.PHONY: all test signoff sim-ch9 clean
+.PHONY: all test signoff sim-ch9 layout layout-png clean
 
 all: test
 
@@ -14,6 +14,17 @@ signoff:
 
 sim-ch9:
 	signoff sim $(CONFIG) burst_ch9 --corner $(CORNER)
+
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+layout:
+	mkdir -p build
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/pulse_core.py
+
+# doc/pulse_core_layout.png is generated from the GDS by this target
+layout-png: layout
+	KLAYOUT_PATH=$(KLAYOUT_PATH) LAYOUT_GDS=build/pulse_core.gds LAYOUT_PNG=doc/pulse_core_layout.png \
+		klayout -zz -r layout/render.py
 
 clean:
 	rm -rf build

@@ -1,0 +1,497 @@
+import os
+import pya
+
+# device sizes, as in netlist/ (w, l in um)
+STAGE = {
+    "mn": ("nmos", 6.6, 0.13, 2),
+    "mp": ("pmos", 12.55, 0.13, 2),
+    "pass": ("nmos", 3.0, 0.13, 2),
+    "moscap": ("pmos", 4.0, 1.0, 2),
+    "mirror": ("pmos", 8.0, 0.13, 2),
+    "mirrorcap": ("nmos", 4.0, 1.0, 2),
+    "s0": ("nmos", 2.25, 0.13, 2),
+    "s1": ("nmos", 4.5, 0.13, 2),
+    "s2": ("nmos", 9.0, 0.13, 4),
+}
+TRIM_CAPS = [(4.3, 4.3), (4.3, 8.6), (8.6, 8.6)]
+
+BUFFER = {
+    "up": {
+        "first_n": ("nmos", 2.5, 0.13, 1), "first_p": ("pmos", 2.5, 0.13, 1),
+        "second_n": ("nmos", 1.0, 0.13, 1), "second_p": ("pmos", 13.0, 0.13, 5),
+    },
+    "down": {
+        "first_n": ("nmos", 1.5, 0.13, 1), "first_p": ("pmos", 3.0, 0.13, 1),
+        "second_n": ("nmos", 9.0, 0.13, 4), "second_p": ("pmos", 1.2, 0.13, 1),
+    },
+}
+BUFFER_KINDS = ["up", "down", "up", "down", "up", "down", "up", "down", "up"]
+
+# combining stacks in taper order, each (a, b) device
+STACKS = [
+    ("nmos", 1.18, 0.13, 1),
+    ("pmos", 9.04, 0.13, 4),
+    ("nmos", 8.7, 0.13, 4),
+    ("pmos", 32.81, 0.13, 14),
+    ("nmos", 20.16, 0.13, 10),
+    ("pmos", 27.91, 0.13, 12),
+    ("nmos", 5.87, 0.13, 3),
+    ("pmos", 2.98, 0.13, 2),
+]
+
+BIAS = {
+    "follower": ("nmos", 0.15, 40.0, 1),
+    "diode": ("nmos", 1.5, 10.0, 1),
+    "sink": ("nmos", 1.5, 10.0, 1),
+    "load": ("pmos", 0.15, 20.0, 1),
+    "decap": ("pmos", 8.0, 1.0, 2),
+}
+
+TARGET = os.environ.get("LAYOUT_CELL", "pulse_core")
+OUTPUT = os.environ.get("LAYOUT_GDS", "build/%s.gds" % TARGET)
+
+layout = pya.Layout()
+layout.dbu = 0.001
+layout.technology_name = "sg13g2"
+top = layout.create_cell(TARGET)
+
+LAYERS = {
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
+    "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0),
+    "via3": (49, 0), "m4": (50, 0), "via4": (66, 0), "m5": (67, 0),
+    "topvia1": (125, 0), "tm1": (126, 0),
+}
+PIN = {"m1": (8, 2), "m2": (10, 2), "m3": (30, 2), "m4": (50, 2)}
+TEXT = {"m1": (8, 25), "m2": (10, 25), "m3": (30, 25), "m4": (50, 25)}
+layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
+METALS = ["m1", "m2", "m3", "m4", "m5"]
+CUTS = {"m1": "via1", "m2": "via2", "m3": "via3", "m4": "via4"}
+
+
+# drawing helpers
+
+def snap(value):
+    return round(value * 200) / 200
+
+
+def box(name, x1, y1, x2, y2):
+    x1, x2 = sorted((snap(x1), snap(x2)))
+    y1, y2 = sorted((snap(y1), snap(y2)))
+    top.shapes(layer[name]).insert(pya.DBox(x1, y1, x2, y2))
+
+
+def hwire(name, x1, x2, y, width=0.3):
+    box(name, min(x1, x2) - width / 2, y - width / 2, max(x1, x2) + width / 2, y + width / 2)
+
+
+def vwire(name, x, y1, y2, width=0.3):
+    box(name, x - width / 2, min(y1, y2) - width / 2, x + width / 2, max(y1, y2) + width / 2)
+
+
+def via(x, y, low, high):
+    x, y = snap(x), snap(y)
+    first, last = METALS.index(low), METALS.index(high)
+    for index in range(first, last + 1):
+        metal = METALS[index]
+        half = 0.15 if metal == "m1" else 0.2
+        box(metal, x - half, y - half, x + half, y + half)
+        if index < last:
+            box(CUTS[metal], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+def label(name, text, x, y, port=True, half=0.15):
+    box(name, x - half, y - half, x + half, y + half)
+    pin = PIN[name] if port else TEXT[name]
+    top.shapes(layout.layer(*pin)).insert(pya.DText(text, pya.DTrans(pya.DVector(snap(x), snap(y)))))
+    if port:
+        top.shapes(layout.layer(*pin)).insert(pya.DBox(snap(x) - half, snap(y) - half, snap(x) + half, snap(y) + half))
+
+
+# kit cells, one variant each
+
+cells = {}
+
+
+def pcell(name, **params):
+    key = (name, tuple(sorted(params.items())))
+    if key not in cells:
+        cells[key] = layout.create_cell(name, "SG13_dev", {k: str(v) for k, v in params.items()})
+    return cells[key]
+
+
+def extent(cell, name):
+    region = pya.Region(cell.begin_shapes_rec(layer[name]))
+    return region
+
+
+class Mos:
+    """A placed transistor. Its outer side faces the rail and carries the even stripes on a
+    metal1 bar; the odd stripes join on a metal2 strap; the gates join on a poly bar on the
+    inner side with a metal1 bar over its contacts."""
+
+    def __init__(self, spec, x, y, flip=False, tie=False, strap=None):
+        kind, w, l, ng = spec
+        cell = pcell(kind, w="%gu" % w, l="%gu" % l, ng=ng)
+        transform = pya.DTrans(pya.DTrans.M0 if flip else pya.DTrans.R0, pya.DVector(x, y))
+        top.insert(pya.DCellInstArray(cell.cell_index(), transform))
+        self.sign = -1 if flip else 1
+        self.y0 = y
+        dbu = layout.dbu
+        height = extent(cell, "activ").bbox().top * dbu
+        width = extent(cell, "activ").bbox().right * dbu
+        contacts = sorted({(p.bbox().left + p.bbox().right) // 2 * dbu for p in extent(cell, "cont").each()})
+        gates = sorted({(p.bbox().left + p.bbox().right) // 2 * dbu for p in extent(cell, "poly").each()})
+        self.height = height
+        self.left, self.right = x, x + width
+        self.stripes = [x + c for c in contacts]
+        self.gates = [x + g for g in gates]
+        even, odd = self.stripes[0::2], self.stripes[1::2]
+
+        # outer bar
+        self.bar_y = self.y(-0.47)
+        reach = self.stripes if tie else even
+        box("m1", reach[0] - 0.08, self.y(-0.6), reach[-1] + 0.08, self.y(-0.34))
+        for sx in reach:
+            box("m1", sx - 0.08, self.y(-0.6), sx + 0.08, self.y(0.1))
+
+        # odd strap
+        self.strap_y = self.y(height / 2 if strap is None else strap)
+        if not tie:
+            box("m2", odd[0] - 0.2, self.strap_y - 0.2, odd[-1] + 0.2, self.strap_y + 0.2)
+            for sx in odd:
+                via(sx, self.strap_y, "m1", "m2")
+
+        # gate bar
+        half = max(l / 2, 0.15)
+        box("poly", self.gates[0] - half, self.y(height + 0.1), self.gates[-1] + half, self.y(height + 0.48))
+        for gx in self.gates:
+            box("cont", gx - 0.08, self.y(height + 0.25), gx + 0.08, self.y(height + 0.41))
+        self.gate_y = self.y(height + 0.33)
+        box("m1", self.gates[0] - 0.2, self.y(height + 0.2), self.gates[-1] + 0.2, self.y(height + 0.46))
+        self.even, self.odd = even, odd
+
+    def y(self, local):
+        return self.y0 + self.sign * local
+
+    def to_rail(self, rail_edge):
+        box("m1", self.stripes[0] - 0.08, self.y(-0.34), self.stripes[-1] + 0.08, rail_edge)
+
+    def bar_to(self, x):
+        hwire("m1", self.stripes[0], x, self.bar_y, 0.26)
+
+    def strap_to(self, x):
+        hwire("m2", self.odd[0], x, self.strap_y, 0.4)
+
+    def gate_to(self, x):
+        hwire("m1", self.gates[0], x, self.gate_y, 0.26)
+
+
+# floorplan
+
+PITCH = 30.0
+GAP = 1.6
+COLUMNS = [0.81, 2.85, 1.32, 3.06, 3.06, 1.32, 1.32, 2.34]
+column_x = [sum(COLUMNS[:i]) + i * GAP for i in range(len(COLUMNS))]
+
+
+def gap(column, track):
+    return column_x[column] + COLUMNS[column] + (0.45 if track == 0 else 1.15)
+
+
+Y_N = 0.0
+VSS_RAIL = (-2.0, -0.9)
+TRACK = {name: 4.3 + 0.7 * i for i, name in enumerate(["tap", "mid", "vctrl", "vmirror", "trim0", "trim1", "trim2"])}
+Y_P = 15.8
+VDD_RAIL = (Y_P + 0.9, Y_P + 2.3)
+CAP_TRACK = [VDD_RAIL[1] + 1.4 + 0.7 * i for i in range(3)]
+Y_CAP = CAP_TRACK[-1] + 1.0
+CAP_X = [1.5, 10.5, 17.0]
+TAP_X = gap(2, 0)
+
+Y_STACK_N = VSS_RAIL[0] - 0.9
+PAD_BUS = (-8.0, -6.0)
+Y_STACK_P = -11.3
+STACK_VDD = (Y_STACK_P - 2.3, Y_STACK_P - 0.9)
+EDGE_X = gap(1, 0)
+EDGE_BOTTOM = -9.9
+
+
+def rail(y_range, x1, x2, taps, kind):
+    box("m1", x1, y_range[0], x2, y_range[1])
+    box("m2", x1, y_range[0] + 0.1, x2, y_range[1] - 0.1)
+    middle = (y_range[0] + y_range[1]) / 2
+    x = x1 + 0.6
+    while x < x2 - 0.6:
+        box("via1", x - 0.095, middle - 0.095, x + 0.095, middle + 0.095)
+        x += 1.2
+    for tx in taps:
+        if kind == "ptap1":
+            cell = pcell("ptap1", w="0.78u", l="0.78u")
+            top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DVector(snap(tx - 0.39), snap(middle - 0.39)))))
+        else:
+            cell = pcell("ntap1", w="1u", l="1u")
+            top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DVector(snap(tx - 0.5), snap(middle - 0.5)))))
+
+
+def stage_slice(x0, buffer_kind):
+    """One delay stage with the tap buffer on its input."""
+    X = [x0 + cx for cx in column_x]
+    G = lambda column, track: x0 + gap(column, track)
+
+    # inverter
+    mn = Mos(STAGE["mn"], X[2], Y_N)
+    mp = Mos(STAGE["mp"], X[2], Y_P, flip=True)
+    mn.to_rail(VSS_RAIL[1])
+    mp.to_rail(VDD_RAIL[0])
+    vwire("m1", mn.gates[0], mn.gate_y, mp.gate_y, 0.26)
+    via(mn.gates[0], TRACK["tap"], "m1", "m2")
+    out_x = G(2, 0)
+    mn.strap_to(out_x)
+    mp.strap_to(out_x)
+    vwire("m3", out_x, mn.strap_y, Y_CAP + 3.0)
+    via(out_x, mn.strap_y, "m2", "m3")
+    via(out_x, mp.strap_y, "m2", "m3")
+    via(out_x, TRACK["tap"], "m2", "m3")
+    hwire("m2", out_x, mn.gates[0] + PITCH, TRACK["tap"])
+
+    # rising-edge branch
+    passgate = Mos(STAGE["pass"], X[3], Y_N)
+    moscap = Mos(STAGE["moscap"], X[3], Y_P, flip=True, tie=True)
+    moscap.to_rail(VDD_RAIL[0])
+    cnode_x = G(2, 1)
+    passgate.bar_to(cnode_x)
+    moscap.gate_to(cnode_x)
+    via(cnode_x, passgate.bar_y, "m1", "m3")
+    via(cnode_x, moscap.gate_y, "m1", "m3")
+    vwire("m3", cnode_x, passgate.bar_y, moscap.gate_y)
+    vwire("m1", passgate.gates[0], passgate.gate_y, TRACK["vctrl"], 0.26)
+    via(passgate.gates[0], TRACK["vctrl"], "m1", "m4")
+
+    # falling-edge branch
+    mirrorcap = Mos(STAGE["mirrorcap"], X[4], Y_N, tie=True)
+    mirror = Mos(STAGE["mirror"], X[4], Y_P, flip=True)
+    mirrorcap.to_rail(VSS_RAIL[1])
+    node_x = G(3, 1)
+    branch_x = G(3, 0)
+    mirror.bar_to(node_x)
+    mirrorcap.gate_to(node_x)
+    via(node_x, mirror.bar_y, "m1", "m3")
+    via(node_x, mirrorcap.gate_y, "m1", "m3")
+    vwire("m3", node_x, mirror.bar_y, mirrorcap.gate_y)
+    passgate.strap_to(branch_x)
+    mirror.strap_to(branch_x)
+    via(branch_x, passgate.strap_y, "m2", "m3")
+    via(branch_x, mirror.strap_y, "m2", "m3")
+    via(branch_x, TRACK["tap"], "m2", "m3")
+    vwire("m3", branch_x, passgate.strap_y, mirror.strap_y)
+    vwire("m1", mirror.gates[0], mirror.gate_y, TRACK["vmirror"], 0.26)
+    via(mirror.gates[0], TRACK["vmirror"], "m1", "m4")
+
+    # trim switches and their capacitors
+    for bit in range(3):
+        switch = Mos(STAGE["s%d" % bit], X[5 + bit], Y_N)
+        switch.to_rail(VSS_RAIL[1])
+        vwire("m1", switch.gates[0], switch.gate_y, TRACK["trim%d" % bit], 0.26)
+        via(switch.gates[0], TRACK["trim%d" % bit], "m1", "m4")
+        riser = G(5 + bit, 0)
+        switch.strap_to(riser)
+        via(riser, switch.strap_y, "m2", "m3")
+        vwire("m3", riser, switch.strap_y, CAP_TRACK[bit])
+        via(riser, CAP_TRACK[bit], "m3", "m4")
+        plate_x = x0 + CAP_X[bit] + 2.0
+        hwire("m4", riser, plate_x, CAP_TRACK[bit])
+        via(plate_x, CAP_TRACK[bit], "m3", "m4")
+        vwire("m3", plate_x, CAP_TRACK[bit], Y_CAP + 0.3)
+        via(plate_x, Y_CAP + 0.3, "m3", "m5")
+        w, l = TRIM_CAPS[bit]
+        cap = pcell("cmim", w="%gu" % w, l="%gu" % l)
+        top.insert(pya.DCellInstArray(cap.cell_index(), pya.DTrans(pya.DVector(snap(x0 + CAP_X[bit] + 0.6), snap(Y_CAP + 0.6)))))
+
+    # top plates
+    strap = (Y_CAP + 1.6, Y_CAP + 3.6)
+    box("tm1", x0 + CAP_X[0] + 1.0, strap[0], x0 + CAP_X[2] + 8.6, strap[1])
+    box("topvia1", out_x - 0.21, Y_CAP + 2.6 - 0.21, out_x + 0.21, Y_CAP + 2.6 + 0.21)
+    box("m5", out_x - 0.31, Y_CAP + 2.6 - 0.31, out_x + 0.31, Y_CAP + 2.6 + 0.31)
+    via(out_x, Y_CAP + 2.6, "m3", "m5")
+
+    # tap buffer
+    if buffer_kind is None:
+        return
+    sizes = BUFFER[buffer_kind]
+    first_n = Mos(sizes["first_n"], X[0], Y_N)
+    first_p = Mos(sizes["first_p"], X[0], Y_P, flip=True)
+    first_n.to_rail(VSS_RAIL[1])
+    first_p.to_rail(VDD_RAIL[0])
+    vwire("m1", first_n.gates[0], first_n.gate_y, first_p.gate_y, 0.26)
+    via(first_n.gates[0], TRACK["tap"], "m1", "m2")
+    mid_x = G(0, 0)
+    first_n.strap_to(mid_x)
+    first_p.strap_to(mid_x)
+    via(mid_x, first_n.strap_y, "m2", "m3")
+    via(mid_x, first_p.strap_y, "m2", "m3")
+    vwire("m3", mid_x, first_n.strap_y, first_p.strap_y)
+    second_n = Mos(sizes["second_n"], X[1], Y_N)
+    second_p = Mos(sizes["second_p"], X[1], Y_P, flip=True)
+    second_n.to_rail(VSS_RAIL[1])
+    second_p.to_rail(VDD_RAIL[0])
+    vwire("m1", second_n.gates[0], second_n.gate_y, second_p.gate_y, 0.26)
+    via(mid_x, TRACK["mid"], "m2", "m3")
+    via(second_n.gates[0], TRACK["mid"], "m1", "m2")
+    hwire("m2", mid_x, second_n.gates[0], TRACK["mid"])
+    edge_x = G(1, 0)
+    second_n.strap_to(edge_x)
+    second_p.strap_to(edge_x)
+    via(edge_x, second_n.strap_y, "m2", "m3")
+    via(edge_x, second_p.strap_y, "m2", "m3")
+    vwire("m3", edge_x, EDGE_BOTTOM, second_p.strap_y)
+
+
+def buses(x1, x2):
+    for name in ["vctrl", "vmirror", "trim0", "trim1", "trim2"]:
+        hwire("m4", x1, x2, TRACK[name])
+
+
+def stack(index, spec, x_early, x_late):
+    """One combining stack between the edges of its two taps: the early device at the pad,
+    the late one at the rail."""
+    kind, w, l, ng = spec
+    nmos = kind == "nmos"
+    y = Y_STACK_N if nmos else Y_STACK_P
+    rail_edge = VSS_RAIL[0] if nmos else STACK_VDD[1]
+    width = ng * (l + 0.38) + 0.3
+    early = Mos(spec, x_early + STACK_MARGIN, y, flip=nmos)
+    late = Mos(spec, x_late - STACK_MARGIN - width, y, flip=nmos)
+    late.to_rail(rail_edge)
+
+    # series node
+    middle_x = late.left - 0.8
+    early.bar_to(middle_x)
+    via(middle_x, early.bar_y, "m1", "m2")
+    vwire("m2", middle_x, early.bar_y, late.strap_y, 0.4)
+    late.strap_to(middle_x)
+
+    # inputs
+    early.gate_to(x_early)
+    late.gate_to(x_late)
+    via(x_early, early.gate_y, "m1", "m3")
+    via(x_late, late.gate_y, "m1", "m3")
+
+    # pad
+    pad_y = PAD_BUS[1] - 0.3 if nmos else PAD_BUS[0] + 0.3
+    for sx in early.odd:
+        via(sx, early.strap_y, "m2", "m3")
+        vwire("m3", sx, early.strap_y, pad_y)
+        via(sx, pad_y, "m3", "m4")
+
+
+def mirror_bias(x0):
+    follower = Mos(BIAS["follower"], x0, Y_N)
+    diode = Mos(BIAS["diode"], follower.right + 1.6, Y_N)
+    sink = Mos(BIAS["sink"], diode.right + 1.6, Y_N)
+    diode.to_rail(VSS_RAIL[1])
+    sink.to_rail(VSS_RAIL[1])
+
+    # follower, drain on vdd
+    vwire("m1", follower.gates[0], follower.gate_y, TRACK["vctrl"], 0.26)
+    via(follower.gates[0], TRACK["vctrl"], "m1", "m4")
+    drain_x = follower.odd[0]
+    via(drain_x, follower.strap_y, "m2", "m3")
+    vwire("m3", drain_x, follower.strap_y, sum(VDD_RAIL) / 2)
+    via(drain_x, sum(VDD_RAIL) / 2, "m1", "m3")
+
+    # source node
+    source_x = follower.right + 0.8
+    follower.bar_to(source_x)
+    via(source_x, follower.bar_y, "m1", "m2")
+    vwire("m2", source_x, follower.bar_y, diode.strap_y, 0.4)
+    diode.strap_to(source_x)
+    gate_x = diode.right + 0.8
+    diode.strap_to(gate_x)
+    vwire("m2", gate_x, diode.strap_y, diode.gate_y, 0.4)
+    via(gate_x, diode.gate_y, "m1", "m2")
+    diode.gate_to(gate_x)
+    sink.gate_to(gate_x)
+
+    # vmirror
+    sink_x = sink.right + 0.8
+    sink.strap_to(sink_x)
+    via(sink_x, sink.strap_y, "m2", "m3")
+    vwire("m3", sink_x, sink.strap_y, TRACK["vmirror"])
+    via(sink_x, TRACK["vmirror"], "m3", "m4")
+    decap = Mos(BIAS["decap"], x0, Y_P, flip=True, tie=True)
+    load = Mos(BIAS["load"], decap.right + 1.6, Y_P, flip=True)
+    decap.to_rail(VDD_RAIL[0])
+    load.to_rail(VDD_RAIL[0])
+    load_x = load.right + 0.8
+    load.strap_to(load_x)
+    vwire("m2", load_x, load.strap_y, load.gate_y, 0.4)
+    via(load_x, load.gate_y, "m1", "m2")
+    load.gate_to(load_x)
+    decap_x = decap.right + 0.8
+    decap.gate_to(decap_x)
+    load.gate_to(decap_x)
+    via(decap_x, decap.gate_y, "m1", "m3")
+    via(decap_x, load.gate_y, "m1", "m3")
+    vwire("m3", decap_x, TRACK["vmirror"], load.gate_y)
+    via(decap_x, TRACK["vmirror"], "m3", "m4")
+    return sink_x
+
+
+STACK_MARGIN = 1.0
+SLICES = len(BUFFER_KINDS)
+
+if TARGET == "sci_stage":
+    stage_slice(0.0, None)
+    rail(VSS_RAIL, -2.0, PITCH, [x * 5.0 + 1.0 for x in range(6)], "ptap1")
+    rail(VDD_RAIL, -2.0, PITCH, [x * 10.0 + 3.0 for x in range(3)], "ntap1")
+    box("nwell", -2.0, Y_P - 6.7, PITCH, VDD_RAIL[1] + 1.3)
+    buses(-2.0, PITCH)
+    label("m2", "in", -1.5, TRACK["tap"])
+    hwire("m2", -1.5, column_x[2] + 0.4, TRACK["tap"])
+    label("m2", "out", PITCH - 1.0, TRACK["tap"])
+    for name in ["vctrl", "vmirror", "trim0", "trim1", "trim2"]:
+        label("m4", name, -1.5, TRACK[name])
+    label("m1", "vss", -1.5, sum(VSS_RAIL) / 2)
+    label("m1", "vdd", -1.5, sum(VDD_RAIL) / 2)
+else:
+    # delay line, one slice per stage, the dummy last
+    for k, kind in enumerate(BUFFER_KINDS):
+        stage_slice(k * PITCH, kind)
+        label("m2", "t%d" % (k + 1) if k + 1 < SLICES else "tail", k * PITCH + TAP_X + 1.0, TRACK["tap"], port=False)
+    t0_x = TAP_X - PITCH
+    hwire("m2", t0_x, column_x[2] + 0.405, TRACK["tap"])
+    label("m2", "t0", t0_x, TRACK["tap"])
+
+    # stacks between the edges of their taps
+    for j, spec in enumerate(STACKS):
+        stack(j, spec, j * PITCH + EDGE_X, (j + 1) * PITCH + EDGE_X)
+    box("m4", EDGE_X, PAD_BUS[0], (SLICES - 1) * PITCH + EDGE_X, PAD_BUS[1])
+    label("m4", "pad", EDGE_X + 0.5 * PITCH, sum(PAD_BUS) / 2)
+
+    right = mirror_bias(SLICES * PITCH + 1.0) + 3.0
+    left = -4.0
+
+    # supplies, with the wells and substrate tied along every rail
+    rail(VSS_RAIL, left, right, [left + 1.0 + 5.0 * i for i in range(int((right - left - 2.0) / 5.0) + 1)], "ptap1")
+    rail(VDD_RAIL, left, right, [left + 2.0 + 10.0 * i for i in range(int((right - left - 4.0) / 10.0) + 1)], "ntap1")
+    rail(STACK_VDD, left, right, [left + 2.0 + 10.0 * i for i in range(int((right - left - 4.0) / 10.0) + 1)], "ntap1")
+    box("nwell", left, Y_P - 6.7, right, VDD_RAIL[1] + 1.3)
+    box("nwell", left, STACK_VDD[0] - 1.3, right, Y_STACK_P + 2.34 + 0.5)
+    for x in (left + 1.0, right - 1.0):
+        box("m3", x - 0.8, STACK_VDD[0] + 0.1, x + 0.8, VDD_RAIL[1] - 0.1)
+        for y_range in (STACK_VDD, VDD_RAIL):
+            for dx in (-0.4, 0.4):
+                via(x + dx, sum(y_range) / 2, "m2", "m3")
+    label("m1", "vss", left + 0.5, sum(VSS_RAIL) / 2)
+    label("m1", "vdd", left + 3.0, sum(VDD_RAIL) / 2)
+
+    # control buses
+    buses(left, right)
+    for name in ["vctrl", "trim0", "trim1", "trim2"]:
+        label("m4", name, left + 0.5, TRACK[name])
+    for i, name in enumerate(["drive0", "drive1"]):
+        y = TRACK["trim2"] + 0.7 * (i + 1)
+        hwire("m4", left, left + 2.0, y)
+        label("m4", name, left + 0.5, y)
+
+layout.write(OUTPUT)
