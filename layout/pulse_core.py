@@ -188,14 +188,15 @@ class Mos:
 
 # floorplan
 
-PITCH = 30.0
-GAP = 1.6
+PITCH = 32.0
 COLUMNS = [0.81, 2.85, 1.32, 3.06, 3.06, 1.32, 1.32, 2.34]
-column_x = [sum(COLUMNS[:i]) + i * GAP for i in range(len(COLUMNS))]
+# wide gaps keep the tap risers apart from the pass-gate nodes beside them
+GAPS = [1.6, 1.6, 3.0, 3.0, 1.6, 1.6, 1.6]
+column_x = [sum(COLUMNS[:i]) + sum(GAPS[:i]) for i in range(len(COLUMNS))]
 
 
 def gap(column, track):
-    return column_x[column] + COLUMNS[column] + (0.45 if track == 0 else 1.15)
+    return column_x[column] + COLUMNS[column] + (0.45 if track == 0 else GAPS[column] - 0.45)
 
 
 Y_N = 0.0
