@@ -203,6 +203,8 @@ Y_N = 0.0
 VSS_RAIL = (-2.0, -0.9)
 TRACK = {name: 4.3 + 0.7 * i for i, name in enumerate(["tap", "mid", "vctrl", "vmirror", "trim0", "trim1", "trim2"])}
 Y_P = 15.8
+N_GATES = Y_N + 3.3
+P_GATES = Y_P - 6.275
 VDD_RAIL = (Y_P + 0.9, Y_P + 2.3)
 CAP_TRACK = [VDD_RAIL[1] + 1.4 + 0.7 * i for i in range(3)]
 Y_CAP = CAP_TRACK[-1] + 1.0
@@ -234,14 +236,29 @@ def rail(y_range, x1, x2, taps, kind):
             top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DVector(snap(tx - 0.5), snap(middle - 0.5)))))
 
 
+def finger(spec):
+    kind, w, l, ng = spec
+    return int(w / ng / 0.005 + 1e-6) * 0.005
+
+
+# the slice's devices line up at their gates, so every gate bar of a row sits at one height
+# and the tap's gate risers have the same length in both buffer variants
+def lower(spec, x, tie=False):
+    return Mos(spec, x, N_GATES - finger(spec), tie=tie)
+
+
+def upper(spec, x, tie=False):
+    return Mos(spec, x, P_GATES + finger(spec), flip=True, tie=tie)
+
+
 def stage_slice(x0, buffer_kind):
     """One delay stage with the tap buffer on its input."""
     X = [x0 + cx for cx in column_x]
     G = lambda column, track: x0 + gap(column, track)
 
     # inverter
-    mn = Mos(STAGE["mn"], X[2], Y_N)
-    mp = Mos(STAGE["mp"], X[2], Y_P, flip=True)
+    mn = lower(STAGE["mn"], X[2])
+    mp = upper(STAGE["mp"], X[2])
     mn.to_rail(VSS_RAIL[1])
     mp.to_rail(VDD_RAIL[0])
     vwire("m1", mn.gates[0], mn.gate_y, mp.gate_y, 0.26)
@@ -256,8 +273,8 @@ def stage_slice(x0, buffer_kind):
     hwire("m2", out_x, mn.gates[0] + PITCH, TRACK["tap"])
 
     # rising-edge branch
-    passgate = Mos(STAGE["pass"], X[3], Y_N)
-    moscap = Mos(STAGE["moscap"], X[3], Y_P, flip=True, tie=True)
+    passgate = lower(STAGE["pass"], X[3])
+    moscap = upper(STAGE["moscap"], X[3], tie=True)
     moscap.to_rail(VDD_RAIL[0])
     cnode_x = G(2, 1)
     passgate.bar_to(cnode_x)
@@ -269,8 +286,8 @@ def stage_slice(x0, buffer_kind):
     via(passgate.gates[0], TRACK["vctrl"], "m1", "m4")
 
     # falling-edge branch
-    mirrorcap = Mos(STAGE["mirrorcap"], X[4], Y_N, tie=True)
-    mirror = Mos(STAGE["mirror"], X[4], Y_P, flip=True)
+    mirrorcap = lower(STAGE["mirrorcap"], X[4], tie=True)
+    mirror = upper(STAGE["mirror"], X[4])
     mirrorcap.to_rail(VSS_RAIL[1])
     node_x = G(3, 1)
     branch_x = G(3, 0)
@@ -290,7 +307,7 @@ def stage_slice(x0, buffer_kind):
 
     # trim switches and their capacitors
     for bit in range(3):
-        switch = Mos(STAGE["s%d" % bit], X[5 + bit], Y_N)
+        switch = lower(STAGE["s%d" % bit], X[5 + bit])
         switch.to_rail(VSS_RAIL[1])
         vwire("m1", switch.gates[0], switch.gate_y, TRACK["trim%d" % bit], 0.26)
         via(switch.gates[0], TRACK["trim%d" % bit], "m1", "m4")
@@ -309,8 +326,9 @@ def stage_slice(x0, buffer_kind):
         top.insert(pya.DCellInstArray(cap.cell_index(), pya.DTrans(pya.DVector(snap(x0 + CAP_X[bit] + 0.6), snap(Y_CAP + 0.6)))))
 
     # top plates
-    strap = (Y_CAP + 1.6, Y_CAP + 3.6)
-    box("tm1", x0 + CAP_X[0] + 1.0, strap[0], x0 + CAP_X[2] + 8.6, strap[1])
+    plates = [(x0 + CAP_X[bit] + 0.86, x0 + CAP_X[bit] + 0.34 + TRIM_CAPS[bit][0]) for bit in range(3)]
+    box("tm1", plates[0][1] - 0.5, Y_CAP + 1.78, plates[1][0] + 0.5, Y_CAP + 3.42)
+    box("tm1", plates[1][1] - 0.5, Y_CAP + 1.78, plates[2][0] + 0.5, Y_CAP + 3.42)
     box("topvia1", out_x - 0.21, Y_CAP + 2.6 - 0.21, out_x + 0.21, Y_CAP + 2.6 + 0.21)
     box("m5", out_x - 0.31, Y_CAP + 2.6 - 0.31, out_x + 0.31, Y_CAP + 2.6 + 0.31)
     via(out_x, Y_CAP + 2.6, "m3", "m5")
@@ -319,8 +337,8 @@ def stage_slice(x0, buffer_kind):
     if buffer_kind is None:
         return
     sizes = BUFFER[buffer_kind]
-    first_n = Mos(sizes["first_n"], X[0], Y_N)
-    first_p = Mos(sizes["first_p"], X[0], Y_P, flip=True)
+    first_n = lower(sizes["first_n"], X[0])
+    first_p = upper(sizes["first_p"], X[0])
     first_n.to_rail(VSS_RAIL[1])
     first_p.to_rail(VDD_RAIL[0])
     vwire("m1", first_n.gates[0], first_n.gate_y, first_p.gate_y, 0.26)
@@ -331,8 +349,8 @@ def stage_slice(x0, buffer_kind):
     via(mid_x, first_n.strap_y, "m2", "m3")
     via(mid_x, first_p.strap_y, "m2", "m3")
     vwire("m3", mid_x, first_n.strap_y, first_p.strap_y)
-    second_n = Mos(sizes["second_n"], X[1], Y_N)
-    second_p = Mos(sizes["second_p"], X[1], Y_P, flip=True)
+    second_n = lower(sizes["second_n"], X[1])
+    second_p = upper(sizes["second_p"], X[1])
     second_n.to_rail(VSS_RAIL[1])
     second_p.to_rail(VDD_RAIL[0])
     vwire("m1", second_n.gates[0], second_n.gate_y, second_p.gate_y, 0.26)

@@ -44,29 +44,4 @@ xnor1 e1 e2 pad vdd vss comb_nor_30
 xnor3 e3 e4 pad vdd vss comb_nor_95
 xnor5 e5 e6 pad vdd vss comb_nor_64
 xnor7 e7 e8 pad vdd vss comb_nor_09
-
-* tap wiring
-xwire1 t1 vss cparasitic c=3f
-xwire2 t2 vss cparasitic c=3f
-xwire3 t3 vss cparasitic c=3f
-xwire4 t4 vss cparasitic c=3f
-xwire5 t5 vss cparasitic c=3f
-xwire6 t6 vss cparasitic c=3f
-xwire7 t7 vss cparasitic c=3f
-xwire8 t8 vss cparasitic c=3f
-
-* routes to the stacks
-xroute0 e0 vss cparasitic c=5f
-xroute1 e1 vss cparasitic c=5f
-xroute2 e2 vss cparasitic c=5f
-xroute3 e3 vss cparasitic c=5f
-xroute4 e4 vss cparasitic c=5f
-xroute5 e5 vss cparasitic c=5f
-xroute6 e6 vss cparasitic c=5f
-xroute7 e7 vss cparasitic c=5f
-xroute8 e8 vss cparasitic c=5f
-
-* pad route over the eight stacks
-xpadwire pad vss cparasitic c=10f
-
 .ends
