@@ -10,9 +10,8 @@ xp y a vdd vdd sg13_lv_pmos w=2.8u l=0.13u ng=1
 .ends clock_rx_input
 
 .subckt clock_rx_output a y vdd vss
-* wn 3u, wp 6u: copy of the delay stage inverter
-xn y a vss vss sg13_lv_nmos w=3u l=0.13u ng=1
-xp y a vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1
-* 25 fF stands in for the pass gate and mos capacitor of a stage output, so t0 gets the same edge
-xload y vss cap_cmim w=4.08u l=4.08u
+* t0 carries no tuning load, so this inverter is weaker than a stage's to give t0 the edge of a
+* tap at the channel 9 codes; stages 1 and 2 still run 4 to 6 ps fast at code 1 at tt
+xn y a vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1
+xp y a vdd vdd sg13_lv_pmos w=4.75u l=0.13u ng=1 $ 1.9 times xn, as in sci_stage
 .ends clock_rx_output

@@ -1,14 +1,20 @@
 .subckt mirror_bias vctrl vmirror vdd vss
 
-* vctrl to current
-xfollower vdd vctrl source vss sg13_lv_nmos w=0.15u l=40u $ long, so the bias draws under 0.7 uA at every corner
-xdiode source source vss vss sg13_lv_nmos w=1.5u l=10u $ adds one long-channel vt, which lifts vmirror to vdd - vctrl at tt
+* vctrl - vtn, on a replica of one pass gate finger
+xreplica_n top vctrl level vss sg13_lv_nmos w=1.5u l=0.13u $ one finger of xpass, so it carries the pass gate's threshold and body effect
+xsense level vss vss rhigh w=0.5u l=18.5u b=15 $ about 1 meg: under 0.7 uA at vctrl 1.1 V
 
-* current to vdd - vctrl
-xsink vmirror source vss vss sg13_lv_nmos w=1.5u l=10u $ copy of xdiode
-xload vmirror vmirror vdd vdd sg13_lv_pmos w=0.15u l=20u $ sets the slope of vmirror near -1 over vctrl 0.6 to 1.1 v at tt
+* the same current, turned to a sink
+xtop top top vdd vdd sg13_lv_pmos w=4u l=2u $ wide and long: under 0.4 V drop keeps xreplica_n saturated at vctrl 1.1 V and 1.08 V
+xcopy sink top vdd vdd sg13_lv_pmos w=4u l=2u $ copy of xtop
+xsink_diode sink sink vss vss sg13_lv_nmos w=2u l=2u
+xsink vmirror sink vss vss sg13_lv_nmos w=2u l=2u $ copy of xsink_diode
 
-* the pmos pass gate kicks this high-impedance node on every edge
+* vdd - (vctrl - vtn) - |vtp|, on a replica of one mirror pass gate finger
+xreflect vdd reflected vss rhigh w=0.5u l=18.5u b=15 $ matched to xsense, so reflected sits at vdd - level
+xreplica_p reflected vmirror vmirror vdd sg13_lv_pmos w=4u l=0.13u $ one finger of xmirror, body on vdd as there
+
+* the pmos pass gates kick this high-impedance node on every edge
 xdecap vdd vmirror vdd vdd sg13_lv_pmos w=8u l=1u ng=2 $ about 80 ff, enough to hold vmirror through an edge
 
 .ends

@@ -17,7 +17,7 @@ xstage7 t6 t7 vctrl vmirror trim0 trim1 trim2 vdd vss sci_stage
 xstage8 t7 t8 vctrl vmirror trim0 trim1 trim2 vdd vss sci_stage
 
 * t8 sees the same next stage as every other tap
-xstage9 t8 tail vctrl vmirror trim0 trim1 trim2 vdd vss sci_stage
+xdummy t8 tail vdd vss sci_stage_input
 
 * one bias for every mirror branch
 xbias vctrl vmirror vdd vss mirror_bias

@@ -1,26 +1,32 @@
 .subckt sci_stage in out vctrl vmirror trim0 trim1 trim2 vdd vss
 
 * inverter
-xmn out in vss vss sg13_lv_nmos w=6.6u l=0.13u ng=2 $ code 0 reaches channel 9 at ss with both tuning branches on out
-xmp out in vdd vdd sg13_lv_pmos w=12.55u l=0.13u ng=2 $ balances rise and fall at tt from code 0 to 7
+xmn out in vss vss sg13_lv_nmos w=4.94u l=0.13u ng=2 $ code 0 stays about 8 % faster than channel 9 needs at ss 85 c; power at tt scales with this width
+xmp out in vdd vdd sg13_lv_pmos w=9.42u l=0.13u ng=2 $ 1.9 times xmn balances rise and fall at tt
 
 * fine tuning, rising edge
-xpass out vctrl cnode vss sg13_lv_nmos w=3u l=0.13u ng=2 $ charges the mos cap within a rising edge
-xmoscap vdd cnode vdd vdd sg13_lv_pmos w=4u l=1u ng=2 $ stays inverted over the 0 to 0.7 v it sees
+xpass out vctrl cnode vss sg13_lv_nmos w=2.24u l=0.13u ng=2 $ charges the mos cap within a rising edge
+xmoscap vdd cnode vdd vdd sg13_lv_pmos w=3u l=1u ng=2 $ stays inverted over the 0 to 0.7 v it sees
 
 * fine tuning, falling edge
 * The pass gate below is the mirror image of xpass. Its gate sits near vdd - vctrl, so it loads
 * falling edges as much as xpass loads rising ones, and vctrl leaves the burst balanced.
-xmirror out vmirror mirror_node vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ about 2.7 times xpass for the weaker holes
-xmirrorcap vss mirror_node vss vss sg13_lv_nmos w=4u l=1u ng=2 $ same gate area as xmoscap
+xmirror out vmirror mirror_node vdd sg13_lv_pmos w=6u l=0.13u ng=2 $ about 2.7 times xpass for the weaker holes
+xmirrorcap vss mirror_node vss vss sg13_lv_nmos w=3u l=1u ng=2 $ same gate area as xmoscap
 
 * coarse trim
-* a 4.3u square unit is about 28 ff, sized so code 7 reaches channel 5 at ff with bcs mim
-xc0 out bottom0 cap_cmim w=4.3u l=4.3u $ one unit
-xc1 out bottom1 cap_cmim w=4.3u l=8.6u $ two units
-xc2 out bottom2 cap_cmim w=8.6u l=8.6u $ four units
-xs0 bottom0 trim0 vss vss sg13_lv_nmos w=2.25u l=0.13u ng=2 $ on resistance times unit cap under 20 ps
-xs1 bottom1 trim1 vss vss sg13_lv_nmos w=4.5u l=0.13u ng=2 $ scaled with its cap
-xs2 bottom2 trim2 vss vss sg13_lv_nmos w=9u l=0.13u ng=4 $ scaled with its cap
+* a 3.72u square unit is about 21 ff, about 10 ps a step at tt with this inverter
+xc0 out bottom0 cap_cmim w=3.72u l=3.72u $ one unit
+xc1 out bottom1 cap_cmim w=3.72u l=7.45u $ two units
+xc2 out bottom2 cap_cmim w=7.45u l=7.45u $ four units
+xs0 bottom0 trim0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ about 35 ps with its unit at tt; an off switch's drain loads code 0, and wider ones cost channel 9 at ss
+xs1 bottom1 trim1 vss vss sg13_lv_nmos w=2u l=0.13u ng=2 $ scaled with its cap
+xs2 bottom2 trim2 vss vss sg13_lv_nmos w=4u l=0.13u ng=4 $ scaled with its cap
 
+.ends
+
+.subckt sci_stage_input in out vdd vss
+* the last tap sees the next stage's input and nothing more
+xmn out in vss vss sg13_lv_nmos w=4.94u l=0.13u ng=2 $ as xmn of sci_stage
+xmp out in vdd vdd sg13_lv_pmos w=9.42u l=0.13u ng=2 $ as xmp of sci_stage
 .ends
