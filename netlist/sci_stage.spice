@@ -11,7 +11,7 @@ xmoscap vdd cnode vdd vdd sg13_lv_pmos w=3u l=1u ng=2 $ stays inverted over the 
 * fine tuning, falling edge
 * The pass gate below is the mirror image of xpass. Its gate sits near vdd - vctrl, so it loads
 * falling edges as much as xpass loads rising ones, and vctrl leaves the burst balanced.
-xmirror out vmirror mirror_node vdd sg13_lv_pmos w=6u l=0.13u ng=2 $ about 2.7 times xpass for the weaker holes
+xmirror out vmirror mirror_node vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ 3.6 times xpass balances rise and fall over vctrl at tt
 xmirrorcap vss mirror_node vss vss sg13_lv_nmos w=3u l=1u ng=2 $ same gate area as xmoscap
 
 * coarse trim
