@@ -3,17 +3,17 @@ import pya
 
 # device sizes, as in netlist/ (w, l in um)
 STAGE = {
-    "mn": ("nmos", 6.6, 0.13, 2),
-    "mp": ("pmos", 12.55, 0.13, 2),
-    "pass": ("nmos", 3.0, 0.13, 2),
-    "moscap": ("pmos", 4.0, 1.0, 2),
+    "mn": ("nmos", 4.94, 0.13, 2),
+    "mp": ("pmos", 9.42, 0.13, 2),
+    "pass": ("nmos", 2.24, 0.13, 2),
+    "moscap": ("pmos", 3.0, 1.0, 2),
     "mirror": ("pmos", 8.0, 0.13, 2),
-    "mirrorcap": ("nmos", 4.0, 1.0, 2),
-    "s0": ("nmos", 2.25, 0.13, 2),
-    "s1": ("nmos", 4.5, 0.13, 2),
-    "s2": ("nmos", 9.0, 0.13, 4),
+    "mirrorcap": ("nmos", 3.0, 1.0, 2),
+    "s0": ("nmos", 1.0, 0.13, 1),
+    "s1": ("nmos", 2.0, 0.13, 2),
+    "s2": ("nmos", 4.0, 0.13, 4),
 }
-TRIM_CAPS = [(4.3, 4.3), (4.3, 8.6), (8.6, 8.6)]
+TRIM_CAPS = [(3.72, 3.72), (3.72, 7.45), (7.45, 7.45)]
 
 BUFFER = {
     "up": {
@@ -39,13 +39,17 @@ STACKS = [
     ("pmos", 2.98, 0.13, 2),
 ]
 
+# the mirrors are drawn in fingers that fit the rows; they merge back into one device in LVS
 BIAS = {
-    "follower": ("nmos", 0.15, 40.0, 1),
-    "diode": ("nmos", 1.5, 10.0, 1),
-    "sink": ("nmos", 1.5, 10.0, 1),
-    "load": ("pmos", 0.15, 20.0, 1),
+    "replica_n": ("nmos", 1.12, 0.13, 1),
+    "top": ("pmos", 8.0, 1.0, 2),
+    "copy": ("pmos", 8.0, 1.0, 2),
+    "sink_diode": ("nmos", 8.0, 1.0, 4),
+    "sink": ("nmos", 8.0, 1.0, 4),
+    "replica_p": ("pmos", 4.0, 0.13, 1),
     "decap": ("pmos", 8.0, 1.0, 2),
 }
+BIAS_RESISTOR = (0.5, 18.5, 15)
 
 TARGET = os.environ.get("LAYOUT_CELL", "pulse_core")
 OUTPUT = os.environ.get("LAYOUT_GDS", "build/%s.gds" % TARGET)
@@ -188,11 +192,32 @@ class Mos:
 
 # floorplan
 
-PITCH = 32.0
-COLUMNS = [0.81, 2.85, 1.32, 3.06, 3.06, 1.32, 1.32, 2.34]
+def width(spec):
+    kind, w, l, ng = spec
+    return ng * (l + 0.38) + 0.3
+
+
+def finger(spec):
+    kind, w, l, ng = spec
+    return int(w / ng / 0.005 + 1e-6) * 0.005
+
+
+buffers = list(BUFFER.values())
+COLUMN_DEVICES = [
+    [b["first_n"] for b in buffers] + [b["first_p"] for b in buffers],
+    [b["second_n"] for b in buffers] + [b["second_p"] for b in buffers],
+    [STAGE["mn"], STAGE["mp"]],
+    [STAGE["pass"], STAGE["moscap"]],
+    [STAGE["mirrorcap"], STAGE["mirror"]],
+    [STAGE["s0"]], [STAGE["s1"]], [STAGE["s2"]],
+]
+COLUMNS = [max(width(spec) for spec in devices) for devices in COLUMN_DEVICES]
 # wide gaps keep the tap risers apart from the pass-gate nodes beside them
-GAPS = [1.6, 1.6, 3.0, 3.0, 1.6, 1.6, 1.6]
+GAPS = [1.0, 1.0, 2.0, 2.0, 1.0, 1.0, 1.0, 1.0]
 column_x = [sum(COLUMNS[:i]) + sum(GAPS[:i]) for i in range(len(COLUMNS))]
+PITCH = round(column_x[-1] + COLUMNS[-1] + GAPS[-1] + 0.05, 1)
+TALLEST_N = max(finger(spec) for devices in COLUMN_DEVICES for spec in devices if spec[0] == "nmos")
+TALLEST_P = max(finger(spec) for devices in COLUMN_DEVICES for spec in devices if spec[0] == "pmos")
 
 
 def gap(column, track):
@@ -201,15 +226,16 @@ def gap(column, track):
 
 Y_N = 0.0
 VSS_RAIL = (-2.0, -0.9)
-TRACK = {name: 4.3 + 0.7 * i for i, name in enumerate(["tap", "mid", "vctrl", "vmirror", "trim0", "trim1", "trim2"])}
-Y_P = 15.8
-N_GATES = Y_N + 3.3
-P_GATES = Y_P - 6.275
+N_GATES = Y_N + TALLEST_N
+TRACK = {name: N_GATES + 1.0 + 0.7 * i for i, name in enumerate(["tap", "mid", "vctrl", "vmirror", "trim0", "trim1", "trim2"])}
+P_GATES = TRACK["trim2"] + 1.025
+Y_P = P_GATES + TALLEST_P
 VDD_RAIL = (Y_P + 0.9, Y_P + 2.3)
 CAP_TRACK = [VDD_RAIL[1] + 1.4 + 0.7 * i for i in range(3)]
 Y_CAP = CAP_TRACK[-1] + 1.0
-CAP_X = [1.5, 10.5, 17.0]
 TAP_X = gap(2, 0)
+plates = [w + 1.2 for w, l in TRIM_CAPS]
+CAP_X = [TAP_X - 1.5 - plates[0], TAP_X + 1.5, TAP_X + 2.5 + plates[1]]
 
 Y_STACK_N = VSS_RAIL[0] - 0.9
 PAD_BUS = (-8.0, -6.0)
@@ -236,11 +262,6 @@ def rail(y_range, x1, x2, taps, kind):
             top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DVector(snap(tx - 0.5), snap(middle - 0.5)))))
 
 
-def finger(spec):
-    kind, w, l, ng = spec
-    return int(w / ng / 0.005 + 1e-6) * 0.005
-
-
 # the slice's devices line up at their gates, so every gate bar of a row sits at one height
 # and the tap's gate risers have the same length in both buffer variants
 def lower(spec, x, tie=False):
@@ -251,10 +272,13 @@ def upper(spec, x, tie=False):
     return Mos(spec, x, P_GATES + finger(spec), flip=True, tie=tie)
 
 
-def stage_slice(x0, buffer_kind):
-    """One delay stage with the tap buffer on its input."""
+def stage_slice(x0, buffer_kind, dummy=False):
+    """One delay stage with the tap buffer on its input. The dummy keeps the stage's inverter
+    alone, so the last tap sees the load of every other tap."""
     X = [x0 + cx for cx in column_x]
     G = lambda column, track: x0 + gap(column, track)
+    if buffer_kind is not None:
+        tap_buffer(x0, buffer_kind)
 
     # inverter
     mn = lower(STAGE["mn"], X[2])
@@ -266,9 +290,12 @@ def stage_slice(x0, buffer_kind):
     out_x = G(2, 0)
     mn.strap_to(out_x)
     mp.strap_to(out_x)
-    vwire("m3", out_x, mn.strap_y, Y_CAP + 3.0)
     via(out_x, mn.strap_y, "m2", "m3")
     via(out_x, mp.strap_y, "m2", "m3")
+    if dummy:
+        vwire("m3", out_x, mn.strap_y, mp.strap_y)
+        return
+    vwire("m3", out_x, mn.strap_y, Y_CAP + 2.6)
     via(out_x, TRACK["tap"], "m2", "m3")
     hwire("m2", out_x, mn.gates[0] + PITCH, TRACK["tap"])
 
@@ -333,9 +360,11 @@ def stage_slice(x0, buffer_kind):
     box("m5", out_x - 0.31, Y_CAP + 2.6 - 0.31, out_x + 0.31, Y_CAP + 2.6 + 0.31)
     via(out_x, Y_CAP + 2.6, "m3", "m5")
 
-    # tap buffer
-    if buffer_kind is None:
-        return
+
+
+def tap_buffer(x0, buffer_kind):
+    X = [x0 + cx for cx in column_x]
+    G = lambda column, track: x0 + gap(column, track)
     sizes = BUFFER[buffer_kind]
     first_n = lower(sizes["first_n"], X[0])
     first_p = upper(sizes["first_p"], X[0])
@@ -403,57 +432,79 @@ def stack(index, spec, x_early, x_late):
         via(sx, pad_y, "m3", "m4")
 
 
+def resistor(x, y):
+    w, l, bends = BIAS_RESISTOR
+    cell = pcell("rhigh", w="%gu" % w, l="%gu" % l, b=bends)
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DVector(snap(x), snap(y)))))
+    pins = sorted(extent(cell, "m1").each(), key=lambda polygon: polygon.bbox().left)
+    return [(x + pin.bbox().center().x * layout.dbu, y + pin.bbox().center().y * layout.dbu) for pin in pins]
+
+
 def mirror_bias(x0):
-    follower = Mos(BIAS["follower"], x0, Y_N)
-    diode = Mos(BIAS["diode"], follower.right + 1.6, Y_N)
-    sink = Mos(BIAS["sink"], diode.right + 1.6, Y_N)
-    diode.to_rail(VSS_RAIL[1])
+    column = [max(width(BIAS[a]), width(BIAS[b])) for a, b in
+              [("replica_n", "top"), ("sink_diode", "copy"), ("sink", "decap"), ("replica_p", "replica_p")]]
+    # the wider third gap keeps the two resistors apart
+    x = [x0]
+    for w, space in zip(column[:-1], (1.6, 1.6, 2.6)):
+        x.append(x[-1] + w + space)
+    replica_n = lower(BIAS["replica_n"], x[0])
+    mirror_top = upper(BIAS["top"], x[0])
+    sink_diode = lower(BIAS["sink_diode"], x[1])
+    copy = upper(BIAS["copy"], x[1])
+    sink = lower(BIAS["sink"], x[2])
+    decap = upper(BIAS["decap"], x[2], tie=True)
+    replica_p = upper(BIAS["replica_p"], x[3])
+    sink_diode.to_rail(VSS_RAIL[1])
     sink.to_rail(VSS_RAIL[1])
+    for device in (mirror_top, copy, decap):
+        device.to_rail(VDD_RAIL[0])
+    track = [x[i] + column[i] + 0.45 for i in range(4)]
+    spare = [x[i] + column[i] + 1.15 for i in range(4)]
 
-    # follower, drain on vdd
-    vwire("m1", follower.gates[0], follower.gate_y, TRACK["vctrl"], 0.26)
-    via(follower.gates[0], TRACK["vctrl"], "m1", "m4")
-    drain_x = follower.odd[0]
-    via(drain_x, follower.strap_y, "m2", "m3")
-    vwire("m3", drain_x, follower.strap_y, sum(VDD_RAIL) / 2)
-    via(drain_x, sum(VDD_RAIL) / 2, "m1", "m3")
+    # replica of one pass gate finger
+    vwire("m1", replica_n.gates[0], replica_n.gate_y, TRACK["vctrl"], 0.26)
+    via(replica_n.gates[0], TRACK["vctrl"], "m1", "m4")
 
-    # source node
-    source_x = follower.right + 0.8
-    follower.bar_to(source_x)
-    via(source_x, follower.bar_y, "m1", "m2")
-    vwire("m2", source_x, follower.bar_y, diode.strap_y, 0.4)
-    diode.strap_to(source_x)
-    gate_x = diode.right + 0.8
-    diode.strap_to(gate_x)
-    vwire("m2", gate_x, diode.strap_y, diode.gate_y, 0.4)
-    via(gate_x, diode.gate_y, "m1", "m2")
-    diode.gate_to(gate_x)
-    sink.gate_to(gate_x)
+    # its current, mirrored into the sink
+    for n_side, p_side, riser in ((replica_n, mirror_top, track[0]), (sink_diode, copy, track[1])):
+        n_side.strap_to(riser)
+        p_side.strap_to(riser)
+        via(riser, n_side.strap_y, "m2", "m3")
+        via(riser, p_side.strap_y, "m2", "m3")
+        vwire("m3", riser, n_side.strap_y, p_side.strap_y)
+    mirror_top.gate_to(copy.gates[0])
+    via(track[0], mirror_top.gate_y, "m1", "m3")
+    sink_diode.gate_to(sink.gates[0])
+    via(track[1], sink_diode.gate_y, "m1", "m3")
 
-    # vmirror
-    sink_x = sink.right + 0.8
-    sink.strap_to(sink_x)
-    via(sink_x, sink.strap_y, "m2", "m3")
-    vwire("m3", sink_x, sink.strap_y, TRACK["vmirror"])
-    via(sink_x, TRACK["vmirror"], "m3", "m4")
-    decap = Mos(BIAS["decap"], x0, Y_P, flip=True, tie=True)
-    load = Mos(BIAS["load"], decap.right + 1.6, Y_P, flip=True)
-    decap.to_rail(VDD_RAIL[0])
-    load.to_rail(VDD_RAIL[0])
-    load_x = load.right + 0.8
-    load.strap_to(load_x)
-    vwire("m2", load_x, load.strap_y, load.gate_y, 0.4)
-    via(load_x, load.gate_y, "m1", "m2")
-    load.gate_to(load_x)
-    decap_x = decap.right + 0.8
-    decap.gate_to(decap_x)
-    load.gate_to(decap_x)
-    via(decap_x, decap.gate_y, "m1", "m3")
-    via(decap_x, load.gate_y, "m1", "m3")
-    vwire("m3", decap_x, TRACK["vmirror"], load.gate_y)
-    via(decap_x, TRACK["vmirror"], "m3", "m4")
-    return sink_x
+    # vmirror, from the sink and the mirror pass gate replica
+    sink.strap_to(track[2])
+    replica_p.strap_to(track[2])
+    via(track[2], sink.strap_y, "m2", "m3")
+    via(track[2], replica_p.strap_y, "m2", "m3")
+    vwire("m3", track[2], sink.strap_y, replica_p.strap_y)
+    decap.gate_to(replica_p.gates[0])
+    via(track[2], decap.gate_y, "m1", "m3")
+    via(track[2], TRACK["vmirror"], "m3", "m4")
+
+    # the two matched resistors sit above the supply rail, out of the well
+    y = VDD_RAIL[1] + 2.95
+    level_x, reflected_x = spare[0], spare[3]
+    ground_pin, level_pin = resistor(level_x - 10.45, y)
+    supply_pin, reflected_pin = resistor(reflected_x - 10.45, y)
+    replica_n.bar_to(level_x)
+    via(level_x, replica_n.bar_y, "m1", "m3")
+    via(level_x, level_pin[1], "m1", "m3")
+    vwire("m3", level_x, replica_n.bar_y, level_pin[1])
+    replica_p.bar_to(reflected_x)
+    via(reflected_x, replica_p.bar_y, "m1", "m3")
+    via(reflected_x, reflected_pin[1], "m1", "m3")
+    vwire("m3", reflected_x, replica_p.bar_y, reflected_pin[1])
+    via(ground_pin[0], ground_pin[1], "m1", "m3")
+    vwire("m3", ground_pin[0], ground_pin[1], sum(VSS_RAIL) / 2)
+    via(ground_pin[0], sum(VSS_RAIL) / 2, "m2", "m3")
+    vwire("m1", supply_pin[0], supply_pin[1], VDD_RAIL[1] - 0.3)
+    return reflected_x
 
 
 STACK_MARGIN = 1.0
@@ -475,8 +526,9 @@ if TARGET == "sci_stage":
 else:
     # delay line, one slice per stage, the dummy last
     for k, kind in enumerate(BUFFER_KINDS):
-        stage_slice(k * PITCH, kind)
-        label("m2", "t%d" % (k + 1) if k + 1 < SLICES else "tail", k * PITCH + TAP_X + 1.0, TRACK["tap"], port=False)
+        stage_slice(k * PITCH, kind, dummy=k + 1 == SLICES)
+        if k + 1 < SLICES:
+            label("m2", "t%d" % (k + 1), k * PITCH + TAP_X + 1.0, TRACK["tap"], port=False)
     t0_x = TAP_X - PITCH
     hwire("m2", t0_x, column_x[2] + 0.405, TRACK["tap"])
     label("m2", "t0", t0_x, TRACK["tap"])
