@@ -60,7 +60,7 @@ layout.technology_name = "sg13g2"
 top = layout.create_cell(TARGET)
 
 LAYERS = {
-    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0),
     "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0),
     "via3": (49, 0), "m4": (50, 0), "via4": (66, 0), "m5": (67, 0),
     "topvia1": (125, 0), "tm1": (126, 0),
@@ -124,8 +124,7 @@ def pcell(name, **params):
 
 
 def extent(cell, name):
-    region = pya.Region(cell.begin_shapes_rec(layer[name]))
-    return region
+    return pya.Region(cell.begin_shapes_rec(layer[name]))
 
 
 class Mos:
@@ -133,7 +132,7 @@ class Mos:
     metal1 bar; the odd stripes join on a metal2 strap; the gates join on a poly bar on the
     inner side with a metal1 bar over its contacts."""
 
-    def __init__(self, spec, x, y, flip=False, tie=False, strap=None):
+    def __init__(self, spec, x, y, flip=False, tie=False):
         kind, w, l, ng = spec
         cell = pcell(kind, w="%gu" % w, l="%gu" % l, ng=ng)
         transform = pya.DTrans(pya.DTrans.M0 if flip else pya.DTrans.R0, pya.DVector(x, y))
@@ -159,7 +158,7 @@ class Mos:
             box("m1", sx - 0.08, self.y(-0.6), sx + 0.08, self.y(0.1))
 
         # odd strap
-        self.strap_y = self.y(height / 2 if strap is None else strap)
+        self.strap_y = self.y(height / 2)
         if not tie:
             box("m2", odd[0] - 0.2, self.strap_y - 0.2, odd[-1] + 0.2, self.strap_y + 0.2)
             for sx in odd:
@@ -512,8 +511,8 @@ SLICES = len(BUFFER_KINDS)
 
 if TARGET == "sci_stage":
     stage_slice(0.0, None)
-    rail(VSS_RAIL, -2.0, PITCH, [x * 5.0 + 1.0 for x in range(6)], "ptap1")
-    rail(VDD_RAIL, -2.0, PITCH, [x * 10.0 + 3.0 for x in range(3)], "ntap1")
+    rail(VSS_RAIL, -2.0, PITCH, [x * 5.0 + 1.0 for x in range(int(PITCH / 5.0))], "ptap1")
+    rail(VDD_RAIL, -2.0, PITCH, [x * 10.0 + 3.0 for x in range(int(PITCH / 10.0))], "ntap1")
     box("nwell", -2.0, Y_P - 6.7, PITCH, VDD_RAIL[1] + 1.3)
     buses(-2.0, PITCH)
     label("m2", "in", -1.5, TRACK["tap"])
