@@ -135,3 +135,59 @@ edge, while code 7 at ss needs about 1.8 ns for the eight taps, so they now run 
 bursts. On one design state the tuning bench took a burst whose spectrum peaked at dc (ff,
 code 0, vctrl 0.1 V) as a frequency of 0 Hz, which widened code 0's range and printed an overlap
 of 200 %. A code with such a burst is now taken to reach only its other end.
+
+Delay line power
+----------------
+
+The delay line drew about 135 uW of the 235 uW that the IP drew at tt on channel 9, against a
+budget of 80 uW. The figures below come from a one-period transient (16.026 ns, after one period
+of settling) of clock_rx and pulse_core with each block on its own supply source, at tt, code 1
+or 2 and the vctrl that puts the mean stage delay near 60 ps. That deck lives outside the project,
+and the burst_ch9 bench prints the whole-IP figure.
+
+1. One mirror_bias for all stages in place of one per stage: 231.0 uW in all (burst_ch9, tt).
+2. The ninth stage on t8, a full stage with trims and tuning branches, became an input replica
+   (an inverter of the stage's size with nothing on its output), and the 25 fF load in clock_rx
+   went: 213.3 uW in all, 124.9 uW in the delay line.
+3. Every device of sci_stage scaled to 0.75 (MIM units by area): 98 uW in the delay line, 187 uW
+   in all. The mean stage delay at code 0 and vctrl 0.1 V at ss and 85 C rose from 54.7 to
+   57.2 ps, which left about 5 % of margin to the 60.1 ps that channel 9 needs, because the tap
+   buffer input, the wiring and the off trim switches do not scale with the stage.
+4. The trim switches shrank to 1, 2 and 4 um, so that an off switch's drain loads the stage
+   less. Code 0 at ss and 85 C came back to 55.5 ps, and code 7 at vctrl 1.1 V at ff still gives
+   78 ps against the 74 ps that channel 5 needs. A step is now about 9 to 10 ps at tt.
+5. The mirror pass gate grew from 6 to 8 um to balance rise and fall over vctrl at tt (below),
+   which costs about 3 uW. The delay line now draws about 101 uW and the whole IP about 189 uW
+   with the first output stage, still over the 80 uW budget of the delay line.
+
+The mean stage delay of pulse_core alone was then run at every crossing, codes 0 and 7, vctrl
+0.1 and 1.1 V. Code 0 at vctrl 0.1 V is slowest at ss, 1.08 V, 85 C (56.5 ps, against 60.1 ps
+for channel 9) and code 7 at vctrl 1.1 V is fastest at ff, 1.32 V, -20 C with bcs passives
+(79.8 ps, against 74.0 ps for channel 5), so every crossing keeps both channels in reach. The
+tuning bench at ss and 85 C gives a channel 9 bracket of 5.81 % and channel 5 of 9.77 %
+(signoff sim, tuning, ss, temp 85).
+
+First stage edge
+----------------
+
+With the 25 fF load gone, t0 rose faster than any tap, so the first stage ran up to 8 ps fast at
+code 1 and the rise-fall skew that the benches print moved by about 2 ps. A weaker second
+inverter in clock_rx (2.5 and 4.75 um) gives t0 an edge close to a tap's at the channel 9
+codes. The first two stages still run 4 to 6 ps fast at code 1 at tt and slow at code 0,
+because no fixed driver matches a tap at every code.
+
+Mirror bias from replicas
+-------------------------
+
+The first mirror_bias set vmirror near vdd - vctrl through long-channel devices, whose threshold
+does not follow the 0.13 um pass gates over temperature, so its error changed sign between -20 C
+and 85 C. It now takes vctrl - Vtn from a replica of one finger of the NMOS pass gate, turns that
+into a current through a 1 Mohm rhigh, mirrors it into an equal rhigh from vdd, and drops the
+result by |Vtp| on a replica of one finger of the PMOS pass gate. Both replicas carry the pass
+gates' body effect. The bias draws under 2 uW.
+
+At ss and vctrl 1.1 V the copied current is 15 % short (0.340 against 0.402 uA), because the
+output sink sits at about 0.1 V, so vmirror sits high there and the stage's rise-fall skew grows
+from about -4 ps at vctrl 0.1 V to +1 ps (code 0) and +7 ps (code 7) at 1.1 V. At tt the skew stays
+between -4 and +2 ps over codes and vctrl. The inverters' own N to P mismatch still sets the skew
+at sf (-6 to -14 ps) and fs (+2 to +20 ps), which no bias of the tuning branches can remove.
