@@ -1,14 +1,15 @@
 import argparse
 import sys
 
-from revel import burst, ngspice, spectrum
+from revel import burst, figures, ngspice, spectrum
+
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("channel", type=int, choices=sorted(burst.CHANNELS_MHZ))
     parser.add_argument("--power", action="store_true", help="also print the average supply power")
-    channel = parser.parse_args().channel
-    power = parser.parse_args().power
+    arguments = parser.parse_args()
+    channel = arguments.channel
 
     runner = burst.Runner(centre=True)
     table = runner.seed(range(8))
@@ -20,40 +21,51 @@ def main():
         print(f"no burst figures: {reason}")
         return 0
 
+    # first burst after a stop with clk idle low, at the same code and vctrl
+    idle = runner.burst(first.code, first.vctrl, idle_low=True)
+
     resistance = runner.thevenin(first.rest)
+    burst.log(f"pad resistance {resistance / 1e3:.1f} kohm")
     settled = burst.settle(runner, first, resistance)
 
     # the settled offset moves the peak, so vctrl is trimmed again where the pad settles
-    goal = burst.CHANNELS_MHZ[channel]
     for _ in range(burst.RETRIM_ROUNDS):
-        if abs(settled.figures.fc_mhz / goal - 1) <= burst.TRIM_TOLERANCE:
+        if burst.trim_error_pct(settled, channel) <= burst.TRIM_TOLERANCE * 100:
             break
-        retrimmed = burst.trim(runner, channel, settled.code, settled.vctrl, settled.offset, first.rest)
-        if retrimmed is None:
-            burst.log(f"vctrl cannot bring the settled burst onto channel {channel}")
+        retrimmed = burst.trim(runner, channel, settled.code, settled.vctrl, settled.offset, first.rest,
+                               start=settled)
+        if retrimmed is settled:
+            burst.log(f"vctrl cannot bring the settled burst nearer to channel {channel}")
             break
         settled = burst.settle(runner, retrimmed, resistance)
-    figures = settled.figures
-    if abs(settled.extra["residual_pct"]) > burst.SETTLE_TOLERANCE:
-        burst.log(f"the pad offset search ended without balance; the settled figures are taken at "
-                  f"{settled.offset * 1e3:+.1f} mV, the nearest to balance, with {settled.extra['residual_pct']:+.2f} % net charge left")
 
-    print(f"fc_mhz = {figures.fc_mhz:.2f}")
+    residual = settled.extra["residual_pct"]
+    burst.log(f"settled at {settled.offset * 1e3:+.2f} mV: falling edge and low phase "
+              f"{settled.charge_before * 1e15:+.2f} fC, burst {settled.charge * 1e15:+.2f} fC, "
+              f"period residual {residual:+.3f} % of the burst's absolute charge")
+    result = settled.figures
+
+    print(f"fc_mhz = {result.fc_mhz:.2f}")
+    print(f"trim_error_pct = {burst.trim_error_pct(settled, channel):.4f}")
     print(f"code = {settled.code}")
     print(f"vctrl = {settled.vctrl:.4f}")
-    print(f"bw10_mhz = {figures.bw10_mhz:.1f}")
-    print(f"vpp_mv = {figures.vpp_mv:.1f}")
-    print(f"low_band_db = {figures.low_band_db:.2f}")
+    print(f"bw10_mhz = {result.bw10_mhz:.1f}")
+    print(f"vpp_mv = {result.vpp_mv:.1f}")
+    print(f"low_band_db = {result.low_band_db:.2f}")
     print(f"low_band_first_db = {first.figures.low_band_db:.2f}")
+    print(f"low_band_first_idle_low_db = {idle.figures.low_band_db:.2f}")
+    print(f"fc_first_mhz = {first.figures.fc_mhz:.2f}")
+    print(f"fc_first_idle_low_mhz = {idle.figures.fc_mhz:.2f}")
     print(f"net_charge_pct = {settled.net_charge_pct:.3f}")
     print(f"net_charge_first_pct = {first.net_charge_pct:.3f}")
+    print(f"net_charge_first_idle_low_pct = {idle.net_charge_pct:.3f}")
     print(f"pad_offset_mv = {settled.offset * 1e3:.2f}")
-    print(f"settle_residual_pct = {settled.extra['residual_pct']:.3f}")
+    print(f"settle_residual_pct = {abs(residual):.3f}")
     print(f"skew_ps = {settled.skew_ps:.2f}")
     print(f"gate_width_ps = {settled.gate_width * 1e12:.2f}")
-    if power:
-        energy = settled.energy + settled.idle_power * (burst.PERIOD - burst.STOP)
-        print(f"power_uw = {energy / burst.PERIOD * 1e6:.2f}")
+    if arguments.power:
+        power = figures.average_power(settled.energy, settled.idle_power, burst.STOP, burst.PERIOD)
+        print(f"power_uw = {power * 1e6:.2f}")
     return 0
 
 

@@ -7,15 +7,17 @@ def main():
     runner = burst.Runner()
     ranges = []
     for code in range(8):
-        ends = [runner.burst(code, vctrl).figures.fc_mhz for vctrl in burst.CONTROL_RANGE]
-        for vctrl, fc in zip(burst.CONTROL_RANGE, ends):
-            print(f"fc_code{code}_v{int(round(vctrl * 10)):02d}_mhz = {fc:.1f}")
-
-        # a burst whose spectrum peaks at dc is no burst, so that end of the code's range is unknown
-        valid = [fc for fc in ends if fc > 0]
-        if len(valid) < len(ends):
-            burst.log(f"code {code}: a burst peaks at dc, so the code is taken to reach only {valid or 'nothing'}")
-        ranges.append((min(valid), max(valid)) if valid else (float("nan"), float("nan")))
+        ends = []
+        for vctrl in burst.CONTROL_RANGE:
+            try:
+                fc = runner.burst(code, vctrl).figures.fc_mhz
+                print(f"fc_code{code}_v{int(round(vctrl * 10)):02d}_mhz = {fc:.1f}")
+            except spectrum.NoBurst as reason:
+                # that end of the code's range is unknown, and the code reaches only its other end
+                burst.log(f"code {code} vctrl {vctrl}: no burst ({reason})")
+                fc = float("nan")
+            ends.append(fc)
+        ranges.append(burst.code_range(ends))
 
     for code in range(7):
         overlap = burst.overlap_pct(ranges[code], ranges[code + 1])

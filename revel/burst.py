@@ -16,12 +16,25 @@ def tap_nodes(prefix):
     """Tap nodes under an instance prefix: t0 is a port of pulse_core, t1 to t8 lie inside it."""
     return [f"{prefix}t0"] + [f"{prefix}xcore.{tap}" for tap in TAPS[1:]]
 
-# The first clock low phase is cut to 2.5 ns to keep whole-IP runs short. It still passes one
-# falling edge through every stage, which clamps the off trim capacitors before the measured edge.
+# The clock starts high and falls once before the measured rising edge, with the low phase of steady
+# operation, so that the falling edge clamps the off trim plates and the line recovers as it does
+# every period.
 CLOCK_DELAY = 0.1e-9
-CLOCK_LOW = 2.4e-9
+CLOCK_LOW = 7.913e-9
 EDGE = CLOCK_DELAY + 100e-12 + CLOCK_LOW + 50e-12
 STOP = EDGE + 3.05e-9
+SEED_STOP = EDGE + 1.6e-9
+
+# first burst after a stop with the clock idle low. A negative delay starts the clock pulse inside
+# its low phase, so the operating point is taken with clk low and the measured edge is the first.
+IDLE_EDGE = 0.3e-9
+IDLE_STOP = IDLE_EDGE + 3.05e-9
+IDLE_DELAY = IDLE_EDGE - 150e-12 - CLOCK_LOW
+
+# ngspice may take 50 ps steps in the quiet low phase; from the burst window on, a 50 GHz sine on an
+# isolated rc holds the step near 2 ps, which fc needs to within 0.01 %
+QUIET_STEP = 50e-12
+FORCE_FREQUENCY = 50e9
 
 SEARCH_RUNS = 8
 TRIM_TOLERANCE = 1e-3
@@ -57,12 +70,19 @@ def drive_code(process=None):
     return table[process]
 
 
-def parameters(code, vctrl, period=16.026e-9, low=CLOCK_LOW, drive=None):
+def parameters(code, vctrl, period=16.026e-9, low=CLOCK_LOW, drive=None, delay=CLOCK_DELAY):
     drive = drive_code() if drive is None else drive
     trim = " ".join(f"trim_bit{bit}={value}" for bit, value in enumerate(bits(code)))
     strength = " ".join(f"drive_bit{bit}={(drive >> bit) & 1}" for bit in range(2))
-    return (f".param vctrl={vctrl:.6g} {trim} {strength} clock_delay={CLOCK_DELAY:.6g} clock_low={low:.6g} "
+    return (f".param vctrl={vctrl:.6g} {trim} {strength} clock_delay={delay:.6g} clock_low={low:.6g} "
             f"clock_period={period:.6g}")
+
+
+def fine_steps(start):
+    """Netlist lines that hold ngspice's time step near 2 ps from start on."""
+    return (f"vforce force 0 sin(0 1 {FORCE_FREQUENCY:.6g} {start:.6g})\n"
+            "rforce force forced 1k\n"
+            "cforce forced 0 1f")
 
 
 def crossing(time, volts, level, rising, after):
@@ -99,6 +119,7 @@ class Burst:
     idle_power: float
     gate_width: float = float("nan")
     extra: dict = field(default_factory=dict)
+    charge_before: float = 0.0
 
     @property
     def skew_ps(self):
@@ -122,18 +143,27 @@ class Runner:
         self.count += 1
         return f"{stem}_{self.count:02d}"
 
-    def burst(self, code, vctrl, offset=0.0, rest=None):
+    def burst(self, code, vctrl, offset=0.0, rest=None, idle_low=False):
+        """One burst at a pad offset from rest. The clock starts high and falls once before the
+        measured rising edge; with idle_low it starts low and the measured edge is its first."""
         name = self.name("burst")
         probes = ["v(port)", "v(pad)", "i(vsupply)"] + [f"v({node})" for node in tap_nodes("xdut.")]
         if self.centre:
             probes += ["v(xdut.xcore.e4)", "v(xdut.xcore.e5)"]
         initial = f".ic v(coupled)={rest + offset:.6f}" if offset else ""
+        if idle_low:
+            edge, stop = IDLE_EDGE, IDLE_STOP
+            clock = parameters(code, vctrl, delay=IDLE_DELAY)
+        else:
+            edge, stop = EDGE, STOP
+            clock = parameters(code, vctrl)
         body = f"""
-{parameters(code, vctrl)}
+{clock}
 .include {ngspice.ROOT / 'benches' / 'fixture.spice'}
+{fine_steps(edge - 0.25e-9)}
 {initial}
 .options method=gear reltol=1e-4
-.tran 1p {STOP:.6g} 0 2p
+.tran 1p {stop:.6g} 0 {QUIET_STEP:.6g}
 .control
 set num_threads=1
 run
@@ -144,21 +174,25 @@ wrdata {name}.txt {' '.join(probes)}
         time, vectors = ngspice.read_columns(self.folder / f"{name}.txt", len(probes))
         port, pad, current = vectors[:3]
         taps = vectors[3:12]
-        figures = spectrum.measure(time, port, EDGE)
-        _, rises, falls = stage_delays(time, taps, self.vdd / 2, EDGE)
-        inside = time >= EDGE - 0.2e-9
-        flow = port[inside] / 50
-        charge = numpy.trapezoid(flow, time[inside])
-        charge_abs = numpy.trapezoid(numpy.abs(flow), time[inside])
+        figures = spectrum.measure(time, port, edge)
+        _, rises, falls = stage_delays(time, taps, self.vdd / 2, edge)
+        flow = port / 50
+        inside = time >= edge - 0.2e-9
+        charge = numpy.trapezoid(flow[inside], time[inside])
+        charge_abs = numpy.trapezoid(numpy.abs(flow[inside]), time[inside])
+        split = numpy.count_nonzero(~inside) + 1
+        before = numpy.trapezoid(flow[:split], time[:split])
         energy = -self.vdd * numpy.trapezoid(current, time)
-        idle = -self.vdd * current[time > STOP - 0.2e-9].mean()
-        burst = Burst(code, vctrl, offset, figures, rises, falls, charge, charge_abs, pad[0] - offset, energy, idle)
+        idle = -self.vdd * current[time > stop - 0.2e-9].mean()
+        burst = Burst(code, vctrl, offset, figures, rises, falls, charge, charge_abs, pad[0] - offset, energy, idle,
+                      charge_before=before)
         if self.centre:
             # the centre segment conducts while both of its gates, e4 and e5, are high
-            start = crossing(time, vectors[12], self.vdd / 2, True, EDGE)
+            start = crossing(time, vectors[12], self.vdd / 2, True, edge)
             burst.gate_width = crossing(time, vectors[13], self.vdd / 2, False, start) - start
-        log(f"{name}: code {code} vctrl {vctrl:.4f} offset {offset * 1e3:+.2f} mV: fc {figures.fc_mhz:.1f} MHz, "
-            f"skew {burst.skew_ps:+.2f} ps, net charge {burst.net_charge_pct:+.2f} %")
+        log(f"{name}: code {code} vctrl {vctrl:.4f} offset {offset * 1e3:+.2f} mV{' idle low' if idle_low else ''}: "
+            f"fc {figures.fc_mhz:.1f} MHz, skew {burst.skew_ps:+.2f} ps, net charge {burst.net_charge_pct:+.2f} %, "
+            f"before the window {before * 1e15:+.2f} fC")
         return burst
 
     def seed(self, codes, controls=(0.1, 0.6, 1.1)):
@@ -174,7 +208,7 @@ wrdata {name}.txt {' '.join(probes)}
             for bit, value in enumerate(bits(code)):
                 lines.append(f"alter vtrim{bit} dc={value * self.vdd:.4f}")
             lines.append(f"alter vcontrol dc={vctrl:.4f}")
-            lines.append(f"tran 1p {STOP:.6g} 0 2p")
+            lines.append(f"tran 1p {SEED_STOP:.6g} 0 {QUIET_STEP:.6g}")
             lines.append(f"wrdata {name}_{index}.txt " + " ".join(f"v({node})" for node in tap_nodes("")))
             lines.append("destroy all")
         body = f"""
@@ -194,6 +228,7 @@ xclock clk t0 vdd 0 clock_rx
 xfilter vctrl 0 ctrl_filter
 xcore t0 vctrl trim0 trim1 trim2 drive0 drive1 pad vdd 0 pulse_core
 vpad pad 0 {{vdd/2}}
+{fine_steps(EDGE - 0.25e-9)}
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
@@ -245,10 +280,24 @@ def _printed(output, vector):
     return values
 
 
-def period_charge(burst, resistance):
-    """Net charge into the coupling capacitor over one 62.4 MHz period: the burst window plus the
-    divider's current through the rest of the period at the burst's pad offset."""
-    return burst.charge - burst.offset / resistance * (PERIOD - (STOP - EDGE + 0.2e-9))
+def period_charge(burst, resistance, span=STOP):
+    """Net charge into the coupling capacitor over one 62.4 MHz period. The run of length span holds
+    the falling clock edge, the low phase and the burst, each with the divider's current at the
+    burst's pad offset; the divider alone carries the rest of the period, with the clock high."""
+    return burst.charge_before + burst.charge - burst.offset / resistance * (PERIOD - span)
+
+
+def trim_error_pct(burst, channel):
+    return abs(burst.figures.fc_mhz / CHANNELS_MHZ[channel] - 1) * 100
+
+
+def code_range(ends):
+    """(low, high) centre frequency of a code from the bursts at its vctrl ends; an end that gave no
+    burst (nan) is left out, and a code with none has a range of nan."""
+    valid = [fc for fc in ends if fc == fc]
+    if not valid:
+        return float("nan"), float("nan")
+    return min(valid), max(valid)
 
 
 def bracket_pct(ranges, goal):
@@ -294,30 +343,53 @@ def candidates(table, target, controls=(0.1, 0.6, 1.1)):
 
 def search(runner, channel, table, tolerance=TRIM_TOLERANCE):
     """The working code and vctrl: among codes that bracket the channel, the best balanced one,
-    with vctrl moved by secant steps until the spectral peak is within tolerance of the channel."""
-    tried = []
+    with vctrl moved by secant steps until the spectral peak is within tolerance of the channel.
+    Where no code gets there, the burst nearest the channel is returned, and its trim error shows it."""
+    tried, found = [], []
     for code, start in candidates(table, target_delay(channel))[:3]:
-        found = trim(runner, channel, code, start, tolerance=tolerance)
-        if found is not None:
-            return found
+        burst = trim(runner, channel, code, start, tolerance=tolerance)
+        if burst is None:
+            tried.append(code)
+            continue
+        if trim_error_pct(burst, channel) <= tolerance * 100:
+            return burst
+        found.append(burst)
         tried.append(code)
-    raise Unreached(channel, tried)
+    if not found:
+        raise Unreached(channel, tried)
+    return nearest_burst(found, channel)
 
 
-def trim(runner, channel, code, vctrl, offset=0.0, rest=None, tolerance=TRIM_TOLERANCE):
-    """Secant steps of vctrl at one code and pad offset until the peak is on the channel; None if
-    vctrl runs out of range or steps."""
+def nearest_burst(bursts, channel):
+    return min(bursts, key=lambda burst: trim_error_pct(burst, channel))
+
+
+def trim(runner, channel, code, vctrl, offset=0.0, rest=None, tolerance=TRIM_TOLERANCE, start=None):
+    """Secant steps of vctrl at one code and pad offset until the peak is on the channel. Returns the
+    burst nearest the channel, which misses the tolerance when vctrl runs out of range or steps, or
+    None when no run gave a burst. A start burst already run at this code and offset is the first point."""
     goal = CHANNELS_MHZ[channel]
     points = []
+    if start is not None:
+        vctrl = start.vctrl
     for _ in range(SEARCH_RUNS):
-        burst = runner.burst(code, vctrl, offset, rest)
+        if start is not None and not points:
+            burst = start
+        else:
+            try:
+                burst = runner.burst(code, vctrl, offset, rest)
+            except spectrum.NoBurst as reason:
+                log(f"code {code} vctrl {vctrl:.4f}: no burst ({reason})")
+                break
         points.append((vctrl, burst.figures.fc_mhz, burst))
         if abs(burst.figures.fc_mhz / goal - 1) <= tolerance:
-            return burst
+            break
         vctrl = next_control(points, goal)
         if vctrl is None:
-            return None
-    return None
+            break
+    if not points:
+        return None
+    return nearest_burst([point[2] for point in points], channel)
 
 
 def next_control(points, goal):
@@ -347,17 +419,19 @@ class Unreached(Exception):
 def settle(runner, first, resistance, runs=SETTLE_RUNS, tolerance=SETTLE_TOLERANCE):
     """Settled pad offset: the offset at which the net charge per period is zero, found by secant
     steps from the first burst and one at a trial offset, then by false position once two bursts
-    bracket it, with the kept end's charge halved whenever one end has moved three times in a row. The pad cannot leave the supply range, so where no offset inside it
-    balances the charge, the burst nearest balance is the settled one. Its residual is printed
-    with it."""
+    bracket it, with the kept end's charge halved whenever one end has moved three times in a row.
+    The pad cannot leave the supply range, so where no offset inside it balances the charge, the
+    burst nearest balance is the settled one. Its residual is kept with it."""
     charge = lambda burst: period_charge(burst, resistance) / burst.charge_abs
     lowest, highest = -first.rest + RAIL_MARGIN, runner.vdd - first.rest - RAIL_MARGIN
-    step = -0.1 * period_charge(first, resistance) * resistance / PERIOD
+
+    # a positive net charge lifts the pad, so the first trial steps up
+    step = 0.1 * period_charge(first, resistance) * resistance / PERIOD
     trial = first.offset + (max(min(step, 0.05), -0.05) or 0.005)
     points = [(first.offset, charge(first), first)]
     bracket = None
     kept = 0
-    offset = trial
+    offset = max(min(trial, highest), lowest)
     for _ in range(runs if abs(points[0][1]) * 100 > tolerance else 0):
         burst = runner.burst(first.code, first.vctrl, offset, first.rest)
         share = charge(burst)

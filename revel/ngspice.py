@@ -1,6 +1,7 @@
 import os
 import re
 import subprocess
+import warnings
 from pathlib import Path
 
 import numpy
@@ -63,7 +64,13 @@ def read_columns(path, count):
     path = Path(path)
     if not path.exists():
         raise SimulationError(f"{path} was not written")
-    data = numpy.loadtxt(path, ndmin=2)
+    try:
+        # an empty file is refused below, not warned about
+        with warnings.catch_warnings():
+            warnings.simplefilter("ignore", UserWarning)
+            data = numpy.loadtxt(path, ndmin=2)
+    except ValueError as reason:
+        raise SimulationError(f"{path} is not a table of numbers ({reason})") from None
     if data.shape[0] < 2 or data.shape[1] != 2 * count or not numpy.all(numpy.isfinite(data)):
         raise SimulationError(f"{path} does not hold {count} finite vectors")
     return data[:, 0], [data[:, 2 * index + 1] for index in range(count)]

@@ -23,6 +23,10 @@ class SpectrumError(Exception):
     """The waveform cannot give a burst spectrum."""
 
 
+class NoBurst(SpectrumError):
+    """The spectrum has no band-pass peak above the low band."""
+
+
 @dataclasses.dataclass(frozen=True)
 class Figures:
     fc_mhz: float
@@ -94,6 +98,12 @@ def band_edge(level, threshold, peak, direction):
     return float(index)
 
 
+def low_band_db(frequency, level, peak_level):
+    """Peak level over the highest bin from dc up to the low band edge."""
+    low_band = frequency <= LOW_BAND_EDGE
+    return peak_level - np.max(level[low_band])
+
+
 def measure(time, voltage, edge):
     burst = burst_window(time, voltage, edge)
     frequency, magnitude = magnitude_spectrum(burst)
@@ -102,24 +112,27 @@ def measure(time, voltage, edge):
         level = 20 * np.log10(magnitude)
 
     # parabola through the peak bin and its neighbours, in dB
-    peak = int(np.argmax(magnitude[1:-1])) + 1
+    peak = int(np.argmax(magnitude[:-1]))
+    if peak == 0:
+        raise NoBurst("the spectrum peaks at dc")
     left, centre, right = level[peak - 1:peak + 2]
     curvature = left - 2 * centre + right
     offset = 0.5 * (left - right) / curvature if curvature < 0 else 0.0
     peak_level = centre - 0.25 * (left - right) * offset
     centre_frequency = (peak + offset) * resolution
+    if centre_frequency <= LOW_BAND_EDGE:
+        raise NoBurst(f"the spectrum peaks at {centre_frequency / 1e6:.0f} MHz, inside the low band")
 
     threshold = peak_level - 10
     lower = band_edge(level, threshold, peak, -1)
     upper = band_edge(level, threshold, peak, +1)
-
-    low_band = (frequency > 0) & (frequency <= LOW_BAND_EDGE)
-    low_band_db = peak_level - np.max(level[low_band])
+    if lower <= 0:
+        raise NoBurst(f"the -10 dB band of the {centre_frequency / 1e6:.0f} MHz peak reaches dc")
 
     return Figures(
         fc_mhz=float(centre_frequency) / 1e6,
         bw10_mhz=float(upper - lower) * resolution / 1e6,
-        low_band_db=float(low_band_db),
+        low_band_db=float(low_band_db(frequency, level, peak_level)),
         vpp_mv=float(np.ptp(burst)) * 1e3,
     )
 

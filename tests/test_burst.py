@@ -1,7 +1,7 @@
 import numpy
 import pytest
 
-from revel import burst, ngspice
+from revel import burst, ngspice, spectrum
 
 
 def ramp_taps(delay_rise, delay_fall, level=1.2):
@@ -124,3 +124,114 @@ def test_bracket_skips_a_code_without_bursts():
     assert burst.bracket_pct(ranges, 6500.0) == pytest.approx(500 / 6500 * 100)
     with pytest.raises(ValueError):
         burst.bracket_pct([(float("nan"), float("nan"))], 6500.0)
+
+
+def test_window_timing_follows_the_steady_clock():
+    # the measured rising edge follows a whole low phase of the 62.4 MHz clock
+    assert burst.CLOCK_LOW + 100e-12 == pytest.approx(burst.PERIOD / 2, abs=1e-12)
+    assert burst.EDGE == pytest.approx(8.163e-9)
+    assert burst.STOP == pytest.approx(11.213e-9)
+    assert burst.IDLE_DELAY + 150e-12 + burst.CLOCK_LOW == pytest.approx(burst.IDLE_EDGE)
+    assert burst.IDLE_DELAY + 100e-12 < 0
+
+
+def test_period_charge_counts_the_falling_edge_and_the_divider():
+    # 17.8 fC before the window, -3 fC in it, and 50 mV across 1 Mohm for the last 4.8126 ns
+    sample = burst.Burst(1, 0.5, 0.05, None, numpy.zeros(4), numpy.zeros(4), -3e-15, 500e-15, 0.6, 0.0, 0.0,
+                         charge_before=17.8e-15)
+    assert burst.period_charge(sample, 1e6) == pytest.approx(14.8e-15 - 0.05 / 1e6 * 4.8126e-9, rel=1e-4)
+    assert burst.period_charge(sample, 1e6) == pytest.approx(14.5594e-15, rel=1e-4)
+
+
+class PeriodRunner:
+    """Stands in for whole-IP runs: a fixed residue from the falling edge, a burst whose net charge
+    falls with pad offset, and the divider's current through the whole run."""
+
+    def __init__(self, residue, charge, slope, resistance, vdd=1.2):
+        self.residue, self.charge, self.slope, self.resistance = residue, charge, slope, resistance
+        self.vdd = vdd
+        self.offsets = []
+
+    def root(self):
+        return (self.residue + self.charge) / (self.slope + burst.PERIOD / self.resistance)
+
+    def burst(self, code, vctrl, offset=0.0, rest=0.6):
+        self.offsets.append(offset)
+        window = burst.STOP - burst.EDGE + 0.2e-9
+        divider = offset / self.resistance
+        before = self.residue - divider * (burst.STOP - window)
+        charge = self.charge - self.slope * offset - divider * window
+        return burst.Burst(code, vctrl, offset, None, numpy.zeros(4), numpy.zeros(4), charge, 100e-15, rest,
+                           0.0, 0.0, charge_before=before)
+
+
+def test_settle_balances_the_whole_period_with_a_finite_divider():
+    runner = PeriodRunner(residue=3e-15, charge=2e-15, slope=2e-14, resistance=2e5)
+    # the divider alone would give 0.25 V and the burst alone 0.02 V
+    assert runner.root() == pytest.approx(0.04994, abs=1e-5)
+    first = runner.burst(1, 0.5)
+    settled = burst.settle(runner, first, resistance=2e5)
+    assert settled.offset == pytest.approx(runner.root(), abs=2e-3)
+    assert abs(settled.extra["residual_pct"]) <= burst.SETTLE_TOLERANCE
+
+
+@pytest.mark.parametrize("residue, direction", [(5e-15, +1), (-5e-15, -1)])
+def test_settle_steps_first_toward_the_root(residue, direction):
+    runner = PeriodRunner(residue=residue, charge=0.0, slope=2e-14, resistance=1e6)
+    first = runner.burst(1, 0.5)
+    burst.settle(runner, first, resistance=1e6)
+    assert (runner.offsets[1] - runner.offsets[0]) * direction > 0
+    assert runner.root() * direction > 0
+
+
+class TuneRunner:
+    """Stands in for whole-IP runs: fc falls linearly with vctrl."""
+
+    def __init__(self, top, slope):
+        self.top, self.slope = top, slope
+        self.controls = []
+
+    def burst(self, code, vctrl, offset=0.0, rest=None):
+        self.controls.append(vctrl)
+        fc = self.top - self.slope * vctrl
+        return burst.Burst(code, vctrl, offset, spectrum.Figures(fc, 1000.0, 30.0, 300.0), numpy.zeros(4),
+                           numpy.zeros(4), 0.0, 1e-13, 0.6, 0.0, 0.0)
+
+
+def test_trim_from_a_run_burst_does_not_run_it_again():
+    runner = TuneRunner(9000.0, 1000.0)
+    start = runner.burst(1, 0.9, 0.05, 0.6)
+    runner.controls.clear()
+    found = burst.trim(runner, 9, 1, 0.0, 0.05, 0.6, start=start)
+    assert 0.9 not in runner.controls
+    assert runner.controls[0] == pytest.approx(1.0)
+    assert burst.trim_error_pct(found, 9) <= burst.TRIM_TOLERANCE * 100
+
+
+def test_trim_out_of_range_returns_the_nearest_burst():
+    runner = TuneRunner(9000.0, 100.0)
+    found = burst.trim(runner, 9, 1, 0.5)
+    assert found.vctrl == pytest.approx(burst.CONTROL_RANGE[1])
+    assert burst.trim_error_pct(found, 9) == pytest.approx((8890.0 / 7987.2 - 1) * 100)
+
+
+def test_nearest_burst_in_either_order():
+    runner = TuneRunner(9000.0, 1000.0)
+    near, far = runner.burst(1, 1.0), runner.burst(2, 0.5)
+    assert burst.nearest_burst([near, far], 9) is near
+    assert burst.nearest_burst([far, near], 9) is near
+
+
+def test_nearest_seed_in_either_order():
+    table = {(0, 0.1): (50e-12, 0.0), (1, 0.1): (61e-12, 0.0), (2, 0.1): (70e-12, 0.0)}
+    assert burst.nearest(table, 60e-12, controls=(0.1,)) == (1, 0.1)
+    reordered = dict(reversed(list(table.items())))
+    assert burst.nearest(reordered, 60e-12, controls=(0.1,)) == (1, 0.1)
+
+
+def test_code_range_leaves_out_an_end_without_a_burst():
+    assert burst.code_range([8100.0, 7200.0]) == (7200.0, 8100.0)
+    assert burst.code_range([7200.0, 8100.0]) == (7200.0, 8100.0)
+    assert burst.code_range([float("nan"), 8100.0]) == (8100.0, 8100.0)
+    low, high = burst.code_range([float("nan"), float("nan")])
+    assert low != low and high != high

@@ -52,9 +52,118 @@ def test_low_band_follows_net_area():
     assert balanced > expected + 15
 
 
+def trough(omega, sigma):
+    """Time from the centre of the first trough of exp(-u^2 / 2 sigma^2) cos(omega u), where
+    tan(omega u) = -u / (omega sigma^2), by bisection between a quarter and half a period."""
+    low, high = 0.5 * math.pi / omega, math.pi / omega
+    slope = lambda u: -u / sigma**2 * math.cos(omega * u) - omega * math.sin(omega * u)
+    for _ in range(60):
+        middle = (low + high) / 2
+        if slope(middle) > 0:
+            high = middle
+        else:
+            low = middle
+    return (low + high) / 2
+
+
 def test_peak_to_peak():
-    voltage = 0.1 * gaussian(TIME, EDGE + 0.5e-9, 50e-12) - 0.05 * gaussian(TIME, EDGE + 1.5e-9, 50e-12)
-    assert spectrum.measure(TIME, voltage, EDGE).vpp_mv == pytest.approx(150.0, rel=1e-3)
+    omega = 2 * math.pi * CENTRE_FREQUENCY
+    moment = trough(omega, SIGMA)
+    expected = 100 * (1 - math.exp(-moment**2 / (2 * SIGMA**2)) * math.cos(omega * moment))
+    assert 180 < expected < 182
+    assert spectrum.measure(FINE, carrier(FINE), EDGE).vpp_mv == pytest.approx(expected, rel=1e-4)
+
+
+FINE = np.arange(1.5e-9, 5.5e-9, 0.25e-12)
+
+
+def test_balanced_gaussian_level_at_the_low_band_edge():
+    # the spectrum of a Gaussian burst is a Gaussian around the carrier, and its mirror image at
+    # -7987.2 MHz is negligible at both frequencies
+    exponent = 2 * math.pi**2 * SIGMA**2 * (CENTRE_FREQUENCY - spectrum.LOW_BAND_EDGE) ** 2
+    expected = 20 * math.log10(math.e) * exponent
+    assert expected == pytest.approx(37.74, abs=0.01)
+    assert spectrum.measure(FINE, carrier(FINE), EDGE).low_band_db == pytest.approx(expected, abs=0.2)
+
+
+def damped(time, frequency, rate, start):
+    phase = 2 * math.pi * frequency * (time - start)
+    return np.where(time >= start, np.exp(-rate * (time - start)) * np.sin(phase), 0.0)
+
+
+def damped_level(omega, omega0, rate):
+    return omega0 / math.sqrt((rate**2 + omega0**2 - omega**2) ** 2 + 4 * rate**2 * omega**2)
+
+
+def test_damped_sine_peak_bandwidth_and_low_band():
+    # |X(w)|^2 = w0^2 / ((a^2 + w0^2 - w^2)^2 + 4 a^2 w^2), whose peak is at w^2 = w0^2 - a^2 with
+    # |X|^2 = 1 / (4 a^2); the -10 dB edges solve a quadratic in w^2
+    frequency, rate = 7e9, 4e9
+    omega0 = 2 * math.pi * frequency
+    peak = math.sqrt(omega0**2 - rate**2) / (2 * math.pi)
+    resolution = 1 / (spectrum.FFT_POINTS * spectrum.STEP)
+    assert 0.2 < (peak / resolution) % 1 < 0.8
+
+    middle = rate**2 + omega0**2 - 2 * rate**2
+    spread = math.sqrt(middle**2 - (rate**2 + omega0**2) ** 2 + 40 * rate**2 * omega0**2)
+    bandwidth = (math.sqrt(middle + spread) - math.sqrt(middle - spread)) / (2 * math.pi)
+    low_band = 20 * math.log10(damped_level(peak * 2 * math.pi, omega0, rate)
+                               / damped_level(2 * math.pi * spectrum.LOW_BAND_EDGE, omega0, rate))
+
+    figures = spectrum.measure(FINE, damped(FINE, frequency, rate, EDGE + 0.1e-9), EDGE)
+    assert peak == pytest.approx(6970.99e6, abs=0.01e6)
+    assert figures.fc_mhz == pytest.approx(peak / 1e6, abs=0.1)
+    assert figures.bw10_mhz == pytest.approx(bandwidth / 1e6, rel=2e-3)
+    assert figures.low_band_db == pytest.approx(low_band, abs=0.2)
+
+
+def tail_burst(fraction):
+    """A Gaussian burst that holds the given fraction of its peak where the window's last tenth starts,
+    with a carrier crest there."""
+    points = int(round((spectrum.BEFORE_EDGE + spectrum.AFTER_EDGE) / spectrum.STEP)) + 1
+    tail_start = EDGE - spectrum.BEFORE_EDGE + (points - int(round(spectrum.TAIL_FRACTION * points))) * spectrum.STEP
+    centre = tail_start - SIGMA * math.sqrt(2 * math.log(1 / fraction))
+    return gaussian(FINE, centre, SIGMA) * np.cos(2 * math.pi * CENTRE_FREQUENCY * (FINE - tail_start))
+
+
+def test_slightly_truncated_tail_fails():
+    with pytest.raises(spectrum.SpectrumError, match="truncated"):
+        spectrum.measure(FINE, tail_burst(0.055), EDGE)
+    spectrum.measure(FINE, tail_burst(0.045), EDGE)
+
+
+def test_no_burst_below_the_low_band_edge():
+    slow = 0.1 * gaussian(FINE, EDGE + 1e-9, SIGMA) * np.cos(2 * math.pi * 2.5e9 * (FINE - EDGE - 1e-9))
+    with pytest.raises(spectrum.NoBurst, match="inside the low band"):
+        spectrum.measure(FINE, slow, EDGE)
+
+
+def test_no_burst_at_dc():
+    with pytest.raises(spectrum.NoBurst, match="at dc"):
+        spectrum.measure(FINE, 0.1 * gaussian(FINE, EDGE + 1e-9, 150e-12), EDGE)
+
+
+def test_no_burst_when_the_band_reaches_dc():
+    # 55 ps sigma at 5 GHz: dc, where both images add, lies 7 dB under the peak
+    short = 0.1 * gaussian(FINE, EDGE + 1e-9, 55e-12) * np.cos(2 * math.pi * 5e9 * (FINE - EDGE - 1e-9))
+    with pytest.raises(spectrum.NoBurst, match="reaches dc"):
+        spectrum.measure(FINE, short, EDGE)
+
+
+def test_band_edge_interpolates_between_bins():
+    level = np.array([-30.0, -18.0, -8.0, 0.0, -2.0, -6.0, -16.0])
+    assert spectrum.band_edge(level, -10.0, 3, -1) == pytest.approx(1.8)
+    assert spectrum.band_edge(level, -10.0, 3, +1) == pytest.approx(5.4)
+    assert spectrum.band_edge(level, -40.0, 3, -1) == 0.0
+
+
+def test_low_band_includes_dc():
+    frequency = np.array([0.0, 1e9, 3e9, 3.2e9, 8e9])
+    level = np.array([-20.0, -30.0, -35.0, -5.0, 0.0])
+    assert spectrum.low_band_db(frequency, level, 0.0) == pytest.approx(20.0)
+    assert spectrum.low_band_db(frequency, level[[1, 0, 2, 3, 4]], 0.0) == pytest.approx(20.0)
+    level[2] = -10.0
+    assert spectrum.low_band_db(frequency, level, 0.0) == pytest.approx(10.0)
 
 
 def test_worse_in_both_orders():
