@@ -4,7 +4,7 @@ import sys
 
 import numpy
 
-from revel import burst, ngspice, spectrum
+from revel import burst, figures, ngspice, spectrum
 
 LOW, HIGH = "1k", "20G"
 
@@ -160,7 +160,7 @@ def channel_jitter(runner, channel, table, netlist):
         noise = stage_noise(runner, name, circuit.format(**loads), code, vctrl)
         terms.append((name, noise / slope))
     control = control_noise(runner, code, vctrl) * sensitivity(runner, code, vctrl)
-    total = math.sqrt(sum(term ** 2 for _, term in terms)) + control
+    total = figures.jitter_sum([term for _, term in terms], control)
     for name, term in terms:
         print(f"ch{channel}_{name}_fs = {term * 1e15:.2f}")
     print(f"ch{channel}_vctrl_fs = {control * 1e15:.2f}")

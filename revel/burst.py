@@ -23,7 +23,6 @@ CLOCK_DELAY = 0.1e-9
 CLOCK_LOW = 7.913e-9
 EDGE = CLOCK_DELAY + 100e-12 + CLOCK_LOW + 50e-12
 STOP = EDGE + 3.05e-9
-SEED_STOP = EDGE + 1.6e-9
 
 # first burst after a stop with the clock idle low. A negative delay starts the clock pulse inside
 # its low phase, so the operating point is taken with clk low and the measured edge is the first.
@@ -208,7 +207,7 @@ wrdata {name}.txt {' '.join(probes)}
             for bit, value in enumerate(bits(code)):
                 lines.append(f"alter vtrim{bit} dc={value * self.vdd:.4f}")
             lines.append(f"alter vcontrol dc={vctrl:.4f}")
-            lines.append(f"tran 1p {SEED_STOP:.6g} 0 {QUIET_STEP:.6g}")
+            lines.append(f"tran 1p {STOP:.6g} 0 {QUIET_STEP:.6g}")
             lines.append(f"wrdata {name}_{index}.txt " + " ".join(f"v({node})" for node in tap_nodes("")))
             lines.append("destroy all")
         body = f"""
