@@ -30,8 +30,9 @@ IDLE_EDGE = 0.3e-9
 IDLE_STOP = IDLE_EDGE + 3.05e-9
 IDLE_DELAY = IDLE_EDGE - 150e-12 - CLOCK_LOW
 
-# ngspice may take 50 ps steps in the quiet low phase; from the burst window on, a 50 GHz sine on an
-# isolated rc holds the step near 2 ps, which fc needs to within 0.01 %
+# ngspice may take 50 ps steps through the quiet low phase. From the burst window on, a 50 GHz sine
+# on an isolated rc holds the step near 2 ps, as a 2 ps maximum step does over the whole run, at
+# half its run time.
 QUIET_STEP = 50e-12
 FORCE_FREQUENCY = 50e9
 
