@@ -12,7 +12,7 @@ def main():
     channel = arguments.channel
 
     runner = burst.Runner(centre=True)
-    table = runner.seed(range(8))
+    table = runner.seed(range(8), fine=False)
     for (code, vctrl), (delay, skew, _) in sorted(table.items()):
         burst.log(f"seed code {code} vctrl {vctrl}: mean stage delay {delay * 1e12:.2f} ps, skew {skew * 1e12:+.2f} ps")
     try:

@@ -15,15 +15,15 @@ ROUNDS = 3
 # middle of a code's delay range against its delay at vctrl 0.6 V
 REACH = 1.1
 
-# a damped 50 GHz sine after each rising edge holds the step near 2 ps through the burst and lets
-# it grow again before the falling edge
-FORCE_DAMPING = 1.5e9
+# a damped 50 GHz sine after each clock edge holds the step near 2 ps through the burst or the
+# residue, and lets it grow again in the quiet part of each phase
+FORCE_DAMPING = 2.5e9
 
 
 def force_lines():
     lines = []
-    for index, rise in enumerate(RISES):
-        lines.append(f"vforce{index} force{index} 0 sin(0 1 {burst.FORCE_FREQUENCY:.6g} {rise - 0.25e-9:.6g} {FORCE_DAMPING:.6g})")
+    for index, edge in enumerate(sorted(RISES + FALLS)):
+        lines.append(f"vforce{index} force{index} 0 sin(0 1 {burst.FORCE_FREQUENCY:.6g} {edge - 0.25e-9:.6g} {FORCE_DAMPING:.6g})")
         lines.append(f"rforce{index} force{index} forced{index} 1k")
         lines.append(f"cforce{index} forced{index} 0 1f")
     return "\n".join(lines)
@@ -65,10 +65,10 @@ def seeds(runner):
     two nearest are seeded at the ends of the range, because the delay barely moves below 0.6 V and
     grows by about a quarter up to 1.1 V."""
     target = burst.target_delay(CHANNEL)
-    table = runner.seed(range(8), controls=(0.6,))
+    table = runner.seed(range(8), controls=(0.6,), fine=False)
     reach = sorted(range(8), key=lambda code: abs(math.log(table[code, 0.6][0] * REACH / target)))
     near = sorted(reach[:2])
-    table.update(runner.seed(near, controls=(0.1, 1.1)))
+    table.update(runner.seed(near, controls=(0.1, 1.1), fine=False))
     return {key: value for key, value in table.items() if key[0] in near}
 
 

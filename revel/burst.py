@@ -195,9 +195,10 @@ wrdata {name}.txt {' '.join(probes)}
             f"before the window {before * 1e15:+.2f} fC")
         return burst
 
-    def seed(self, codes, controls=(0.1, 0.6, 1.1)):
+    def seed(self, codes, controls=(0.1, 0.6, 1.1), fine=True):
         """Mean stage delay, rise-fall skew and tap crossing times of clock_rx and pulse_core alone,
-        per code and vctrl."""
+        per code and vctrl. Without fine steps a run takes a quarter of the time, and the mean delay
+        moves by about 0.05 % and the skew by about 0.2 ps, which suits a search's starting point."""
         name = self.name("seed")
         runs = []
         for code in codes:
@@ -228,7 +229,7 @@ xclock clk t0 vdd 0 clock_rx
 xfilter vctrl 0 ctrl_filter
 xcore t0 vctrl trim0 trim1 trim2 drive0 drive1 pad vdd 0 pulse_core
 vpad pad 0 {{vdd/2}}
-{fine_steps(EDGE - 0.25e-9)}
+{fine_steps(EDGE - 0.25e-9) if fine else ""}
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
