@@ -26,6 +26,7 @@ def carrier(time, amplitude=0.1):
 
 
 TIME = np.arange(1.5e-9, 5.5e-9, 0.5e-12)
+FINE = np.arange(1.5e-9, 5.5e-9, 0.25e-12)
 
 
 def test_centre_and_bandwidth_of_gaussian_burst():
@@ -73,8 +74,6 @@ def test_peak_to_peak():
     assert 180 < expected < 182
     assert spectrum.measure(FINE, carrier(FINE), EDGE).vpp_mv == pytest.approx(expected, rel=1e-4)
 
-
-FINE = np.arange(1.5e-9, 5.5e-9, 0.25e-12)
 
 
 def test_balanced_gaussian_level_at_the_low_band_edge():
