@@ -27,10 +27,10 @@ xs2 bottom2 trim2 vss vss sg13_lv_nmos w=4u l=0.13u ng=4 $ scaled with its cap
 * An off bottom plate would leak to 0 V while its tap rests high, and the tap's next fall would
 * then drive it below ground, so that the off switch conducts and the first burst after a stop
 * runs slow. A keeper holds an off plate at its tap while the tap is above |vtp|, so the plate
-* ends each fall near 0 V. Its gate area stays small, since its channel loads the tap.
-xk0 bottom0 trim0 out vdd sg13_lv_pmos w=0.3u l=0.13u
-xk1 bottom1 trim1 out vdd sg13_lv_pmos w=0.3u l=0.13u
-xk2 bottom2 trim2 out vdd sg13_lv_pmos w=0.3u l=0.13u
+* ends each fall near 0 V. Its gate and drain stay at minimum size, since both load the tap.
+xk0 bottom0 trim0 out vdd sg13_lv_pmos w=0.15u l=0.13u
+xk1 bottom1 trim1 out vdd sg13_lv_pmos w=0.15u l=0.13u
+xk2 bottom2 trim2 out vdd sg13_lv_pmos w=0.15u l=0.13u
 
 .ends
 
