@@ -191,3 +191,25 @@ output sink sits at about 0.1 V, so vmirror sits high there and the stage's rise
 from about -4 ps at vctrl 0.1 V to +1 ps (code 0) and +7 ps (code 7) at 1.1 V. At tt the skew stays
 between -4 and +2 ps over codes and vctrl. The inverters' own N to P mismatch still sets the skew
 at sf (-6 to -14 ps) and fs (+2 to +20 ps), which no bias of the tuning branches can remove.
+
+First burst after a stop with the clock low
+-------------------------------------------
+
+After an operating point with clk low, the odd taps rest high and their off trim plates leak to
+0 V, so the odd taps' first fall drives those plates below ground and the off switches conduct.
+The first burst then ran 21 % low in fc with -19 % net charge, and its low band was 11.83 dB on
+channel 9 and 14.51 dB on channel 5 at tt, and 6.75 dB on channel 9 at ss (burst_ch9 and
+burst_ch5, low_band_first_idle_low_db).
+
+A keeper PMOS from each off plate to its tap, gated by the trim bit, now holds the plate at the
+tap while the tap is above |vtp|, so every fall leaves the plate near 0 V whatever the clock did
+before. With it the first burst after clk idle low reaches 21.98 dB at tt on channel 9, at
+7907.7 MHz against 7994.6 MHz for the first burst after clk idle high (signoff sim, burst_ch9,
+tt).
+
+A long keeper (0.15 by 20 um, about 1.4 Mohm) was tried first and gave a mean stage delay of 68 ps
+at code 0 against 36 ps, with -28 ps of skew, because its 3 um2 gate channel loads every fall of
+a high tap. A minimum keeper (0.15 by 0.13 um) costs 1.2 % of stage delay at code 0 (57.3
+against 56.6 ps at ss, 85 C), and channel 9's bracket at ss and 85 C fell to 2.59 % (signoff
+sim, tuning, ss, temp 85; the tuning bench also moved to the steady clock history in the same
+interval).
