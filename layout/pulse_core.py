@@ -12,6 +12,9 @@ STAGE = {
     "s0": ("nmos", 1.0, 0.13, 1),
     "s1": ("nmos", 2.0, 0.13, 2),
     "s2": ("nmos", 4.0, 0.13, 4),
+    "k0": ("pmos", 0.15, 0.13, 1),
+    "k1": ("pmos", 0.15, 0.13, 1),
+    "k2": ("pmos", 0.15, 0.13, 1),
 }
 TRIM_CAPS = [(3.72, 3.72), (3.72, 7.45), (7.45, 7.45)]
 
@@ -198,7 +201,8 @@ def width(spec):
 
 def finger(spec):
     kind, w, l, ng = spec
-    return int(w / ng / 0.005 + 1e-6) * 0.005
+    # a finger under 0.3 um gets a 0.3 um contact head at each end
+    return max(int(w / ng / 0.005 + 1e-6) * 0.005, 0.3)
 
 
 buffers = list(BUFFER.values())
@@ -208,7 +212,7 @@ COLUMN_DEVICES = [
     [STAGE["mn"], STAGE["mp"]],
     [STAGE["pass"], STAGE["moscap"]],
     [STAGE["mirrorcap"], STAGE["mirror"]],
-    [STAGE["s0"]], [STAGE["s1"]], [STAGE["s2"]],
+    [STAGE["s0"], STAGE["k0"]], [STAGE["s1"], STAGE["k1"]], [STAGE["s2"], STAGE["k2"]],
 ]
 COLUMNS = [max(width(spec) for spec in devices) for devices in COLUMN_DEVICES]
 # wide gaps keep the tap risers apart from the pass-gate nodes beside them
@@ -331,15 +335,21 @@ def stage_slice(x0, buffer_kind, dummy=False):
     vwire("m1", mirror.gates[0], mirror.gate_y, TRACK["vmirror"], 0.26)
     via(mirror.gates[0], TRACK["vmirror"], "m1", "m4")
 
-    # trim switches and their capacitors
+    # trim switches, plate keepers and their capacitors
     for bit in range(3):
         switch = lower(STAGE["s%d" % bit], X[5 + bit])
+        keeper = upper(STAGE["k%d" % bit], X[5 + bit])
         switch.to_rail(VSS_RAIL[1])
-        vwire("m1", switch.gates[0], switch.gate_y, TRACK["trim%d" % bit], 0.26)
+        vwire("m1", switch.gates[0], switch.gate_y, keeper.gate_y, 0.26)
         via(switch.gates[0], TRACK["trim%d" % bit], "m1", "m4")
         riser = G(5 + bit, 0)
         switch.strap_to(riser)
+        keeper.strap_to(riser)
         via(riser, switch.strap_y, "m2", "m3")
+        via(riser, keeper.strap_y, "m2", "m3")
+        via(keeper.stripes[0], keeper.bar_y, "m1", "m2")
+        vwire("m2", keeper.stripes[0], keeper.bar_y, mirror.strap_y, 0.4)
+        hwire("m2", mirror.odd[0], keeper.stripes[0], mirror.strap_y, 0.4)
         vwire("m3", riser, switch.strap_y, CAP_TRACK[bit])
         via(riser, CAP_TRACK[bit], "m3", "m4")
         plate_x = x0 + CAP_X[bit] + 2.0
