@@ -371,6 +371,22 @@ def stage_slice(x0, buffer_kind, dummy=False):
 
 
 
+def tap_wiring(x0):
+    """The wires of a stage output without its devices, ahead of the row, so that t0 carries
+    the wire load of every other tap."""
+    out_x, branch_x = x0 + gap(2, 0), x0 + gap(3, 0)
+    mirror_y = P_GATES + finger(STAGE["mirror"]) / 2
+    vwire("m3", out_x, N_GATES - finger(STAGE["mn"]) / 2, Y_CAP + 2.6)
+    vwire("m3", branch_x, N_GATES - finger(STAGE["pass"]) / 2, mirror_y)
+    for x in (out_x, branch_x):
+        via(x, TRACK["tap"], "m2", "m3")
+    hwire("m2", branch_x, x0 + column_x[7] + 0.15, mirror_y, 0.4)
+    via(out_x, Y_CAP + 2.6, "m3", "m5")
+    box("m5", out_x - 0.31, Y_CAP + 2.6 - 0.31, out_x + 0.31, Y_CAP + 2.6 + 0.31)
+    box("topvia1", out_x - 0.21, Y_CAP + 2.6 - 0.21, out_x + 0.21, Y_CAP + 2.6 + 0.21)
+    box("tm1", out_x - 0.82, Y_CAP + 1.78, out_x + 0.82, Y_CAP + 3.42)
+
+
 def tap_buffer(x0, buffer_kind):
     X = [x0 + cx for cx in column_x]
     G = lambda column, track: x0 + gap(column, track)
@@ -539,6 +555,7 @@ else:
         if k + 1 < SLICES:
             label("m2", "t%d" % (k + 1), k * PITCH + TAP_X + 1.0, TRACK["tap"], port=False)
     t0_x = TAP_X - PITCH
+    tap_wiring(-PITCH)
     hwire("m2", t0_x, column_x[2] + 0.405, TRACK["tap"])
     label("m2", "t0", t0_x, TRACK["tap"])
 
