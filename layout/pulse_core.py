@@ -240,12 +240,14 @@ TAP_X = gap(2, 0)
 plates = [w + 1.2 for w, l in TRIM_CAPS]
 CAP_X = [TAP_X - 1.5 - plates[0], TAP_X + 1.5, TAP_X + 2.5 + plates[1]]
 
+TALLEST_STACK_N = max(finger(spec) for spec in STACKS if spec[0] == "nmos")
+TALLEST_STACK_P = max(finger(spec) for spec in STACKS if spec[0] == "pmos")
 Y_STACK_N = VSS_RAIL[0] - 0.9
-PAD_BUS = (-8.0, -6.0)
-Y_STACK_P = -11.3
+PAD_BUS = (Y_STACK_N - TALLEST_STACK_N - 3.0, Y_STACK_N - TALLEST_STACK_N - 1.0)
+Y_STACK_P = PAD_BUS[0] - 0.96 - TALLEST_STACK_P
 STACK_VDD = (Y_STACK_P - 2.3, Y_STACK_P - 0.9)
 EDGE_X = gap(1, 0)
-EDGE_BOTTOM = -9.9
+EDGE_BOTTOM = Y_STACK_P + min(finger(spec) for spec in STACKS if spec[0] == "pmos") - 0.1
 
 
 def rail(y_range, x1, x2, taps, kind):
@@ -539,7 +541,7 @@ if TARGET == "sci_stage":
     stage_slice(0.0, None)
     rail(VSS_RAIL, -2.0, PITCH, [x * 5.0 + 1.0 for x in range(int(PITCH / 5.0))], "ptap1")
     rail(VDD_RAIL, -2.0, PITCH, [x * 10.0 + 3.0 for x in range(int(PITCH / 10.0))], "ntap1")
-    box("nwell", -2.0, Y_P - 6.7, PITCH, VDD_RAIL[1] + 1.3)
+    box("nwell", -2.0, P_GATES - 0.7, PITCH, VDD_RAIL[1] + 1.3)
     buses(-2.0, PITCH)
     label("m2", "in", -1.5, TRACK["tap"])
     hwire("m2", -1.5, column_x[2] + 0.4, TRACK["tap"])
@@ -572,8 +574,8 @@ else:
     rail(VSS_RAIL, left, right, [left + 1.0 + 5.0 * i for i in range(int((right - left - 2.0) / 5.0) + 1)], "ptap1")
     rail(VDD_RAIL, left, right, [left + 2.0 + 10.0 * i for i in range(int((right - left - 4.0) / 10.0) + 1)], "ntap1")
     rail(STACK_VDD, left, right, [left + 2.0 + 10.0 * i for i in range(int((right - left - 4.0) / 10.0) + 1)], "ntap1")
-    box("nwell", left, Y_P - 6.7, right, VDD_RAIL[1] + 1.3)
-    box("nwell", left, STACK_VDD[0] - 1.3, right, Y_STACK_P + 2.34 + 0.5)
+    box("nwell", left, P_GATES - 0.7, right, VDD_RAIL[1] + 1.3)
+    box("nwell", left, STACK_VDD[0] - 1.3, right, Y_STACK_P + TALLEST_STACK_P + 0.5)
     for x in (left + 1.0, right - 1.0):
         box("m3", x - 0.8, STACK_VDD[0] + 0.1, x + 0.8, VDD_RAIL[1] - 0.1)
         for y_range in (STACK_VDD, VDD_RAIL):
