@@ -213,3 +213,47 @@ a high tap. A minimum keeper (0.15 by 0.13 um) costs 1.2 % of stage delay at cod
 against 56.6 ps at ss, 85 C), and channel 9's bracket at ss and 85 C fell to 2.59 % (signoff
 sim, tuning, ss, temp 85; the tuning bench also moved to the steady clock history in the same
 interval).
+
+Drive code attempt
+------------------
+
+A drive code was built and measured on its own branch and is not in this netlist. Every stack had
+a base part and two boost parts of 0.5 and 1 times the base, on the plain taper (23.5 um of NMOS
+and 43.5 um of PMOS per unit weight), and every tap had one shared first inverter (5.2 um up and
+5.0 um down) feeding a base inverter and two boost gates (NOR2 with the inverted bit on even taps,
+NAND2 with the bit on odd taps), each sized at the same fanout from its own load. MOS capacitors
+on the first inverter's output of the light taps brought their delay near the centre taps'.
+
+The drive code table came from the drive bench at 1.08 V and both temperature ends of every
+process (signoff sim, drive, --at vdd=1.08 with temp -20 and 85):
+
+====== ====== ====== ====== ====== ======
+Process Temp   Code 0 Code 1 Code 2 Code 3
+====== ====== ====== ====== ====== ======
+tt     -20 C  186.9  231.1  272.4  304.4
+tt     85 C   169.8  210.5  254.8  286.9
+ss     -20 C  129.5  156.9  184.8  204.2
+ss     85 C   121.4  148.4  180.0  201.1
+ff     -20 C  255.5  318.9  373.1  418.0
+ff     85 C   222.6  274.6  325.5  366.7
+sf     -20 C  194.1  240.5  289.0  323.0
+sf     85 C   165.0  207.4  250.1  281.4
+fs     -20 C  191.2  237.4  270.6  299.9
+fs     85 C   175.2  218.3  254.4  283.7
+====== ====== ====== ====== ====== ======
+
+Swing is in mV pp at the port on channel 9, first burst. No code reached 230 mV at ss, and the
+230 mV rule at 85 C put tt at code 2, where burst_ch9 at tt drew 334.6 uW with 399.1 mV and an
+18.5 dB low band (signoff sim, burst_ch9, tt). At code 0 the tap buffers and stacks alone drew
+114 uW against about 80 uW in the first output stage, because the boost gates' inputs and the
+delay-matching capacitors load every first inverter on every cycle whatever the code. The two
+buffer paths also split their delay differently between NMOS and PMOS pull, so the first burst
+carried +29 to +39 % net charge at sf and -8 to -28 % at fs. A code change with clk high made
+stacks conduct (370 mV pp at the port), so the code could only change with clk low.
+
+The ratio of swing at tt, 1.08 V, 85 C to swing at tt, 1.20 V, 27 C is 0.655 for the first output
+stage too (194.5 against 296.8 mV), so any output stage that keeps 230 mV at the low supply and
+high temperature of a tt die carries about 1.5 times the swing, and its power, at nominal supply.
+With the delay line at about 101 uW, the IP then draws more than the specification's 200 uW at tt.
+The first output stage was therefore kept, with drive0 and drive1 as unconnected pins, and the
+rows that need more swing stay open.
