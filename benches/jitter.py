@@ -1,4 +1,3 @@
-import math
 import re
 import sys
 
@@ -8,83 +7,114 @@ from revel import burst, figures, ngspice, spectrum
 
 LOW, HIGH = "1k", "20G"
 
-# path to the envelope centre on a rising clock edge: probe node in the whole IP, its edge, and the
-# testbench that holds the stage's input at its trip point with the stage's real load. The centre
-# cell conducts from the rise of e4 to the fall of e5; the path to e5 is the longer and is taken.
-# The segments' own channel noise moves the burst's amplitude, not its timing, and is not counted.
-# Noise on vmirror from mirror_bias is not counted either.
-STAGES = [
-    ("clock_input", "xdut.xclock.mid", False,
-     "xstage in out vdd 0 clock_rx_input\nxload out next vdd 0 clock_rx_output"),
-    ("clock_output", "xdut.t0", True,
-     "xstage in out vdd 0 clock_rx_output\n{load_t0}"),
-] + [
-    (f"stage{index}", f"xdut.xcore.t{index}", index % 2 == 0,
-     f"xstage in out vctrl vmirror trim0 trim1 trim2 vdd 0 sci_stage\n{{load_t{index}}}")
-    for index in range(1, 6)
-] + [
-    ("buffer5_first", "xdut.xcore.xbuffer5.mid", True,
-     "xstage in out vdd 0 tap_buffer_down_first\nxload out edge vdd 0 tap_buffer_down_second\n{load_e5_edge}"),
-    ("buffer5_second", "xdut.xcore.e5", False,
-     "xstage in out vdd 0 tap_buffer_down_second\n{load_e5_out}"),
+# path to the envelope centre on a rising clock edge. The centre stack conducts from the rise of e4
+# to the fall of e5; the path to e5 is the longer and is taken. Each pulse_core stage is named by
+# its input and output nets, and its output's edge. The stacks' own channel noise moves the burst's
+# amplitude, not its timing, and is not counted; neither is noise on vmirror.
+CORE_PATH = [(f"stage{index}", f"t{index - 1}", f"t{index}", index % 2 == 0) for index in range(1, 6)] + [
+    ("buffer5_first", "t5", "xbuffer5.mid", True),
+    ("buffer5_second", "xbuffer5.mid", "e5", False),
 ]
 
-# e5 drives the late gate of the centre pull-down stack and the early gate of the next pull-up stack
-E5_LOAD = """xcentre vdd {node} pad vdd 0 comb_nand_95
-xnext {node} vdd pad vdd 0 comb_nor_64
-xroute {node} 0 cparasitic c={route}"""
-
-# a tap drives the next stage and its buffer: up for even taps, down for odd taps
-TAP_LOAD = """xnext out next vctrl vmirror trim0 trim1 trim2 vdd 0 sci_stage
-xbuffer out edge vdd 0 tap_buffer_{kind}"""
+CORE_PINS = "vctrl trim0 trim1 trim2 drive0 drive1 pad vdd 0"
 
 
-def tap_load(index, netlist):
-    load = TAP_LOAD.format(kind="up" if index % 2 == 0 else "down")
-    if index:
-        load += f"\nxwire out 0 cparasitic c={wire(netlist, f't{index}')}"
-    return load
-
-
-def wire(netlist, net):
-    """Estimated wire capacitance on a net of pulse_core, as its netlist gives it."""
-    text = netlist.read_text()
-    core = re.search(r"(?ims)^\.subckt pulse_core\b.*?^\.ends", text)
-    if not core:
-        raise ngspice.SimulationError("pulse_core is not in the cell netlist")
-    found = re.findall(rf"(?im)^x\S*\s+{net}\s+(?:vss|0)\s+cparasitic\s+c=(\S+)", core[0])
+def core(text):
+    """Port line and body of pulse_core in a cell netlist."""
+    found = re.search(r"(?ims)^\.subckt\s+pulse_core\b([^\n]*)\n(.*?)^\.ends\b[^\n]*", text)
     if not found:
-        raise ngspice.SimulationError(f"no wire load on {net} in pulse_core")
-    return found[0]
+        raise ngspice.SimulationError("pulse_core is not in the cell netlist")
+    return found[1], found[2]
 
 
-def common(code, vctrl, vdd):
-    trims = " ".join(f"vtrim{bit} trim{bit} 0 {value * vdd:.4f}\n" for bit, value in enumerate(burst.bits(code)))
-    return (f"vsupply vdd 0 {{vdd}}\nvcontrol vctrl 0 {vctrl:.4f}\n{trims}vpad pad 0 {vdd / 2:.4f}\n"
-            "xbias vctrl vmirror vdd 0 mirror_bias\n")
+def resolve(text, node):
+    """A pulse_core net as the netlist names it: x.n in a hierarchical netlist, x_n in a flat extraction."""
+    if "." not in node:
+        return node
+    flat = node.replace(".", "_")
+    _, body = core(text)
+    return flat if re.search(rf"(?m)\s{re.escape(flat)}(\s|$)", body) else node
 
 
-def stage_noise(runner, name, circuit, code, vctrl):
-    """Integrated output noise of one stage with its input held where its output crosses vdd/2."""
+def probe_netlist(runner, node):
+    """The cell netlist with pulse_core_probe, a copy of pulse_core with node as one more port."""
+    text = runner.netlist.read_text()
+    ports, body = core(text)
+    extra = ""
+    net = resolve(text, node)
+    if "." in net:
+        # hierarchical: the instance's subcircuit is copied with the inner net as one more port
+        instance, inner = net.split(".")
+        line = re.search(rf"(?im)^{instance}\s[^\n]*", body)
+        if not line:
+            raise ngspice.SimulationError(f"no instance {instance} in pulse_core")
+        words = line[0].split()
+        place = max(index for index, word in enumerate(words) if "=" not in word)
+        cell = words[place]
+        sub = re.search(rf"(?ims)^\.subckt\s+{cell}\b([^\n]*)\n(.*?)^\.ends\b[^\n]*", text)
+        if not sub:
+            raise ngspice.SimulationError(f"no subcircuit {cell} in the cell netlist")
+        extra = f".subckt {cell}_probe{sub[1]} {inner}\n{sub[2]}.ends\n"
+        words[place:place + 1] = ["probe", f"{cell}_probe"]
+        body = body.replace(line[0], " ".join(words))
+        net = "probe"
+    path = runner.folder / f"probe_{node.replace('.', '_')}.spice"
+    path.write_text(f"{text}\n{extra}.subckt pulse_core_probe{ports} {net}\n{body}.ends\n")
+    return path
+
+
+def drive_sources(vdd):
+    drive = burst.drive_code()
+    return "".join(f"vdrive{bit} drive{bit} 0 {((drive >> bit) & 1) * vdd:.4f}\n" for bit in range(2))
+
+
+def sources(code, vctrl, vdd):
+    trims = "".join(f"vtrim{bit} trim{bit} 0 {value * vdd:.4f}\n" for bit, value in enumerate(burst.bits(code)))
+    return f"vsupply vdd 0 {{vdd}}\nvcontrol vctrl 0 {vctrl:.4f}\n{trims}{drive_sources(vdd)}vpad pad 0 {vdd / 2:.4f}\n"
+
+
+def stage_noise(runner, name, circuit, output, code, vctrl, netlist=None):
+    """Integrated noise at a stage's output with its input held where the output crosses vdd/2."""
     vdd = runner.vdd
     run = runner.name(f"noise_{name}")
     body = f"""
-{common(code, vctrl, vdd)}
+{sources(code, vctrl, vdd)}
 vin in 0 dc {vdd / 2:.4f} ac 1
 {circuit}
 .control
 set num_threads=1
 dc vin 0 {vdd:.4f} 0.0005
-meas dc trip when v(out)={vdd / 2:.5f}
+meas dc trip when v({output})={vdd / 2:.5f}
 alter vin dc=$&trip
-noise v(out) vin dec 20 {LOW} {HIGH}
+noise v({output}) vin dec 20 {LOW} {HIGH}
 print trip
 setplot noise2
 print onoise_total
 .endc
 """
-    output = ngspice.run(ngspice.deck(f"revel noise {run}", body, runner.header, runner.netlist, top=False), runner.folder, run)
+    deck = ngspice.deck(f"revel noise {run}", body, runner.header, netlist or runner.netlist, top=False)
+    output = ngspice.run(deck, runner.folder, run)
     return ngspice.measures(output, ["onoise_total"])["onoise_total"]
+
+
+def path_noise(runner, code, vctrl):
+    """Noise of every stage on the path, with the real loads of the cell netlist (extracted where drawn)."""
+    terms = []
+    load = f"xcore next {CORE_PINS} pulse_core"
+    terms.append(stage_noise(runner, "clock_input", f"xstage in out vdd 0 clock_rx_input\nxload out next vdd 0 clock_rx_output\n{load}",
+                             "out", code, vctrl))
+    terms.append(stage_noise(runner, "clock_output", f"xstage in out vdd 0 clock_rx_output\nxcore out {CORE_PINS} pulse_core",
+                             "out", code, vctrl))
+    text = runner.netlist.read_text()
+    for name, source, target, _ in CORE_PATH:
+        output = f"xcore.{resolve(text, target)}"
+        if source == "t0":
+            circuit, netlist = f"xcore in {CORE_PINS} pulse_core", None
+        else:
+            circuit = f"vhigh start 0 {runner.vdd:.4f}\nxcore start {CORE_PINS} in pulse_core_probe"
+            netlist = probe_netlist(runner, source)
+        terms.append(stage_noise(runner, name, circuit, output, code, vctrl, netlist))
+    return terms
 
 
 def control_noise(runner, code, vctrl):
@@ -96,9 +126,7 @@ vsupply vdd 0 {{vdd}}
 vclock clk 0 {{vdd}}
 {trims}vcontrol control_source 0 dc {vctrl:.4f} ac 1
 rcontrol control_source vctrl 10k
-vdrive0 drive0 0 0
-vdrive1 drive1 0 0
-xdut clk vctrl trim0 trim1 trim2 drive0 drive1 pad vdd 0 revel
+{drive_sources(runner.vdd)}xdut clk vctrl trim0 trim1 trim2 drive0 drive1 pad vdd 0 revel
 rpad pad 0 1meg
 .control
 set num_threads=1
@@ -114,7 +142,10 @@ print onoise_total
 def slews(runner, code, vctrl):
     """Slope of every path node at its vdd/2 crossing on the measured edge, from one whole-IP run."""
     run = runner.name("slew")
-    probes = [f"v({node})" for _, node, _, _ in STAGES]
+    text = runner.netlist.read_text()
+    nodes = ["xdut.xclock.mid", "xdut.t0"] + [f"xdut.xcore.{resolve(text, target)}" for _, _, target, _ in CORE_PATH]
+    edges = [False, True] + [rising for _, _, _, rising in CORE_PATH]
+    probes = [f"v({node})" for node in nodes]
     body = f"""
 {burst.parameters(code, vctrl)}
 .include {ngspice.ROOT / 'benches' / 'fixture.spice'}
@@ -129,7 +160,7 @@ wrdata {run}.txt {' '.join(probes)}
     ngspice.run(ngspice.deck(f"revel slew {run}", body, runner.header, runner.netlist), runner.folder, run)
     time, vectors = ngspice.read_columns(runner.folder / f"{run}.txt", len(probes))
     found = []
-    for (name, _, rising, _), volts in zip(STAGES, vectors):
+    for rising, volts in zip(edges, vectors):
         moment = burst.crossing(time, volts, runner.vdd / 2, rising, burst.EDGE - 0.3e-9)
         index = numpy.searchsorted(time, moment)
         slope = (volts[index] - volts[index - 1]) / (time[index] - time[index - 1])
@@ -143,7 +174,7 @@ def sensitivity(runner, code, vctrl, step=0.01):
     return abs(table[code, vctrl + step][2][5] - table[code, vctrl - step][2][5]) / (2 * step)
 
 
-def channel_jitter(runner, channel, table, netlist):
+def channel_jitter(runner, channel, table):
     target = burst.target_delay(channel)
     choices = burst.candidates(table, target)
     inside = [choice for choice in choices if burst.CONTROL_RANGE[0] < choice[1] < burst.CONTROL_RANGE[1]]
@@ -152,13 +183,9 @@ def channel_jitter(runner, channel, table, netlist):
     else:
         code, vctrl = burst.nearest(table, target)
         print(f"channel {channel} is bracketed by no code; noise is taken at the nearest code {code}, vctrl {vctrl} V")
-    loads = {f"load_t{index}": tap_load(index, netlist) for index in range(6)}
-    for node in ("edge", "out"):
-        loads[f"load_e5_{node}"] = E5_LOAD.format(node=node, route=wire(netlist, "e5"))
-    terms = []
-    for (name, _, _, circuit), slope in zip(STAGES, slews(runner, code, vctrl)):
-        noise = stage_noise(runner, name, circuit.format(**loads), code, vctrl)
-        terms.append((name, noise / slope))
+    names = ["clock_input", "clock_output"] + [name for name, _, _, _ in CORE_PATH]
+    noises = path_noise(runner, code, vctrl)
+    terms = [(name, noise / slope) for name, noise, slope in zip(names, noises, slews(runner, code, vctrl))]
     control = control_noise(runner, code, vctrl) * sensitivity(runner, code, vctrl)
     total = figures.jitter_sum([term for _, term in terms], control)
     for name, term in terms:
@@ -173,7 +200,7 @@ def channel_jitter(runner, channel, table, netlist):
 def main():
     runner = burst.Runner()
     table = runner.seed(range(8))
-    results = [channel_jitter(runner, channel, table, runner.netlist) for channel in sorted(burst.CHANNELS_MHZ)]
+    results = [channel_jitter(runner, channel, table) for channel in sorted(burst.CHANNELS_MHZ)]
     print(f"jitter_ps = {spectrum.worse(results[0], results[1], higher_is_worse=True) * 1e12:.4f}")
     return 0
 
