@@ -257,3 +257,44 @@ high temperature of a tt die carries about 1.5 times the swing, and its power, a
 With the delay line at about 101 uW, the IP then draws more than the specification's 200 uW at tt.
 The first output stage was therefore kept, with drive0 and drive1 as unconnected pins, and the
 rows that need more swing stay open.
+
+Drawn tap wiring
+----------------
+
+Each drawn tap carries about 17.5 fF of wiring (t1 to t8, summed from the extracted coupling
+capacitors), against the 3 fF that the schematic estimated: about 5.6 fF to vss, 3.4 fF to vdd,
+3 fF to the stage's own trim plates and 2.5 fF to its tuning nodes. Wider gaps beside the tap
+risers, gate-aligned rows and the bars on Metal4 took it from 19.5 to 17.2 fF, and the keepers'
+line added 1 fF back. On the extracted core the mean stage delay at code 0 and vctrl 0.1 V at ss
+is 65.5 ps against 51.8 ps on the schematic (signoff run, pulse_core), and channel 9's bracket at
+ss is -10.7 % (signoff sim, tuning, ss), so code 0 no longer reaches channel 9 there.
+
+From those two runs the stage adds about 0.95 ps per fF at ss, with about 44 fF that scales with
+the stage and 25 fF that does not (the drawn tap and the tap buffer's input). Reaching 57 ps at ss
+with this wiring takes a stage about 1.56 times the present one, which would put the delay line
+near 158 uW and the IP well over the specification's 200 uW at tt. The tap wiring has to come
+down to about 5 fF for the present stage to reach channel 9 at ss, so the layout is the place to
+mend it, and the rows stay open until then.
+
+Balance with the drawn core
+---------------------------
+
+The extracted core put 3.7 fF of wiring on each tap buffer's middle node, which slowed the odd
+taps' buffers (a 3 um PMOS lifts that node) by about 6.5 ps and left the even taps' alone. The
+NMOS stacks' pulses grew by that much, and the first burst at tt on channel 9 carried -26.8 %
+net charge (8.82 dB low band), with the pad settling at -228 mV (burst_ch9, tt, extracted). Runs,
+all burst_ch9 at tt on the extracted core:
+
+========================================= ============ ============ ============ ============
+Change                                    First burst  First low    Settled      Settled low
+                                          net charge   band (dB)    net charge   band (dB)
+========================================= ============ ============ ============ ============
+tap_buffer_down first inverter 1.5/3 um   -26.8 %      8.82         -2.9 %       21.88
+first inverter 0.9/3.6 um                 -10.0 %      17.62        -3.7 %       23.38
+0.6/3.9 um, stage NMOS 4.94 to 5.4 um     +3.5 %       25.52        -12.5 %      15.80
+========================================= ============ ============ ============ ============
+
+The stronger stage NMOS removes about 2 ps of the rise-fall skew that the wiring added. A weaker
+NMOS in the first inverter slows the falling clock's edges too, and the stacks then couple more
+charge into the pad after each falling edge, so the settled burst has to carry the opposite
+charge.

@@ -110,14 +110,148 @@ Second review
      - serious
      - The rows that the specification holds on extracted transistors are judged only on
        schematics, so 5 fF of extra tap wiring could put channel 9 out of reach unseen.
-     - A configuration of kind analog for the drawn pulse_core that runs tuning, both burst
-       benches and jitter on the extracted core.
-     - Not built yet; listed in ``signoff/pending``.
+     - pulse_core is drawn, and every row of ``signoff/revel.toml`` simulates its extracted
+       netlist. ``signoff/pulse_core.toml`` (kind analog) holds DRC, LVS, extraction and the
+       stage delay rows on pulse_core alone.
+     - Every row of ``signoff/revel.toml``; rows stage_delay_fast and stage_delay_slow.
    * - DR14
      - major
      - Jitter is never simulated at 85 C, where noise is about 20% higher.
      - The jitter bench also runs at ss, 1.08 V, 85 C with the same limit.
      - Project row jitter_hot.
+
+Review of the first landing
+---------------------------
+
+The first landing was read as at a design review and run again outside the project (a
+multi-period run on channel 9 at tt, single bursts at the crossings, the power of each block, a
+gate-formed pulse path at ss, and small changes to the measurement code).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 35 30 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - LR1
+     - serious
+     - Power at tt and swing at ss cannot both be met by sizing. The stacks' ss to tt drive ratio
+       is about 0.5, the best single sizing gave about 223 uW and 195 mV, and a gate-formed pulse
+       path (NAND2 or NOR2, pre-driver, single segment) lost every 60 ps pulse at ss.
+     - Planned: a static drive code (drive1, drive0) that enables boost parts of every stack. A
+       build of it drew 334.6 uW at tt at its tt code (design notes, drive code attempt), so this
+       netlist keeps the first output stage and leaves drive1 and drive0 unconnected. The stacks
+       moved into pulse_core.
+     - Rows power_ch9, swing_ch5 and swing_ch9 at every corner, swing_ch5_hot and swing_ch9_hot;
+       the drive code is listed in ``signoff/pending``.
+   * - LR2
+     - serious
+     - The delay line drew 141 uW against 70 uW: a full ninth stage, nine mirror_bias copies and a
+       25 fF load in clock_rx.
+     - The ninth stage is an input replica, one mirror_bias serves every stage, clock_rx lost its
+       load, and the stage was scaled to 0.75 with smaller trim switches.
+     - Row power_ch9; rows ch9_bracket and ch9_bracket_hot; the design notes (delay line power).
+   * - LR3
+     - serious
+     - The settled pad offset left out the falling clock edge's charge (3.6 % of the burst's
+       absolute charge against a 1 % tolerance), and the settle tests used 1e15 ohm.
+     - The settle solve takes the charge of a whole period. A unit test with a finite divider
+       has a known answer.
+     - ``tests/test_burst.py``; burst_ch5 and burst_ch9 print settle_residual_pct.
+   * - LR4
+     - serious
+     - The crossings were not run. ss at 85 C is worse than the locked ss for swing, first-burst
+       low band and channel 9 reach, and the mirror bias's error changed sign with temperature.
+     - Every crossing was run (design notes). ss at 85 C and tt at 1.08 V and 85 C hold rows of
+       their own. mirror_bias takes its levels from replicas of the pass gates.
+     - The crossing record in the design notes. Rows ch5_bracket_hot, ch9_bracket_hot,
+       swing_ch5_hot, swing_ch9_hot, low_band_ch5_hot,
+       low_band_ch9_hot, low_band_first_ch5_hot, low_band_first_ch9_hot, function_hot,
+       swing_ch5_tt_low, swing_ch9_tt_low.
+   * - LR5
+     - serious
+     - The function rows ran at code 4 and vctrl 0.6 V, about 3.8 GHz at ss, where the swing is
+       large, so they passed at every corner.
+     - The function bench finds a code and vctrl within 3 % of channel 9 at each corner and runs
+       at that process corner's drive code.
+     - Rows function_tt, function and function_hot.
+   * - LR6
+     - major
+     - A burst that peaked at dc was not refused, a failed trim or settle was only logged, and the
+       shortened first clock low phase moved fc by -0.35 %.
+     - A spectrum that peaks at or below 3.1 GHz, or whose -10 dB edge reaches dc, is no burst.
+       Trim and settle residuals are printed and held by rows. The burst benches run with the
+       steady clock history.
+     - ``tests/test_spectrum.py``; rows of trim_error_pct and settle_residual_pct.
+   * - LR7
+     - major
+     - Changes to the measurement code (the low-band edge, interpolation signs, zero padding,
+       baseline) survived the tests, and the benches' own figure code had none.
+     - Tests with known answers, and the benches' figure code moved into ``revel/``.
+     - ``tests/``.
+   * - LR8
+     - major
+     - One tap-buffer design per polarity drove loads of 3 to 53 um, so the stack widths were
+       trimmed at tt and balance held at tt only.
+     - Planned: every tap buffer sized to its own load, and the stacks on the plain taper. The
+       build of it (design notes, drive code attempt) unbalanced the first burst at sf and fs
+       (+29 to +39 % and -8 to -28 %), so the first buffers and trimmed stacks stay.
+     - Rows low_band_first_ch5, low_band_first_ch9 and low_band_ch5_mismatch.
+   * - LR9
+     - minor
+     - Stale reasons in clock_rx and the design notes.
+     - Comments and notes follow the design.
+     - Reading.
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 35 30 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - RR1
+     - serious
+     - After a long stop with clk low the odd taps are high and the off trim plates sit at 0 V,
+       so the first rising edge drives them below ground mid-burst.
+     - The first-burst rows also run after an operating point with clk low, and a keeper holds
+       every off trim plate at its tap while the tap is high.
+     - Rows low_band_first_idle_low_ch5 and low_band_first_idle_low_ch9.
+   * - RR2
+     - serious
+     - A drive code chosen afresh at each corner judges tt power at a code that no tt die could
+       ship with.
+     - The drive code is to be fixed per process corner, from runs at 1.08 V at both temperature
+       ends. Not built in this netlist (see LR1).
+     - Rows swing_ch5_tt_low and swing_ch9_tt_low; the drive code is listed in ``signoff/pending``.
+   * - RR3
+     - serious
+     - A boost gate on every tap adds fixed load and slows code 0, and the delay line's budget
+       could not close as drawn.
+     - The delay line was cut to about 101 uW in pulse_core runs with channel 9's reach at ss and
+       85 C in view (design notes). The boost gating is not built (see LR1).
+     - Rows ch9_bracket_hot and power_ch9.
+   * - RR4
+     - major
+     - A search over drive codes hides a dead drive bit.
+     - No search: the benches are to read the code from a table, a drive bench to print swing and
+       power at every code, rows to hold each bit's swing step, and a dead drive bit to be a
+       planted fault. Not built in this netlist (see LR1).
+     - Listed in ``signoff/pending`` (drive_code).
+   * - RR5
+     - major
+     - CI time grows with the crossing rows, the function bench's search and the extracted core.
+     - The extracted core is simulated once, in the models configuration. The analog
+       configuration holds one short row on pulse_core alone.
+     - ``.ci/run`` prints the wall time of each signoff run.
 
 Departures from the plan
 ------------------------

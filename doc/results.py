@@ -54,8 +54,10 @@ def main():
                             text=True, check=True).stdout.strip()
     names = corners()
     table = values()
-    print(f"From `signoff run signoff/revel.toml` at commit {commit}, schematic netlists with estimated "
-          f"wire loads. Each cell is the figure that its bench printed at the corner of its column.\n")
+    print(f"From `signoff run signoff/revel.toml` at commit {commit}, with pulse_core extracted from its layout "
+          f"(capacitance) and clock_rx, ctrl_filter and pad_bias as schematics. Each cell is the figure that its "
+          f"bench printed at the corner of its column; rows ending in _hot run at ss, 1.08 V, 85 C and rows "
+          f"ending in _tt_low at tt, 1.08 V, 85 C.\n")
     print("| Row | Limit | " + " | ".join(names) + " |")
     print("|---|---|" + "---|" * len(names))
     benches = {bench["name"] for bench in tomllib.loads((ROOT / "signoff" / "revel.toml").read_text())["bench"]}

@@ -3,7 +3,7 @@ import pya
 
 # device sizes, as in netlist/ (w, l in um)
 STAGE = {
-    "mn": ("nmos", 4.94, 0.13, 2),
+    "mn": ("nmos", 5.4, 0.13, 2),
     "mp": ("pmos", 9.42, 0.13, 2),
     "pass": ("nmos", 2.24, 0.13, 2),
     "moscap": ("pmos", 3.0, 1.0, 2),
@@ -24,7 +24,7 @@ BUFFER = {
         "second_n": ("nmos", 1.0, 0.13, 1), "second_p": ("pmos", 13.0, 0.13, 5),
     },
     "down": {
-        "first_n": ("nmos", 1.5, 0.13, 1), "first_p": ("pmos", 3.0, 0.13, 1),
+        "first_n": ("nmos", 1.1, 0.13, 1), "first_p": ("pmos", 3.9, 0.13, 1),
         "second_n": ("nmos", 9.0, 0.13, 4), "second_p": ("pmos", 1.2, 0.13, 1),
     },
 }

@@ -1,8 +1,8 @@
 .subckt sci_stage in out vctrl vmirror trim0 trim1 trim2 vdd vss
 
 * inverter
-xmn out in vss vss sg13_lv_nmos w=4.94u l=0.13u ng=2 $ code 0 stays about 8 % faster than channel 9 needs at ss 85 c; power at tt scales with this width
-xmp out in vdd vdd sg13_lv_pmos w=9.42u l=0.13u ng=2 $ 1.9 times xmn balances rise and fall at tt
+xmn out in vss vss sg13_lv_nmos w=5.4u l=0.13u ng=2 $ sized for power at tt, which scales with this width; with the drawn tap wiring code 0 falls short of channel 9 at ss
+xmp out in vdd vdd sg13_lv_pmos w=9.42u l=0.13u ng=2 $ 1.75 times xmn balances rise and fall at tt with the drawn wiring
 
 * fine tuning, rising edge
 xpass out vctrl cnode vss sg13_lv_nmos w=2.24u l=0.13u ng=2 $ charges the mos cap within a rising edge
@@ -36,6 +36,6 @@ xk2 bottom2 trim2 out vdd sg13_lv_pmos w=0.15u l=0.13u
 
 .subckt sci_stage_input in out vdd vss
 * the last tap sees the next stage's input and nothing more
-xmn out in vss vss sg13_lv_nmos w=4.94u l=0.13u ng=2 $ as xmn of sci_stage
+xmn out in vss vss sg13_lv_nmos w=5.4u l=0.13u ng=2 $ as xmn of sci_stage
 xmp out in vdd vdd sg13_lv_pmos w=9.42u l=0.13u ng=2 $ as xmp of sci_stage
 .ends

@@ -24,8 +24,8 @@ xsecond mid edge vdd vss tap_buffer_down_second
 .ends
 
 .subckt tap_buffer_down_first a y vdd vss
-xn y a vss vss sg13_lv_nmos w=1.5u l=0.13u $ slow fall of mid on the falling clock
-xp y a vdd vdd sg13_lv_pmos w=3u l=0.13u $ fast rise of mid on the rising clock, 4.5u of load on the tap
+xn y a vss vss sg13_lv_nmos w=1.1u l=0.13u $ slow fall of mid on the falling clock
+xp y a vdd vdd sg13_lv_pmos w=3.9u l=0.13u $ fast rise of mid on the rising clock into 3.7 fF of drawn wiring; 5u of load on the tap, as tap_buffer_up
 .ends
 
 .subckt tap_buffer_down_second a y vdd vss
