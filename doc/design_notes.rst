@@ -292,9 +292,12 @@ Change                                    First burst  First low    Settled     
 tap_buffer_down first inverter 1.5/3 um   -26.8 %      8.82         -2.9 %       21.88
 first inverter 0.9/3.6 um                 -10.0 %      17.62        -3.7 %       23.38
 0.6/3.9 um, stage NMOS 4.94 to 5.4 um     +3.5 %       25.52        -12.5 %      15.80
+1.1/3.9 um, stage NMOS 5.4 um             +0.9 %       28.09        -4.0 %       25.50
 ========================================= ============ ============ ============ ============
 
 The stronger stage NMOS removes about 2 ps of the rise-fall skew that the wiring added. A weaker
 NMOS in the first inverter slows the falling clock's edges too, and the stacks then couple more
 charge into the pad after each falling edge, so the settled burst has to carry the opposite
-charge.
+charge. The last line keeps the first inverter's NMOS at 1.1 um, and its input is then 5 um on
+every tap, as on the even taps. With it the first burst after clk idle low reaches 28.42 dB, and
+the IP draws 191.0 uW on channel 9 at tt.
