@@ -31,6 +31,22 @@ def values():
     return table
 
 
+def printed(row, corner):
+    """The row's figure as its bench printed it at one corner. values.csv leaves out a row whose
+    bench gave no value at some corner, so such a row's other corners are read from the run folder."""
+    bench, name = row["figure"].split(".")
+    suffix = "".join(f"_{key}_{value:g}" for key, value in sorted(row.get("at", {}).items()))
+    folder = VALUES.parent / bench / f"{corner}{suffix}"
+    for log in ("command.log", "run.log"):
+        path = folder / log
+        if path.exists():
+            for line in reversed(path.read_text(errors="replace").splitlines()):
+                words = line.split()
+                if len(words) == 3 and words[0] == name and words[1] == "=":
+                    return [(corner, float(words[2]))]
+    return None
+
+
 def cell(found):
     if found is None:
         return "no value"
@@ -66,7 +82,8 @@ def main():
             print(f"| {row['name']} | {limit(row)} | " + " | ".join(["bench not built"] * len(names)) + " |")
             continue
         allowed = ["tt"] if "samples" in row else row.get("corners", names)
-        cells = [cell(table.get((row["name"], corner))) if corner in allowed else "-" for corner in names]
+        cells = [cell(table.get((row["name"], corner)) or printed(row, corner)) if corner in allowed else "-"
+                 for corner in names]
         print(f"| {row['name']} | {limit(row)} | " + " | ".join(cells) + " |")
 
 

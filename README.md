@@ -7,102 +7,151 @@ Each half-cycle lasts one stage delay of a shunt-capacitor inverter delay line. 
 pins select a coarse delay and the analog input vctrl tunes it finely.
 
 ```
- clk ---> clock_rx --t0--> pulse_core ---------------------------------------------+
-                           sci_stage x8 (+1 dummy), taps t0 .. t8                  | e0 .. e8
- vctrl -> ctrl_filter ---> tap_buffer_up on even taps, tap_buffer_down on odd taps |
- trim2..0 ---------------> (coarse trim MIMs and a mirror_bias in every stage)     v
-                                                  output_driver: NMOS stacks on even tap pairs,
-                                                  PMOS stacks on odd tap pairs, Gaussian taper
-                                                                   |
-                      pad_bias (2 x rhigh) ---------------------- pad --> 100 fF, 0.5 nH, 100 pF, 50 ohm port
+ clk ---> clock_rx --t0--> pulse_core (drawn) ---------------------------------------+
+                           sci_stage x8, input replica on t8, taps t0 .. t8           |
+ vctrl -> ctrl_filter ---> one mirror_bias for every stage's falling-edge branch     |
+ trim2..0 ---------------> tap_buffer_up on even taps, tap_buffer_down on odd taps    |
+                           NMOS stacks on even tap pairs, PMOS stacks on odd pairs,  |
+                           Gaussian taper, all on the pad bus                        |
+                                                                                     |
+                      pad_bias (2 x rhigh) ------------------------------------- pad --> 100 fF, 0.5 nH, 100 pF, 50 ohm port
 ```
 
 A rising clock edge runs down the delay line. Even taps rise and odd taps fall, one stage delay
 apart. An NMOS stack on taps (e2k, e2k+1) conducts from the rise of the first to the fall of the
 second and pulls the pad down for one stage delay; a PMOS stack on (e2k+1, e2k+2) then pulls it up.
 The eight stacks alternate, so the pad carries eight half-cycles whose amplitude follows the stack
-widths (0.09, 0.30, 0.64, 0.95 of the centre cell). A falling clock edge runs the line back with
-the tap pairs in the other order, so no stack conducts. The tap buffers send the falling clock's
-edges slowly, to keep the charge that the segment gates couple into the pad small.
+widths. A falling clock edge runs the line back with the tap pairs in the other order, so no stack
+conducts. The tap buffers send the falling clock's edges slowly, to keep the charge that the
+stacks' gates couple into the pad small.
+
+Each stage's output reaches a PMOS MOS capacitor through an NMOS pass gate on vctrl, which loads
+rising edges, and an NMOS MOS capacitor through a PMOS pass gate on vmirror, which loads falling
+edges. mirror_bias sets vmirror from replicas of the two pass gates, so that vctrl moves both edges
+alike. The three trim capacitors are MIM plates switched at their bottom plates. A keeper holds
+each off plate at its tap while the tap is high, so the first burst after a stop is at speed
+whichever level the clock rested at.
 
 The pad is AC-coupled, so between bursts pad_bias holds it near mid-supply, and in steady operation
-it settles at the offset where each burst's net charge is zero.
+it settles at the offset where the net charge of a whole clock period is zero.
+
+pulse_core is drawn by `layout/pulse_core.py` from the PDK's device PCells, nine identical stage
+slices in one orientation with the stacks along the pad bus in taper order, and every row of
+`signoff/revel.toml` simulates its extracted netlist (capacitance only).
+
+![pulse_core layout](doc/pulse_core_layout.png)
 
 ## Results
 
-From `signoff run signoff/revel.toml` at commit 57a580b, schematic netlists with estimated wire loads. Each cell is the figure that its bench printed at the corner of its column.
+From `signoff run signoff/revel.toml` at commit 8221b6c, with pulse_core extracted from its layout (capacitance) and clock_rx, ctrl_filter and pad_bias as schematics. Each cell is the figure that its bench printed at the corner of its column; rows ending in _hot run at ss, 1.08 V, 85 C and rows ending in _tt_low at tt, 1.08 V, 85 C.
 
 | Row | Limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
-| ch5_bracket | min 0 % | 7.15 | 5.52 | 4.62 | 8.98 | 5.16 |
-| ch9_bracket | min 0 % | 5.86 | 10.11 | 4.55 | 5.62 | 8.41 |
-| bandwidth_ch5 | min 500 MHz | 4216.4 | 4174.5 | 4115.8 | 4211.1 | 4150.6 |
-| bandwidth_ch9 | min 500 MHz | 5222.1 | 5196 | 5104.6 | 5172.3 | 5160.3 |
-| swing_ch5 | min 200 mV | 318.4 | 176.6 | 479.9 | 322.6 | 307.3 |
-| swing_ch9 | min 200 mV | 295.5 | 147.3 | 478.2 | 301.2 | 292.2 |
-| low_band_ch5 | min 20 dB | 26.94 | 22.39 | 28.48 | 26.82 | 24.77 |
-| low_band_ch9 | min 20 dB | 24.32 | 18.89 | 30.03 | 29.03 | 21.63 |
-| low_band_ch5_mismatch | min 20 dB | 19.7 to 30.58 (10 samples) | - | - | - | - |
-| power_ch9 | max 200 uW | 234.71 | - | - | - | - |
-| jitter | max 0.5 ps | 0.2477 | 0.283 | 0.1978 | 0.2562 | 0.2668 |
+| ch5_bracket | min 0 % | 7.66 | 12.91 | 5.39 | 5.06 | 10.21 |
+| ch9_bracket | min 0 % | 11.05 | -8.26 | 5.57 | 8.36 | 13.67 |
+| bandwidth_ch5 | min 500 MHz | 4197.9 | 4104.2 | 4116.8 | 4165 | 4161.6 |
+| bandwidth_ch9 | min 500 MHz | 5151.4 | no value | 5086.1 | 5110 | 5138.9 |
+| swing_ch5 | min 200 mV | 317.3 | 176.1 | 479.2 | 320.9 | 309.2 |
+| swing_ch9 | min 200 mV | 299.6 | no value | 473.9 | 303.2 | 293 |
+| low_band_ch5 | min 20 dB | 25.08 | 22.95 | 26.88 | 25.07 | 25.06 |
+| low_band_ch9 | min 20 dB | 25.5 | no value | 29.16 | 23.73 | 22.99 |
+| low_band_ch5_mismatch | min 20 dB | 21.51 to 28.6 (10 samples) | - | - | - | - |
+| power_ch9 | max 200 uW | 190.98 | - | - | - | - |
+| jitter | max 0.5 ps | 0.2543 | 0.2606 | 0.2124 | 0.2648 | 0.2711 |
 | function_tt | min 6 | 6 | - | - | - | - |
-| function | min 6 | 6 | 6 | 6 | 6 | 6 |
+| function | min 6 | 6 | 3 | 6 | 6 | 6 |
 | model_fc | max 3 % | bench not built | bench not built | bench not built | bench not built | bench not built |
-| tap_mismatch | max 1.5 ps (stretch) | sigma 1.141 (30 samples) | - | - | - | - |
-| low_band_ch5_stretch | min 30 dB (stretch) | 26.94 | 22.39 | 28.48 | 26.82 | 24.77 |
-| low_band_ch9_stretch | min 30 dB (stretch) | 24.32 | 18.89 | 30.03 | 29.03 | 21.63 |
-| low_band_first_ch5 | min 20 dB | 26.77 | 22.39 | 27.92 | 25.5 | 19.54 |
-| low_band_first_ch9 | min 20 dB | 24.02 | 18.58 | 30.03 | 20.51 | 20.52 |
-| jitter_hot | max 0.5 ps | - | 0.3459 | - | - | - |
+| tap_mismatch | max 1.5 ps (stretch) | sigma 1.268 (30 samples) | - | - | - | - |
+| low_band_ch5_stretch | min 30 dB (stretch) | 25.08 | 22.95 | 26.88 | 25.07 | 25.06 |
+| low_band_ch9_stretch | min 30 dB (stretch) | 25.5 | no value | 29.16 | 23.73 | 22.99 |
+| low_band_first_ch5 | min 20 dB | 25.12 | 21.57 | 27.54 | 25.49 | 25.06 |
+| low_band_first_ch9 | min 20 dB | 28.09 | no value | 28.44 | 22.48 | 22.99 |
+| low_band_first_idle_low_ch5 | min 20 dB | 23.9 | 21.93 | 27 | 24.9 | 24.73 |
+| low_band_first_idle_low_ch9 | min 20 dB | 28.42 | no value | 30.43 | 24.12 | 22.14 |
+| trim_error_ch5 | max 0.1 % | 0.0382 | 0.0411 | 0.0182 | 0.014 | 0.0462 |
+| trim_error_ch9 | max 0.1 % | 0.0807 | no value | 0.0608 | 0.0016 | 0.0166 |
+| settle_residual_ch5 | max 1 % | 0.002 | 0.406 | 0.012 | 0.028 | 0.776 |
+| settle_residual_ch9 | max 1 % | 0.418 | no value | 0.771 | 0.448 | 0.288 |
+| function_working_point | max 3 % | 0.67 | 8.4 | 1.59 | 1.9 | 0.23 |
+| jitter_hot | max 0.5 ps | - | 0.3238 | - | - | - |
+| ch5_bracket_hot | min 0 % | - | 10.47 | - | - | - |
+| ch9_bracket_hot | min 0 % | - | -10.24 | - | - | - |
+| swing_ch5_hot | min 200 mV | - | 165.9 | - | - | - |
+| swing_ch9_hot | min 200 mV | - | no value | - | - | - |
+| low_band_ch5_hot | min 20 dB | - | 22.61 | - | - | - |
+| low_band_ch9_hot | min 20 dB | - | no value | - | - | - |
+| low_band_first_ch5_hot | min 20 dB | - | 20.97 | - | - | - |
+| low_band_first_ch9_hot | min 20 dB | - | no value | - | - | - |
+| function_hot | min 6 | - | 3 | - | - | - |
+| swing_ch5_tt_low | min 200 mV | 211.4 | - | - | - | - |
+| swing_ch9_tt_low | min 200 mV | 192.8 | - | - | - | - |
 
-The table was generated by `doc/results.py` from that run's `spec/values.csv`. `.ci/run` on a clean clone with
-`signoff/pending` in place printed the same figures and ended SIGNOFF OPEN, so the IP is not
-signed off. Every unmet row is listed with its reason in `signoff/pending`, and the
-parts not built yet (the pulse_core layout, the model and its bench, the layout and model faults,
-the datasheet) are listed there too. The row function_tt is met, and both planted faults
-(`tests/faults/`) turn it into a miss. The stretch rows gate nothing; low_band_ch5_stretch and
-low_band_ch9_stretch are unmet (channel 9 reaches 30 dB at ff alone), and tap_mismatch is met. The whole of `.ci/run` took
-1011 s on 8 cores, of which the signoff run took 1008 s.
+The table was generated by `doc/results.py` from that run's `spec/values.csv`, with the bench's
+own printed figure where values.csv leaves a row out because one corner gave no value. signoff
+labels these figures "on the schematic" because clock_rx, ctrl_filter and pad_bias are not drawn;
+every bench run included pulse_core as extracted by Magic from `build/pulse_core.gds`. The run
+took 1994 s on 8 cores, and `signoff run signoff/pulse_core.toml` (DRC, LVS, extraction, the stage
+delay rows and the layout fault) about 130 s. Both ended open, so the IP is not signed off.
+
+At tt on channel 9 the IP draws 190.98 uW. On the extracted core no code reaches channel 9 at ss
+(bracket -8.26 %, and -10.24 % at 85 C), because each drawn tap carries about 17.5 fF of wiring
+against the 3 fF the stage was sized for, so every channel 9 row has no figure at ss and the
+function rows miss there. Swing at ss (176.1 mV on channel 5) and at tt, 1.08 V, 85 C on channel 9
+(192.8 mV) need the drive code, which is not built. Every such row is listed with its reason in
+`signoff/pending`, together with the parts not built yet (the drive code, the model and its bench,
+the model fault, the datasheet). The stretch rows gate nothing: tap_mismatch is met and the 30 dB
+low-band rows are not. The planted faults (`tests/faults/`) are caught: the two circuit faults by
+function_tt, and the broken t0 route by LVS.
 
 Corners are those of the specification: tt (1.2 V, 27 C), ss (1.08 V, -20 C, wcs), ff (1.32 V,
--20 C, bcs), sf and fs (1.2 V, 27 C). Row jitter_hot is ss at 85 C. The burst rows are taken at the
-settled pad offset with vctrl trimmed to within 0.1 % of the channel; the low_band_first rows take
-the first burst after a clock start, with the pad at mid-supply.
+-20 C, bcs), sf and fs (1.2 V, 27 C). The burst rows are taken at the settled pad offset with vctrl
+trimmed to within 0.1 % of the channel. The low_band_first rows take the first burst after the
+clock starts with the pad at mid-supply, after a full low phase (clk idle high) or straight from an
+operating point with clk low (idle_low).
 
 ## Pins
 
 | Pin | Direction | Description |
 |---|---|---|
-| clk | in | Pulse-repetition clock, 62.4 MHz, 0 to vdd |
+| clk | in | Pulse-repetition clock, 62.4 MHz, 0 to vdd; it may rest at either level between bursts |
 | vctrl | in, analog | Fine tuning, 0.1 to 1.1 V, driven through 10 kohm |
 | trim2, trim1, trim0 | in, static | Coarse code 0 to 7 (trim2 is the most significant bit); a set bit adds delay |
+| drive1, drive0 | in, static | Reserved for the drive code; not connected in this netlist, tie to vss |
 | pad | out | Burst output to the bond pad |
 | vdd, vss | supply | 1.08 to 1.32 V |
 
+The drive code of the plan (a static code per process corner that enables boost parts of the
+stacks) is not built. A build of it is recorded in `doc/design_notes.rst` and is listed in
+`signoff/pending`, so `benches/drive_code.txt` holds code 0 for every process and the benches
+drive both pins low.
+
 ## Use
 
-Two commands set the project up on a fresh machine of this kind (with ngspice, the IHP SG13G2 PDK
-under `PDK_ROOT`, `signoff` on the path, and Python 3 with numpy and pytest, which `.ci/run`
-installs). The first simulates the IP at typical on channel 9 and
-prints the centre frequency, bandwidth, swing and low band among its figures. The second runs the
-unit tests.
+Two commands set the project up on a fresh machine of this kind (with ngspice, KLayout, the IHP
+SG13G2 PDK under `PDK_ROOT`, `signoff` on the path, and Python 3 with numpy and pytest, which
+`.ci/run` installs). The first draws pulse_core into `build/pulse_core.gds` and simulates the IP at
+typical on channel 9, which prints the centre frequency, bandwidth, swing, low band and power among
+its figures. The second runs the unit tests.
 
 ```
-make sim-ch9
+make layout sim-ch9
 make test
 ```
 
-`make signoff` runs the whole sign-off of `signoff/revel.toml` at every corner, as CI does
-(`.ci/run`). The project needs the `signoff` tool for this. Only a run whose last line reads
-SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is listed in `signoff/pending`.
+`make signoff` runs the whole sign-off of `signoff/revel.toml` at every corner, and
+`signoff run signoff/pulse_core.toml` checks the drawn core (DRC, LVS, extraction and its stage
+delay rows), as CI does (`.ci/run`). The project needs the `signoff` tool for this. Only a run
+whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is listed
+in `signoff/pending`. `make layout-png` renders `doc/pulse_core_layout.png` from the GDS.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | netlist/ | One block a file, and `revel.spice`, which only wires the blocks |
+| layout/ | The KLayout script that draws pulse_core, and the one that renders its picture |
 | benches/ | Testbenches: plain ngspice decks, and Python command benches for the searches |
-| revel/ | Spectrum and burst measurement code used by the benches |
-| signoff/ | Sign-off configuration, the locked limits and the pending list |
+| revel/ | Spectrum, burst and figure code used by the benches |
+| signoff/ | Sign-off configurations, the locked limits and the pending list |
 | tests/ | Unit tests, test inputs in tests/cases and planted faults in tests/faults |
-| doc/ | Design notes and the table of review findings |
+| doc/ | Design notes, the table of review findings, the results generator and the layout picture |
