@@ -17,9 +17,12 @@ sim-ch9:
 
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
+# the PDK's PCell library writes a preprocessed module under one fixed name in the temporary
+# folder, so every build gets a folder of its own to let several builds run at once
 layout:
 	mkdir -p build
-	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/pulse_core.py
+	scratch=$$(mktemp -d) && TMPDIR=$$scratch KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/pulse_core.py; \
+		status=$$?; rm -rf $$scratch; exit $$status
 
 # doc/pulse_core_layout.png is generated from the GDS by this target
 layout-png: layout

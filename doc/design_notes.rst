@@ -301,3 +301,12 @@ charge into the pad after each falling edge, so the settled burst has to carry t
 charge. The last line keeps the first inverter's NMOS at 1.1 um, and its input is then 5 um on
 every tap, as on the even taps. With it the first burst after clk idle low reaches 28.42 dB, and
 the IP draws 191.0 uW on channel 9 at tt.
+
+Concurrent layout builds
+------------------------
+
+The planted faults rebuild the layout in copies of the project at the same time, and one build
+stopped with "No such file or directory: '/tmp/via_stack_code_pre.py'" (signoff run, faults,
+buffer4_wrong_skew). The PDK's PCell library writes a preprocessed module under one fixed name in
+the temporary folder and deletes it after loading, so two KLayout runs remove each other's file.
+`make layout` now gives every build a temporary folder of its own.
