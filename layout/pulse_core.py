@@ -234,11 +234,18 @@ TRACK = {name: N_GATES + 1.0 + 0.7 * i for i, name in enumerate(["tap", "mid", "
 P_GATES = TRACK["trim2"] + 1.025
 Y_P = P_GATES + TALLEST_P
 VDD_RAIL = (Y_P + 0.9, Y_P + 2.3)
-CAP_TRACK = [VDD_RAIL[1] + 1.4 + 0.7 * i for i in range(3)]
-Y_CAP = CAP_TRACK[-1] + 1.0
+Y_CAP = VDD_RAIL[1] + 1.4
 TAP_X = gap(2, 0)
-plates = [w + 1.2 for w, l in TRIM_CAPS]
-CAP_X = [TAP_X - 1.5 - plates[0], TAP_X + 1.5, TAP_X + 2.5 + plates[1]]
+LANDING_X = gap(3, 0)
+
+# each bottom plate sits over its own switch's riser, so the off plates carry little wiring;
+# the last riser falls under the middle plate and steps right on metal4 below the row
+RISERS = [gap(5 + bit, 0) for bit in range(3)]
+footprints = [w + 1.2 for w, l in TRIM_CAPS]
+CAP_X = [RISERS[0] + 0.3 - footprints[0]]
+CAP_X.append(CAP_X[0] + footprints[0] + 0.64)
+CAP_X.append(CAP_X[1] + footprints[1] + 0.64)
+CONTACT_X = [RISERS[0], RISERS[1], CAP_X[2] + 0.45]
 
 TALLEST_STACK_N = max(finger(spec) for spec in STACKS if spec[0] == "nmos")
 TALLEST_STACK_P = max(finger(spec) for spec in STACKS if spec[0] == "pmos")
@@ -300,7 +307,7 @@ def stage_slice(x0, buffer_kind, dummy=False):
     if dummy:
         vwire("m3", out_x, mn.strap_y, mp.strap_y)
         return
-    vwire("m3", out_x, mn.strap_y, Y_CAP + 2.6)
+    vwire("m3", out_x, mn.strap_y, mp.strap_y)
     via(out_x, TRACK["tap"], "m2", "m3")
     hwire("m2", out_x, mn.gates[0] + PITCH, TRACK["tap"])
 
@@ -333,7 +340,7 @@ def stage_slice(x0, buffer_kind, dummy=False):
     via(branch_x, passgate.strap_y, "m2", "m3")
     via(branch_x, mirror.strap_y, "m2", "m3")
     via(branch_x, TRACK["tap"], "m2", "m3")
-    vwire("m3", branch_x, passgate.strap_y, mirror.strap_y)
+    vwire("m3", branch_x, passgate.strap_y, Y_CAP + 2.6)
     vwire("m1", mirror.gates[0], mirror.gate_y, TRACK["vmirror"], 0.26)
     via(mirror.gates[0], TRACK["vmirror"], "m1", "m4")
 
@@ -352,24 +359,30 @@ def stage_slice(x0, buffer_kind, dummy=False):
         via(keeper.stripes[0], keeper.bar_y, "m1", "m2")
         vwire("m2", keeper.stripes[0], keeper.bar_y, mirror.strap_y, 0.4)
         hwire("m2", mirror.odd[0], keeper.stripes[0], mirror.strap_y, 0.4)
-        vwire("m3", riser, switch.strap_y, CAP_TRACK[bit])
-        via(riser, CAP_TRACK[bit], "m3", "m4")
-        plate_x = x0 + CAP_X[bit] + 2.0
-        hwire("m4", riser, plate_x, CAP_TRACK[bit])
-        via(plate_x, CAP_TRACK[bit], "m3", "m4")
-        vwire("m3", plate_x, CAP_TRACK[bit], Y_CAP + 0.3)
-        via(plate_x, Y_CAP + 0.3, "m3", "m5")
+        contact_x = x0 + CONTACT_X[bit]
+        if contact_x == riser:
+            vwire("m3", riser, switch.strap_y, Y_CAP + 0.3)
+            via(riser, Y_CAP + 0.3, "m3", "m5")
+        else:
+            step_y = Y_CAP - 0.7
+            vwire("m3", riser, switch.strap_y, step_y)
+            via(riser, step_y, "m3", "m4")
+            hwire("m4", riser, contact_x, step_y)
+            vwire("m4", contact_x, step_y, Y_CAP + 0.3)
+            via(contact_x, Y_CAP + 0.3, "m4", "m5")
         w, l = TRIM_CAPS[bit]
         cap = pcell("cmim", w="%gu" % w, l="%gu" % l)
         top.insert(pya.DCellInstArray(cap.cell_index(), pya.DTrans(pya.DVector(snap(x0 + CAP_X[bit] + 0.6), snap(Y_CAP + 0.6)))))
 
     # top plates
     plates = [(x0 + CAP_X[bit] + 0.86, x0 + CAP_X[bit] + 0.34 + TRIM_CAPS[bit][0]) for bit in range(3)]
+    landing_x = x0 + LANDING_X
+    box("tm1", landing_x - 0.82, Y_CAP + 1.78, plates[0][0] + 0.5, Y_CAP + 3.42)
     box("tm1", plates[0][1] - 0.5, Y_CAP + 1.78, plates[1][0] + 0.5, Y_CAP + 3.42)
     box("tm1", plates[1][1] - 0.5, Y_CAP + 1.78, plates[2][0] + 0.5, Y_CAP + 3.42)
-    box("topvia1", out_x - 0.21, Y_CAP + 2.6 - 0.21, out_x + 0.21, Y_CAP + 2.6 + 0.21)
-    box("m5", out_x - 0.31, Y_CAP + 2.6 - 0.31, out_x + 0.31, Y_CAP + 2.6 + 0.31)
-    via(out_x, Y_CAP + 2.6, "m3", "m5")
+    box("topvia1", landing_x - 0.21, Y_CAP + 2.6 - 0.21, landing_x + 0.21, Y_CAP + 2.6 + 0.21)
+    box("m5", landing_x - 0.31, Y_CAP + 2.6 - 0.31, landing_x + 0.31, Y_CAP + 2.6 + 0.31)
+    via(landing_x, Y_CAP + 2.6, "m3", "m5")
 
 
 
@@ -378,15 +391,15 @@ def tap_wiring(x0):
     the wire load of every other tap."""
     out_x, branch_x = x0 + gap(2, 0), x0 + gap(3, 0)
     mirror_y = P_GATES + finger(STAGE["mirror"]) / 2
-    vwire("m3", out_x, N_GATES - finger(STAGE["mn"]) / 2, Y_CAP + 2.6)
-    vwire("m3", branch_x, N_GATES - finger(STAGE["pass"]) / 2, mirror_y)
+    vwire("m3", out_x, N_GATES - finger(STAGE["mn"]) / 2, P_GATES + finger(STAGE["mp"]) / 2)
+    vwire("m3", branch_x, N_GATES - finger(STAGE["pass"]) / 2, Y_CAP + 2.6)
     for x in (out_x, branch_x):
         via(x, TRACK["tap"], "m2", "m3")
     hwire("m2", branch_x, x0 + column_x[7] + 0.15, mirror_y, 0.4)
-    via(out_x, Y_CAP + 2.6, "m3", "m5")
-    box("m5", out_x - 0.31, Y_CAP + 2.6 - 0.31, out_x + 0.31, Y_CAP + 2.6 + 0.31)
-    box("topvia1", out_x - 0.21, Y_CAP + 2.6 - 0.21, out_x + 0.21, Y_CAP + 2.6 + 0.21)
-    box("tm1", out_x - 0.82, Y_CAP + 1.78, out_x + 0.82, Y_CAP + 3.42)
+    via(branch_x, Y_CAP + 2.6, "m3", "m5")
+    box("m5", branch_x - 0.31, Y_CAP + 2.6 - 0.31, branch_x + 0.31, Y_CAP + 2.6 + 0.31)
+    box("topvia1", branch_x - 0.21, Y_CAP + 2.6 - 0.21, branch_x + 0.21, Y_CAP + 2.6 + 0.21)
+    box("tm1", branch_x - 0.82, Y_CAP + 1.78, branch_x + 0.82 + 3.0, Y_CAP + 3.42)
 
 
 def tap_buffer(x0, buffer_kind):
