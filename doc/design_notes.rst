@@ -276,6 +276,32 @@ near 158 uW and the IP well over the specification's 200 uW at tt. The tap wirin
 down to about 5 fF for the present stage to reach channel 9 at ss, so the layout is the place to
 mend it, and the rows stay open until then.
 
+Channel 9 at ss on the drawn core
+---------------------------------
+
+Code 0 at vctrl 0.1 V does not reach channel 9 at ss on the extracted core. The figures below come
+from pulse_core's core_delay row (signoff run, pulse_core), the tuning bench at ss and ss 85 C
+(signoff sim, tuning, ss) and burst_ch9 at tt (signoff sim, burst_ch9, tt), each on the extracted
+core. The first change is commit a2a13a2, and the other two were run on copies of it.
+
+1. Every trim plate now sits over its own switch's riser, and the tap lands on the top plates
+   beside the mirror, so no bottom plate runs along the slice on metal4. The off plates' wiring
+   fell from 5.5, 6.7 and 6.5 fF to 3.6, 4.9 and 5.7 fF, and the mean stage delay at ss from
+   63.87 to 62.55 ps. Channel 9's bracket went from -8.26 to -6.45 % at ss and from -10.24 to
+   -8.48 % at ss and 85 C. An off plate sits in series with its MIM, so it counts for about a
+   third of what the same capacitance on the tap would. This layout is kept.
+2. Wider gaps beside the two tap risers (2.6 against 2.0 um) took the tap wiring from 17.58 to
+   17.38 fF. The coupling to the tuning nodes fell by 0.4 fF, but the longer slice added 0.27 fF
+   to vss. Not kept.
+3. Every device and MIM of sci_stage scaled by 1.31, on top of the first change, gave 59.41 ps at ss, a bracket
+   of -1.7 % at ss and -3.81 % at ss and 85 C, and 221.12 uW on channel 9 at tt. The wider
+   stage brings its own wiring, so the delay fell by 5 % against the 8 % that the load split
+   predicted. Not kept.
+
+Each tap still carries about 17.6 fF of wiring and 5 um of tap buffer input that do not scale
+with the stage. Channel 9 at ss would need the stage at well over 1.31 times its size, which the
+200 uW limit at tt does not allow, or a tap that carries a few fF. The rows stay open.
+
 Balance with the drawn core
 ---------------------------
 
