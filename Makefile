@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/revel.toml
 CORNER ?= tt
 
-.PHONY: all test signoff sim-ch9 layout layout-png clean
+.PHONY: all test signoff sim-ch9 layout layout-png curves datasheet clean
 
 all: test
 
@@ -28,6 +28,21 @@ layout:
 layout-png: layout
 	KLAYOUT_PATH=$(KLAYOUT_PATH) LAYOUT_GDS=build/pulse_core.gds LAYOUT_PNG=doc/pulse_core_layout.png \
 		klayout -zz -r layout/render.py
+
+# recorded curves for the datasheet, outside CI; at most three simulations at once with make -j3
+CURVE_CORNERS := tt ss ff
+
+curves: $(CURVE_CORNERS:%=curves-fc-%) curves-burst-5 curves-burst-9
+
+curves-fc-%: layout
+	PYTHONPATH=$(CURDIR) $(PYTHON) doc/sweep.py fc $*
+
+curves-burst-%: layout
+	PYTHONPATH=$(CURDIR) $(PYTHON) doc/sweep.py burst $*
+
+# plots from the recorded curves; needs matplotlib
+datasheet:
+	PYTHONPATH=$(CURDIR) $(PYTHON) doc/plots.py
 
 clean:
 	rm -rf build
