@@ -177,6 +177,7 @@ def write_burst(channel, folder, values, command, status, start):
         f"# settled burst: code {values['code']}, vctrl {values['vctrl']} V, pad offset {values['pad_offset_mv']} mV; "
         f"fc {figures.fc_mhz:.2f} MHz, bw10 {figures.bw10_mhz:.1f} MHz, vpp {figures.vpp_mv:.1f} mV, "
         f"low band {figures.low_band_db:.2f} dB",
+        "# bench printed: " + ", ".join(f"{key} {value}" for key, value in values.items()),
     ]
     DATA.mkdir(exist_ok=True)
     wave = DATA / f"burst_ch{channel}_tt.csv"
