@@ -87,6 +87,7 @@ def plain(reason):
 def sweep_fc(name):
     where = corner(name)
     out = ROOT / "build" / "curves" / f"fc_{name}"
+    commit = revision()
     start = time.time()
     folder, command, status, bench_time = simulate("tuning", where, out)
     _, figures = printed(folder)
@@ -116,7 +117,7 @@ def sweep_fc(name):
         f"# centre frequency against vctrl, every coarse code, corner {name} "
         f"(process {where['process']}, {where['vdd']:g} V, {where['temp']:g} C"
         + "".join(f", {key} {where[key]}" for key in ("res", "cap") if key in where) + ")",
-        f"# made by `make curves-fc-{name}` (python3 doc/sweep.py fc {name}) at commit {revision()}",
+        f"# made by `make curves-fc-{name}` (python3 doc/sweep.py fc {name}) at commit {commit}",
         "# whole IP with pulse_core extracted from its layout (capacitance); clock_rx, ctrl_filter and pad_bias "
         "as schematics; one burst per point with the clock history of the burst benches and the pad at rest",
         f"# header and cells from: {command} (exit {status}, {bench_time:.0f} s)",
@@ -150,15 +151,16 @@ def record_burst(channel):
     where = corner("tt")
     bench = f"burst_ch{channel}"
     out = ROOT / "build" / "curves" / bench
+    commit = revision()
     start = time.time()
     folder, command, status, _ = simulate(bench, where, out)
     _, values = printed(folder)
     if status != 0 or "fc_mhz" not in values:
         raise SystemExit(f"sweep: {bench} at tt gave no settled burst (exit {status}); see {folder / 'command.log'}")
-    return write_burst(channel, folder, values, command, status, start)
+    return write_burst(channel, folder, values, command, status, start, commit)
 
 
-def write_burst(channel, folder, values, command, status, start):
+def write_burst(channel, folder, values, command, status, start, commit):
     name = settled_burst(folder, values)
     time_axis, vectors = ngspice.read_columns(folder / f"{name}.txt", 3 + len(burst.TAPS) + 2)
     port = vectors[0]
@@ -170,7 +172,7 @@ def write_burst(channel, folder, values, command, status, start):
     wall = time.time() - start
 
     common = [
-        f"# made by `make curves-burst-{channel}` (python3 doc/sweep.py burst {channel}) at commit {revision()}",
+        f"# made by `make curves-burst-{channel}` (python3 doc/sweep.py burst {channel}) at commit {commit}",
         f"# from {name} of: {command} (exit {status}); wall time {wall:.0f} s",
         "# whole IP with pulse_core extracted from its layout (capacitance); clock_rx, ctrl_filter and pad_bias "
         "as schematics; corner tt (1.2 V, 27 C)",
