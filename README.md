@@ -144,6 +144,14 @@ delay rows), as CI does (`.ci/run`). The project needs the `signoff` tool for th
 whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is listed
 in `signoff/pending`. `make layout-png` renders `doc/pulse_core_layout.png` from the GDS.
 
+The datasheet, `doc/datasheet.rst`, takes its typical curves from runs too long for CI, which are
+recorded in `doc/data/`. `make -j3 curves` runs them on the extracted core, one ngspice thread each:
+centre frequency against vctrl for every coarse code at tt, ss and ff (`make curves-fc-CORNER`), and
+the settled burst and its spectrum on each channel at tt (`make curves-burst-5`, `make curves-burst-9`).
+Every record names the command and commit that made it, and keeps a point that gave no burst.
+`make datasheet` draws the plots in `doc/figures/` from these records and prints the trim table. It
+needs matplotlib (`python3 -m pip install matplotlib`), which CI does not install.
+
 ## Layout of the repository
 
 | Path | Contents |
@@ -154,4 +162,4 @@ in `signoff/pending`. `make layout-png` renders `doc/pulse_core_layout.png` from
 | revel/ | Spectrum, burst and figure code used by the benches |
 | signoff/ | Sign-off configurations, the locked limits and the pending list |
 | tests/ | Unit tests, test inputs in tests/cases and planted faults in tests/faults |
-| doc/ | Design notes, the table of review findings, the results generator and the layout picture |
+| doc/ | Datasheet, design notes, the table of review findings, the results generator, the layout picture, and the recorded curves (data/) with their plots (figures/) |
