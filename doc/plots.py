@@ -1,5 +1,6 @@
 # draws the datasheet's typical curves from the records in doc/data/ and prints the trim table
 # usage: python3 doc/plots.py   (make datasheet; needs matplotlib)
+import re
 import sys
 from pathlib import Path
 
@@ -63,8 +64,14 @@ def sweep(corner):
         numbers(columns["skew_ps"]), columns["status"]
 
 
+def low_peak(status):
+    """The low-band peak that a point without a burst reports, or the bottom of the plot."""
+    found = re.search(r"peaks at (\d+) MHz", status)
+    return float(found[1]) if found else 1000.0
+
+
 def plot_tuning():
-    figure, axes = pyplot.subplots(1, len(CORNERS), figsize=(WIDTH_INCHES, 3.4), sharey=True)
+    figure, axes = pyplot.subplots(1, len(CORNERS), figsize=(WIDTH_INCHES, 4.0), sharey=True)
     notes = []
     for axis, corner in zip(axes, CORNERS):
         found, codes, controls, fc, _, status = sweep(corner)
@@ -74,18 +81,20 @@ def plot_tuning():
             mine = codes == code
             axis.plot(controls[mine], fc[mine] / 1e3, "-", marker=".", markersize=3, linewidth=1,
                       color=colours[code], label=str(code))
-            missing = mine & numpy.isnan(fc)
-            for vctrl in controls[missing]:
-                axis.plot(vctrl, 3.2, "x", color=colours[code], markersize=4)
+            for index in numpy.flatnonzero(mine & numpy.isnan(fc)):
+                axis.plot(controls[index], low_peak(status[index]) / 1e3, "x", color=colours[code], markersize=4)
         for channel, goal in CHANNELS_MHZ.items():
             axis.axhline(goal / 1e3, color="0.5", linestyle="--", linewidth=0.8)
-            axis.text(0.12, goal / 1e3 + 0.05, f"ch{channel}", fontsize=7, color="0.3")
+            axis.text(1.08, goal / 1e3 + 0.08, f"ch{channel}", fontsize=7, color="0.3", ha="right")
         axis.set_title(corner, fontsize=9)
         axis.set_xlabel("vctrl (V)", fontsize=8)
         axis.tick_params(labelsize=7)
         axis.grid(True, linewidth=0.3)
-        if any(value.startswith("no burst") or value.startswith("failed") for value in status):
-            axis.text(0.98, 0.02, "x: no burst", transform=axis.transAxes, fontsize=6, ha="right")
+        axis.axhspan(0, LOW_BAND_MHZ / 1e3, color="0.9")
+        if any(value != "ok" for value in status):
+            axis.text(0.98, 0.02, "x: no burst, at its low-band peak", transform=axis.transAxes, fontsize=6,
+                      ha="right")
+    axes[0].set_ylim(bottom=1.0)
     axes[0].set_ylabel("centre frequency (GHz)", fontsize=8)
     axes[-1].legend(title="code", fontsize=6, title_fontsize=7, loc="upper right", ncol=2)
     figure.tight_layout(rect=(0, 0.03, 1, 1))
@@ -100,7 +109,7 @@ def plot_burst(channel):
     left.plot(numbers(wave["time_ns"]), numbers(wave["port_mv"]), linewidth=0.8)
     left.set_xlabel("time from the clock edge (ns)", fontsize=8)
     left.set_ylabel("port voltage (mV)", fontsize=8)
-    left.set_xlim(-0.2, 1.5)
+    left.set_xlim(-0.2, 3.0)
     frequency = numbers(spectral["frequency_mhz"]) / 1e3
     right.plot(frequency, numbers(spectral["level_db"]), linewidth=0.8)
     right.axvline(CHANNELS_MHZ[channel] / 1e3, color="0.5", linestyle="--", linewidth=0.8)
@@ -113,7 +122,7 @@ def plot_burst(channel):
     for axis in (left, right):
         axis.tick_params(labelsize=7)
         axis.grid(True, linewidth=0.3)
-    figure.suptitle(f"channel {channel} at tt: {settled.split(';')[0].replace('settled burst: ', '')}", fontsize=9)
+    figure.suptitle(f"channel {channel} at tt, {settled.replace('settled burst: ', '').replace(';', ',')}", fontsize=8)
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     save(figure, f"burst_ch{channel}_tt.png", [f"burst_ch{channel}_tt.csv", f"spectrum_ch{channel}_tt.csv"],
          [wave_notes, spectrum_notes])
@@ -139,25 +148,22 @@ def trim_table():
             for code in range(8):
                 mine = codes == code
                 for vctrl in crossings(controls[mine], fc[mine], goal)[:1]:
-                    reach.append((code, vctrl, float(numpy.interp(vctrl, controls[mine], skew[mine]))))
-            if reach:
-                best = min(reach, key=lambda entry: abs(entry[2]))
-                others = ", ".join(f"{code} at {vctrl:.2f} V" for code, vctrl, _ in reach if code != best[0])
-                lines.append((corner, str(channel), str(best[0]), f"{best[1]:.2f}", f"{best[2]:+.1f}", others or "none"))
-            else:
+                    balance = float(numpy.interp(vctrl, controls[mine], skew[mine]))
+                    reach.append(f"{code} at {vctrl:.2f} V ({balance:+.1f} ps)")
+            if not reach:
                 index = int(numpy.nanargmin(numpy.abs(fc - goal)))
-                lines.append((corner, str(channel), "none", "-", "-",
-                              f"nearest: code {codes[index]} at {controls[index]:.1f} V, {fc[index]:.0f} MHz "
-                              f"({(fc[index] / goal - 1) * 100:+.1f} %)"))
-    header = ("Corner", "Channel", "Code", "vctrl (V)", "Skew (ps)", "Other codes that reach it")
+                reach.append(f"none; nearest is code {codes[index]} at {controls[index]:.1f} V, {fc[index]:.0f} MHz "
+                             f"({(fc[index] / goal - 1) * 100:+.1f} %)")
+            lines.append((corner, str(channel), ", ".join(reach)))
+    header = ("Corner", "Channel", "Code at vctrl (rise-fall skew)")
     widths = [max(len(row[index]) for row in lines + [header]) for index in range(len(header))]
     rule = " ".join("=" * width for width in widths)
     print("\nTrim table (doc/plots.py from doc/data/fc_vctrl_*.csv):\n")
     print(rule)
-    print(" ".join(text.ljust(width) for text, width in zip(header, widths)))
+    print(" ".join(text.ljust(width) for text, width in zip(header, widths)).rstrip())
     print(rule)
     for row in lines:
-        print(" ".join(text.ljust(width) for text, width in zip(row, widths)))
+        print(" ".join(text.ljust(width) for text, width in zip(row, widths)).rstrip())
     print(rule)
 
 
