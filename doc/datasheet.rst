@@ -96,7 +96,7 @@ trim and drive pins            0                    vdd        V
 Every figure in this datasheet is taken with the output network of the testbenches: 100 fF of pad
 capacitance, a bondwire of 0.5 nH in series with 1.25 ohm (Q of 20 at 7987.2 MHz), a 100 pF
 coupling capacitor and a 50 ohm port. The clock reaches clk through 50 ohm onto 100 fF. The trim
-pins must be static while bursts are sent, since a change moves the centre frequency mid-burst.
+pins are static, and every figure is taken with them held.
 
 The corners of verification are these:
 
@@ -199,7 +199,42 @@ match, and two rows on its extracted netlist. The mean stage delay, t1 to t7, mu
 Typical figures
 ~~~~~~~~~~~~~~~
 
-TYPICAL
+The figures below are the ones that the burst benches printed at tt (1.20 V, 27 C) on the
+extracted core, from ``signoff sim signoff/revel.toml burst_ch5`` and ``burst_ch9`` with
+``--corner tt --samples 0`` at commit db6c0be. They are kept in ``doc/data/burst_ch5_tt.csv`` and
+``doc/data/burst_ch9_tt.csv``. They are single-corner figures and no substitute for the final run.
+
+================================================ ========== ========== ====== ============================
+Parameter                                        Channel 5  Channel 9  Unit   Row
+================================================ ========== ========== ====== ============================
+Centre frequency, settled                        6492.79    7980.50    MHz
+Trim error                                       0.049      0.084      %      trim_error_ch5, _ch9
+Coarse code                                      2          1
+vctrl                                            0.9395     0.8760     V
+-10 dB bandwidth                                 4198.0     5150.4     MHz    bandwidth_ch5, _ch9
+Swing at the port                                316.8      299.4      mV pp  swing_ch5, _ch9
+Low band, settled                                25.17      25.88      dB     low_band_ch5, _ch9
+Low band, first burst                            25.19      27.98      dB     low_band_first_ch5, _ch9
+Low band, first burst after clk idle low         23.92      28.50      dB     low_band_first_idle_low_ch5,
+                                                                              _ch9
+Settled pad offset                               18.14      50.00      mV
+Period net charge at the settled offset          0.012      0.643      %      settle_residual_ch5, _ch9
+Stage rise-fall skew                             -2.26      -2.36      ps
+Centre slice gate pulse width                    70.09      56.38      ps
+Average supply power                                        190.56     uW     power_ch9
+================================================ ========== ========== ====== ============================
+
+The tuning bench printed these margins by which the best code's vctrl range brackets each channel,
+in % of the channel frequency (``signoff sim signoff/revel.toml tuning`` at each corner, at commit
+db6c0be, extracted core, as kept in the heading lines of ``doc/data/fc_vctrl_CORNER.csv``):
+
+====== =========================== ===========================
+Corner ch5_bracket (%)             ch9_bracket (%)
+====== =========================== ===========================
+tt     6.30                        10.17
+ss     14.28                       -6.45 (missed)
+ff     5.39                        4.71
+====== =========================== ===========================
 
 Figures of the final run
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -216,12 +251,83 @@ Figures of the final run
 Trimming
 --------
 
-TRIM
+The centre frequency is set in two steps. The coarse code on trim2 to trim0 selects one of eight
+delay ranges and vctrl then tunes within it. A set trim bit adds delay, so the centre frequency
+falls as the code rises. It also falls as vctrl rises above about 0.5 V, where the pass gates begin
+to conduct. From 0.1 to 0.5 V vctrl moves the centre frequency by at most 2.6 % at tt and ff and by
+0.1 % at ss, and from 0.1 to 1.1 V by 15 to 26 % of a code's value at 0.1 V. Adjacent codes overlap
+by 7.4 to 10.0 % at tt and ff, and by 4.6 to 6.5 % between codes 0 and 4 at ss (overlap figures of
+the tuning bench).
+
+The table gives every code whose vctrl range holds each channel, with the vctrl at which a single
+burst peaks on the channel and the mean rise-fall skew of the stages there. It was printed by
+``make datasheet`` (``doc/plots.py``) from ``doc/data/fc_vctrl_tt.csv``, ``fc_vctrl_ss.csv`` and
+``fc_vctrl_ff.csv``, by linear interpolation between points 0.1 V apart. Each point is one burst
+with the pad at rest, on the extracted core at commit db6c0be.
+
+====== ======= ===================================================
+Corner Channel Code at vctrl (rise-fall skew)
+====== ======= ===================================================
+tt     5       2 at 0.94 V (-2.2 ps), 3 at 0.54 V (-1.2 ps)
+tt     9       1 at 0.88 V (-2.3 ps)
+ss     5       0 at 0.85 V (-2.8 ps)
+ss     9       none; nearest is code 0 at 0.1 V, 7472 MHz (-6.4 %)
+ff     5       6 at 0.99 V (-0.0 ps), 7 at 0.66 V (+1.4 ps)
+ff     9       4 at 0.95 V (-1.5 ps), 5 at 0.56 V (+0.3 ps)
+====== ======= ===================================================
+
+The code that reaches channel 5 moves from 0 at ss to 6 or 7 at ff, so the code must be found on
+each die. With vctrl near 0.8 V, the code whose burst peaks nearest the channel is chosen, and vctrl
+is then moved until the spectral peak is on the channel. Where two codes reach the channel, the one
+with the smaller skew gives the better balanced burst. The burst benches settled on code 2 at
+0.9395 V for channel 5 and code 1 at 0.8760 V for channel 9 at tt.
+
+vctrl must be trimmed in steady operation. The pad settles at the offset where a period's net
+charge is zero, and that offset moves the peak. At tt the settled peak lay 0.03 % (channel 5) and
+0.08 % (channel 9) from the first burst's, and at ss on channel 9 the design notes record a move
+from 7986.5 to 7822 MHz as the pad settled at +371 mV (settled pad offset).
+
+On the extracted core no code reaches channel 9 at ss, so a slow die cannot be trimmed onto
+channel 9 (row ch9_bracket, see `Rows not met`_). At ss, codes 5 to 7, and code 4 above 0.8 V,
+give bursts whose spectrum peaks between 2.1 and 3.1 GHz, inside the low band. These are recorded
+as no burst and are of no use on either channel.
 
 Typical curves
 --------------
 
-CURVES
+The curves were drawn by ``make datasheet`` (``doc/plots.py``) from the records in ``doc/data/``,
+which ``make -j3 curves`` makes on the extracted core. Each record names the command and commit
+that made it in its heading lines, and every PNG names its records in a caption line and in its
+metadata.
+
+.. figure:: figures/fc_vctrl.png
+   :width: 100%
+
+   Centre frequency against vctrl for every coarse code at tt, ss and ff, one burst per point with
+   the pad at rest (``doc/data/fc_vctrl_tt.csv``, ``fc_vctrl_ss.csv``, ``fc_vctrl_ff.csv``). A
+   cross marks a point without a burst, drawn at the frequency where its spectrum peaks inside the
+   low band. The dashed lines are the two channels.
+
+.. figure:: figures/burst_ch5_tt.png
+   :width: 100%
+
+   Settled burst on channel 5 at tt, code 2, vctrl 0.9395 V: port voltage over the bench window
+   (baseline removed) and its spectrum relative to the peak, with the low band shaded and the
+   -10 dB level dotted (``doc/data/burst_ch5_tt.csv``, ``spectrum_ch5_tt.csv``).
+
+.. figure:: figures/burst_ch9_tt.png
+   :width: 100%
+
+   Settled burst on channel 9 at tt, code 1, vctrl 0.8760 V, as above
+   (``doc/data/burst_ch9_tt.csv``, ``spectrum_ch9_tt.csv``).
+
+The spectrum is that of ``revel/spectrum.py``: the port voltage from 0.2 ns before the measured
+clock edge to 3 ns after, sampled every 1 ps, with the baseline removed and zero-padded to 2^18
+points. The centre frequency is the interpolated peak, the bandwidth is the width above the peak
+less 10 dB, and the low band figure is the peak over the highest bin from dc to 3.1 GHz.
+
+The sweeps took 1630 s at tt, 1738 s at ss and 1564 s at ff, and each burst record about 170 s,
+on one ngspice thread each, three at a time (1801 s in all).
 
 Rows not met
 ------------
@@ -262,8 +368,9 @@ stage_delay_fast              62.55 ps at ss (limit 60 ps), from the drawn tap w
 ============================= ====================================================================
 
 The drive code, the model, the model's planted fault and the final form of this datasheet are
-listed in ``signoff/pending`` as parts not built yet. Of the stretch rows, tap_mismatch is met at
-the last full run (sigma 1.268 ps over 30 samples) and the 30 dB low-band rows are not.
+listed in ``signoff/pending`` as parts not built yet. Of the stretch rows, tap_mismatch was met at
+the last full run (sigma 1.268 ps over 30 samples, commit 8221b6c) and the 30 dB low-band rows were
+not.
 
 Model
 -----
