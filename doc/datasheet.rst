@@ -73,7 +73,7 @@ vdd, vss                supply         1.08 to 1.32 V.
 
 The drive code is not built. The plan gave drive1 and drive0 a static code per process corner that
 enables boost parts of every stack, so that swing holds at the slow corner. A build of it drew
-334.6 uW at tt at its tt code, against the 200 uW limit, and is recorded in ``design_notes.rst``
+334.6 uW at tt at its tt code, against the 200 uW limit, and is recorded in the design notes
 (drive code attempt). The pins are kept so that a later netlist can use them without a change of
 footprint.
 
@@ -242,7 +242,7 @@ Figures of the final run
 .. important::
 
    The table of the final sign-off run goes here, with one column per corner. It is printed by
-   ``python3 doc/results.py COMMIT`` from ``build/signoff/revel/spec/values.csv`` of
+   ``python3 doc/results.py --rst COMMIT`` from ``build/signoff/revel/spec/values.csv`` of
    ``signoff run signoff/revel.toml`` on the release commit, and every figure in it is on
    pulse_core as extracted from its layout. No full run was made for this draft. The last full
    run is the table in ``README.md`` (commit 8221b6c), which predates the present trim plate
@@ -333,8 +333,11 @@ Rows not met
 ------------
 
 The rows below were not met at the last runs and stand in ``signoff/pending``, so the IP is not
-signed off. Each best figure is the one that the pending list gives, on the extracted core. The
-ss figures of the channel 9 rows are missing because no code reaches channel 9 there.
+signed off. Each best figure is the one that the pending list gives, on the extracted core: the
+tuning and core delay figures from runs at commit a2a13a2, the others from the full run at commit
+8221b6c. The ss figures of the channel 9 rows are missing because no code reaches channel 9 there.
+The sweeps of this datasheet (commit db6c0be) agree on channel 9 at ss, where the tuning bench
+again printed -6.45 %.
 
 ============================= ====================================================================
 Row                           Best figure and reason

@@ -1,5 +1,5 @@
 # prints the README's table of results from spec/values.csv of the last `signoff run signoff/revel.toml`
-# usage: python3 doc/results.py [COMMIT the run was made at]
+# usage: python3 doc/results.py [--rst] [COMMIT the run was made at]
 import csv
 import subprocess
 import sys
@@ -64,8 +64,22 @@ def limit(row):
     return f"{bound} {row.get('unit', '')}".strip() + (" (stretch)" if row.get("stretch") else "")
 
 
+def lines(names, table):
+    benches = {bench["name"] for bench in tomllib.loads((ROOT / "signoff" / "revel.toml").read_text())["bench"]}
+    for row in rows():
+        if row["figure"].split(".")[0] not in benches:
+            yield [row["name"], limit(row)] + ["bench not built"] * len(names)
+            continue
+        allowed = ["tt"] if "samples" in row else row.get("corners", names)
+        yield [row["name"], limit(row)] + [cell(table.get((row["name"], corner)) or printed(row, corner))
+                                           if corner in allowed else "-" for corner in names]
+
+
 def main():
-    revision = sys.argv[1] if len(sys.argv) > 1 else "HEAD"
+    arguments = sys.argv[1:]
+    markup = "rst" if "--rst" in arguments else "markdown"
+    arguments = [argument for argument in arguments if argument != "--rst"]
+    revision = arguments[0] if arguments else "HEAD"
     commit = subprocess.run(["git", "rev-parse", "--short", revision], cwd=ROOT, capture_output=True,
                             text=True, check=True).stdout.strip()
     names = corners()
@@ -74,17 +88,19 @@ def main():
           f"(capacitance) and clock_rx, ctrl_filter and pad_bias as schematics. Each cell is the figure that its "
           f"bench printed at the corner of its column; rows ending in _hot run at ss, 1.08 V, 85 C and rows "
           f"ending in _tt_low at tt, 1.08 V, 85 C.\n")
-    print("| Row | Limit | " + " | ".join(names) + " |")
-    print("|---|---|" + "---|" * len(names))
-    benches = {bench["name"] for bench in tomllib.loads((ROOT / "signoff" / "revel.toml").read_text())["bench"]}
-    for row in rows():
-        if row["figure"].split(".")[0] not in benches:
-            print(f"| {row['name']} | {limit(row)} | " + " | ".join(["bench not built"] * len(names)) + " |")
-            continue
-        allowed = ["tt"] if "samples" in row else row.get("corners", names)
-        cells = [cell(table.get((row["name"], corner)) or printed(row, corner)) if corner in allowed else "-"
-                 for corner in names]
-        print(f"| {row['name']} | {limit(row)} | " + " | ".join(cells) + " |")
+    header = ["Row", "Limit"] + names
+    if markup == "markdown":
+        print("| " + " | ".join(header) + " |")
+        print("|---|---|" + "---|" * len(names))
+        for line in lines(names, table):
+            print("| " + " | ".join(line) + " |")
+        return 0
+
+    # the datasheet is reStructuredText, where a list-table needs no column widths
+    print(".. list-table::\n   :header-rows: 1\n")
+    for line in [header] + list(lines(names, table)):
+        print("   * - " + "\n     - ".join(line))
+    return 0
 
 
 if __name__ == "__main__":
