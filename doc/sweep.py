@@ -40,7 +40,8 @@ def revision():
 
 def simulate(bench, where, out):
     """One signoff sim of a bench at one corner, held at the corner's own supply and temperature so that
-    the rows with their own crossing do not add runs. Returns the run folder and the wall time."""
+    the rows with their own crossing do not add runs. Returns the run folder, the command line, its exit
+    status and the wall time."""
     command = ["signoff", "sim", CONFIG, bench, "--corner", where["name"], "--samples", "0",
                "--at", f"vdd={where['vdd']:g}", "--at", f"temp={where['temp']:g}", "-j", "1", "--out", str(out)]
     start = time.time()
@@ -70,6 +71,7 @@ def use_run(folder, where, scratch):
         "SIGNOFF_PROCESS": where["process"],
         "SIGNOFF_VDD": f"{where['vdd']:g}",
         "SIGNOFF_TEMP": f"{where['temp']:g}",
+        # the PDK's OSDI device models are loaded by the .spiceinit that signoff writes for the run
         "SPICE_USERINIT_DIR": str(folder.parents[2] / "spice"),
     })
 
