@@ -225,8 +225,8 @@ Average supply power                                        190.56     uW     po
 ================================================ ========== ========== ====== ============================
 
 The tuning bench printed these margins by which the best code's vctrl range brackets each channel,
-in % of the channel frequency (``signoff sim signoff/revel.toml tuning`` at each corner, at commit
-db6c0be, extracted core, as kept in the heading lines of ``doc/data/fc_vctrl_CORNER.csv``):
+in % of the channel frequency (``signoff sim signoff/revel.toml tuning`` at each corner, started at commit
+f9779b8, extracted core, as kept in the heading lines of ``doc/data/fc_vctrl_CORNER.csv``):
 
 ====== =========================== ===========================
 Corner ch5_bracket (%)             ch9_bracket (%)
@@ -336,7 +336,7 @@ The rows below were not met at the last runs and stand in ``signoff/pending``, s
 signed off. Each best figure is the one that the pending list gives, on the extracted core: the
 tuning and core delay figures from runs at commit a2a13a2, the others from the full run at commit
 8221b6c. The ss figures of the channel 9 rows are missing because no code reaches channel 9 there.
-The sweeps of this datasheet (commit db6c0be) agree on channel 9 at ss, where the tuning bench
+The sweeps of this datasheet (started at commit f9779b8) agree on channel 9 at ss, where the tuning bench
 again printed -6.45 %.
 
 ============================= ====================================================================
