@@ -1,0 +1,383 @@
+Revel datasheet
+===============
+
+Revel is an impulse-radio UWB pulse generator, hard IP for IHP SG13G2 built from sg13_lv MOS at
+1.2 V. Each rising edge of the 62.4 MHz pulse-repetition clock launches one bipolar burst of eight
+half-cycles with a Gaussian envelope, about 0.5 ns long, centred on channel 5 (6489.6 MHz) or
+channel 9 (7987.2 MHz). Each half-cycle lasts one stage delay of a shunt-capacitor inverter delay
+line. Three static trim pins select a coarse delay and the analog input vctrl tunes it finely. The
+board's band-select filter sets the final channel mask.
+
+This is a draft. The figures of the final sign-off run are not in it yet (see `Electrical
+characteristics`_).
+
+Description
+-----------
+
+::
+
+    clk ---> clock_rx --t0--> pulse_core (drawn) ---------------------------------------+
+                              sci_stage x8, input replica on t8, taps t0 .. t8           |
+    vctrl -> ctrl_filter ---> one mirror_bias for every stage's falling-edge branch     |
+    trim2..0 ---------------> tap_buffer_up on even taps, tap_buffer_down on odd taps    |
+                              NMOS stacks on even tap pairs, PMOS stacks on odd pairs,  |
+                              Gaussian taper, all on the pad bus                        |
+                                                                                        |
+                         pad_bias (2 x rhigh) ------------------------------------- pad --> 100 fF, 0.5 nH, 100 pF, 50 ohm port
+
+A rising clock edge runs down the delay line, so the even taps rise and the odd taps fall one stage
+delay apart. Every tap is buffered to a fast edge. An NMOS stack on an even tap pair (e2k, e2k+1)
+conducts from the rise of its first input to the fall of its second and pulls the pad down for one
+stage delay, and a PMOS stack on the next odd pair then pulls it up. The eight stacks alternate, so
+the pad carries eight half-cycles whose amplitudes follow the stack widths (taper 0.09, 0.30, 0.64,
+0.95, 0.95, 0.64, 0.30, 0.09). A falling clock edge runs the line back with every pair in the other
+order, and no stack conducts. The tap buffers pass the falling clock's edges slowly, which keeps the
+charge that the stack gates couple into the pad small.
+
+Each delay stage is an inverter whose output reaches a PMOS MOS capacitor through an NMOS pass gate
+on vctrl, which loads rising edges, and an NMOS MOS capacitor through a PMOS pass gate on vmirror,
+which loads falling edges. mirror_bias sets vmirror from replicas of the two pass gates, so that
+vctrl moves both edges alike and the burst stays balanced. Three MIM capacitors of 1, 2 and 4 units
+on every stage output are switched at their bottom plates by the trim pins. A keeper holds each off
+plate at its tap while the tap is high, so the first burst after a stop runs at speed whichever level
+the clock rested at.
+
+The pad is AC-coupled. Between bursts pad_bias holds it near mid-supply, and in steady operation it
+settles at the offset where the net charge of a whole clock period is zero.
+
+pulse_core contains the delay line, the tap buffers and the stacks. It is drawn from the PDK's
+device PCells as nine identical stage slices in one orientation, with the stacks along the pad bus
+in taper order, and measures 275.4 um by 53.7 um (bounding box of ``build/pulse_core.gds`` from
+``make layout``). clock_rx, ctrl_filter and pad_bias are schematics and are not drawn.
+
+.. figure:: pulse_core_layout.png
+   :width: 100%
+
+   pulse_core, rendered from ``build/pulse_core.gds`` by ``make layout-png``.
+
+Pins
+----
+
+======================= ============== =====================================================================
+Pin                     Direction      Description
+======================= ============== =====================================================================
+clk                     in             Pulse-repetition clock, 62.4 MHz, 0 to vdd. It may rest at either
+                                       level between bursts.
+vctrl                   in, analog     Fine tuning, 0.1 to 1.1 V, driven through 10 kohm.
+trim2, trim1, trim0     in, static     Coarse code 0 to 7 (trim2 is the most significant bit). A set bit
+                                       adds delay and lowers the centre frequency.
+drive1, drive0          reserved       Not connected in this netlist. Tie to vss.
+pad                     out            Burst output to the bond pad.
+vdd, vss                supply         1.08 to 1.32 V.
+======================= ============== =====================================================================
+
+The drive code is not built. The plan gave drive1 and drive0 a static code per process corner that
+enables boost parts of every stack, so that swing holds at the slow corner. A build of it drew
+334.6 uW at tt at its tt code, against the 200 uW limit, and is recorded in the design notes
+(drive code attempt). The pins are kept so that a later netlist can use them without a change of
+footprint.
+
+Operating conditions
+--------------------
+
+============================== ========== ========= ========== ======
+Parameter                      Min        Typ       Max        Unit
+============================== ========== ========= ========== ======
+Supply vdd                     1.08       1.20      1.32       V
+Temperature                    -20        27        85         C
+Clock frequency                           62.4                 MHz
+Clock source impedance                    50                   ohm
+Clock edge (0 to 100 %)                   100                  ps
+vctrl                          0.1                  1.1        V
+vctrl source impedance                    10                   kohm
+trim and drive pins            0                    vdd        V
+============================== ========== ========= ========== ======
+
+Every figure in this datasheet is taken with the output network of the testbenches: 100 fF of pad
+capacitance, a bondwire of 0.5 nH in series with 1.25 ohm (Q of 20 at 7987.2 MHz), a 100 pF
+coupling capacitor and a 50 ohm port. The clock reaches clk through 50 ohm onto 100 fF. The trim
+pins are static, and every figure is taken with them held.
+
+The corners of verification are these:
+
+====== ======= ====== ====== ==================
+Corner Process Supply Temp   Passives (res, cap)
+====== ======= ====== ====== ==================
+tt     tt      1.20 V 27 C   typical
+ss     ss      1.08 V -20 C  wcs
+ff     ff      1.32 V -20 C  bcs
+sf     sf      1.20 V 27 C   typical
+fs     fs      1.20 V 27 C   typical
+====== ======= ====== ====== ==================
+
+The slow corner is cold because the pass gates' threshold is highest there. ss at 1.08 V and 85 C,
+and tt at 1.08 V and 85 C, hold rows of their own (suffixes _hot and _tt_low below).
+
+Electrical characteristics
+--------------------------
+
+Every row below is judged by ``signoff run signoff/revel.toml`` on the whole IP in ngspice, with
+pulse_core extracted from its layout (capacitance only) and clock_rx, ctrl_filter and pad_bias as
+schematics. signoff labels these figures "on the schematic" because three blocks are not drawn. The
+burst rows are taken at the settled pad offset with vctrl trimmed to within 0.1 % of the channel,
+at the working code (see `Trimming`_). Rows hold at every corner unless the condition names one.
+
+Rows of the specification
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+=========================== ================================================================ ============ =========
+Row                         Parameter                                                        Condition    Limit
+=========================== ================================================================ ============ =========
+ch5_bracket                 Margin by which some code's vctrl range brackets 6489.6 MHz                   min 0 %
+ch9_bracket                 Margin by which some code's vctrl range brackets 7987.2 MHz                   min 0 %
+bandwidth_ch5               -10 dB bandwidth, channel 5                                                   min 500 MHz
+bandwidth_ch9               -10 dB bandwidth, channel 9                                                   min 500 MHz
+swing_ch5                   Peak-to-peak swing at the 50 ohm port, channel 5                              min 200 mV
+swing_ch9                   Peak-to-peak swing at the 50 ohm port, channel 9                              min 200 mV
+low_band_ch5                Spectral density below 3.1 GHz under the peak, channel 5                      min 20 dB
+low_band_ch9                Spectral density below 3.1 GHz under the peak, channel 9                      min 20 dB
+low_band_ch5_mismatch       As low_band_ch5, every mismatch sample                           tt, 10       min 20 dB
+                                                                                             samples
+power_ch9                   Average supply power, channel 9, 62.4 MHz clock                  tt           max 200 uW
+jitter                      RMS clock-to-envelope jitter, worse channel (estimate)                        max 0.5 ps
+function_tt                 Clock edges handled in three periods                             tt           min 6
+function                    Clock edges handled in three periods                                          min 6
+model_fc                    Model fc at vctrl 0.6 V against the transistors, worst code                   max 3 %
+tap_mismatch                Untrimmed tap-to-tap delay, mismatch sigma (stretch)             tt, 30       max 1.5 ps
+                                                                                             samples
+low_band_ch5_stretch        As low_band_ch5 (stretch)                                                     min 30 dB
+low_band_ch9_stretch        As low_band_ch9 (stretch)                                                     min 30 dB
+=========================== ================================================================ ============ =========
+
+The function rows count the clock edges of three 62.4 MHz periods that are handled: a burst of at
+least 200 mV pp after each rising edge and under 20 mV pp after each falling edge, at a code and
+vctrl within 3 % of channel 9. Jitter is an estimate, because ngspice has no periodic noise
+analysis and its devices are silent in transient. Each stage's .noise output with its input held at
+its trip point is integrated from 1 kHz to 20 GHz and divided by that crossing's transient slew, the
+terms are summed in power along the path, and the noise of vctrl is added in amplitude. Stretch rows
+are printed and gate nothing.
+
+Rows of the project
+~~~~~~~~~~~~~~~~~~~
+
+=============================== ================================================================ ================ =========
+Row                             Parameter                                                        Condition        Limit
+=============================== ================================================================ ================ =========
+low_band_first_ch5              Low band of the first burst after a clock start, channel 5                        min 20 dB
+low_band_first_ch9              Low band of the first burst after a clock start, channel 9                        min 20 dB
+low_band_first_idle_low_ch5     As low_band_first_ch5, after a stop with clk low                                  min 20 dB
+low_band_first_idle_low_ch9     As low_band_first_ch9, after a stop with clk low                                  min 20 dB
+trim_error_ch5                  Distance of the settled burst's peak from 6489.6 MHz                              max 0.1 %
+trim_error_ch9                  Distance of the settled burst's peak from 7987.2 MHz                              max 0.1 %
+settle_residual_ch5             Net charge of a period at the settled offset, channel 5                           max 1 %
+settle_residual_ch9             Net charge of a period at the settled offset, channel 9                           max 1 %
+function_working_point          Distance of the function bench's bursts from 7987.2 MHz                           max 3 %
+jitter_hot                      As jitter                                                        ss, 85 C         max 0.5 ps
+ch5_bracket_hot                 As ch5_bracket                                                   ss, 85 C         min 0 %
+ch9_bracket_hot                 As ch9_bracket                                                   ss, 85 C         min 0 %
+swing_ch5_hot                   As swing_ch5                                                     ss, 85 C         min 200 mV
+swing_ch9_hot                   As swing_ch9                                                     ss, 85 C         min 200 mV
+low_band_ch5_hot                As low_band_ch5                                                  ss, 85 C         min 20 dB
+low_band_ch9_hot                As low_band_ch9                                                  ss, 85 C         min 20 dB
+low_band_first_ch5_hot          As low_band_first_ch5                                            ss, 85 C         min 20 dB
+low_band_first_ch9_hot          As low_band_first_ch9                                            ss, 85 C         min 20 dB
+function_hot                    As function                                                      ss, 85 C         min 6
+swing_ch5_tt_low                As swing_ch5                                                     tt, 1.08 V, 85 C min 200 mV
+swing_ch9_tt_low                As swing_ch9                                                     tt, 1.08 V, 85 C min 200 mV
+=============================== ================================================================ ================ =========
+
+The net charge and the trim error are in % of the burst's absolute charge and of the channel
+frequency. The first-burst rows start with the pad at mid-supply, after a full low phase of the
+clock or straight from an operating point with clk low (idle_low). Every _hot row runs at ss,
+1.08 V, 85 C.
+
+pulse_core alone is held by ``signoff/pulse_core.toml`` (kind analog): zero DRC errors, an LVS
+match, and two rows on its extracted netlist. The mean stage delay, t1 to t7, must be at most
+60 ps at code 0 and vctrl 0.1 V (stage_delay_fast) and at least 75 ps at code 7 and vctrl 1.1 V
+(stage_delay_slow).
+
+Typical figures
+~~~~~~~~~~~~~~~
+
+The figures below are the ones that the burst benches printed at tt (1.20 V, 27 C) on the
+extracted core, from ``signoff sim signoff/revel.toml burst_ch5`` and ``burst_ch9`` with
+``--corner tt --samples 0`` at commit db6c0be. They are kept in ``doc/data/burst_ch5_tt.csv`` and
+``doc/data/burst_ch9_tt.csv``. They are single-corner figures and no substitute for the final run.
+
+================================================ ========== ========== ====== ============================
+Parameter                                        Channel 5  Channel 9  Unit   Row
+================================================ ========== ========== ====== ============================
+Centre frequency, settled                        6492.79    7980.50    MHz
+Trim error                                       0.049      0.084      %      trim_error_ch5, _ch9
+Coarse code                                      2          1
+vctrl                                            0.9395     0.8760     V
+-10 dB bandwidth                                 4198.0     5150.4     MHz    bandwidth_ch5, _ch9
+Swing at the port                                316.8      299.4      mV pp  swing_ch5, _ch9
+Low band, settled                                25.17      25.88      dB     low_band_ch5, _ch9
+Low band, first burst                            25.19      27.98      dB     low_band_first_ch5, _ch9
+Low band, first burst after clk idle low         23.92      28.50      dB     low_band_first_idle_low_ch5,
+                                                                              _ch9
+Settled pad offset                               18.14      50.00      mV
+Period net charge at the settled offset          0.012      0.643      %      settle_residual_ch5, _ch9
+Stage rise-fall skew                             -2.26      -2.36      ps
+Centre slice gate pulse width                    70.09      56.38      ps
+Average supply power                                        190.56     uW     power_ch9
+================================================ ========== ========== ====== ============================
+
+The tuning bench printed these margins by which the best code's vctrl range brackets each channel,
+in % of the channel frequency (``signoff sim signoff/revel.toml tuning`` at each corner, started at commit
+f9779b8, extracted core, as kept in the heading lines of ``doc/data/fc_vctrl_CORNER.csv``):
+
+====== =========================== ===========================
+Corner ch5_bracket (%)             ch9_bracket (%)
+====== =========================== ===========================
+tt     6.30                        10.17
+ss     14.28                       -6.45 (missed)
+ff     5.39                        4.71
+====== =========================== ===========================
+
+Figures of the final run
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. important::
+
+   The table of the final sign-off run goes here, with one column per corner. It is printed by
+   ``python3 doc/results.py --rst COMMIT`` from ``build/signoff/revel/spec/values.csv`` of
+   ``signoff run signoff/revel.toml`` on the release commit, and every figure in it is on
+   pulse_core as extracted from its layout. No full run was made for this draft. The last full
+   run is the table in ``README.md`` (commit 8221b6c), which predates the present trim plate
+   layout (commit a2a13a2).
+
+Trimming
+--------
+
+The centre frequency is set in two steps. The coarse code on trim2 to trim0 selects one of eight
+delay ranges and vctrl then tunes within it. A set trim bit adds delay, so the centre frequency
+falls as the code rises. It also falls as vctrl rises above about 0.5 V, where the pass gates begin
+to conduct. From 0.1 to 0.5 V vctrl moves the centre frequency by at most 2.6 % at tt and ff and by
+0.1 % at ss, and from 0.1 to 1.1 V by 15 to 26 % of a code's value at 0.1 V. Adjacent codes overlap
+by 7.4 to 10.0 % at tt and ff, and by 4.6 to 6.5 % between codes 0 and 4 at ss (overlap figures of
+the tuning bench).
+
+The table gives every code whose vctrl range holds each channel, with the vctrl at which a single
+burst peaks on the channel and the mean rise-fall skew of the stages there. It was printed by
+``make datasheet`` (``doc/plots.py``) from ``doc/data/fc_vctrl_tt.csv``, ``fc_vctrl_ss.csv`` and
+``fc_vctrl_ff.csv``, by linear interpolation between points 0.1 V apart. Each point is one burst
+with the pad at rest, on the extracted core at commit db6c0be.
+
+====== ======= ===================================================
+Corner Channel Code at vctrl (rise-fall skew)
+====== ======= ===================================================
+tt     5       2 at 0.94 V (-2.2 ps), 3 at 0.54 V (-1.2 ps)
+tt     9       1 at 0.88 V (-2.3 ps)
+ss     5       0 at 0.85 V (-2.8 ps)
+ss     9       none; nearest is code 0 at 0.1 V, 7472 MHz (-6.4 %)
+ff     5       6 at 0.99 V (-0.0 ps), 7 at 0.66 V (+1.4 ps)
+ff     9       4 at 0.95 V (-1.5 ps), 5 at 0.56 V (+0.3 ps)
+====== ======= ===================================================
+
+The code that reaches channel 5 moves from 0 at ss to 6 or 7 at ff, so the code must be found on
+each die. With vctrl near 0.8 V, the code whose burst peaks nearest the channel is chosen, and vctrl
+is then moved until the spectral peak is on the channel. Where two codes reach the channel, the one
+with the smaller skew gives the better balanced burst. The burst benches settled on code 2 at
+0.9395 V for channel 5 and code 1 at 0.8760 V for channel 9 at tt.
+
+vctrl must be trimmed in steady operation. The pad settles at the offset where a period's net
+charge is zero, and that offset moves the peak. At tt the settled peak lay 0.03 % (channel 5) and
+0.08 % (channel 9) from the first burst's, and at ss on channel 9 the design notes record a move
+from 7986.5 to 7822 MHz as the pad settled at +371 mV (settled pad offset).
+
+On the extracted core no code reaches channel 9 at ss, so a slow die cannot be trimmed onto
+channel 9 (row ch9_bracket, see `Rows not met`_). At ss, codes 5 to 7, and code 4 above 0.8 V,
+give bursts whose spectrum peaks between 2.1 and 3.1 GHz, inside the low band. These are recorded
+as no burst and are of no use on either channel.
+
+Typical curves
+--------------
+
+The curves were drawn by ``make datasheet`` (``doc/plots.py``) from the records in ``doc/data/``,
+which ``make -j3 curves`` makes on the extracted core. Each record names the command and commit
+that made it in its heading lines, and every PNG names its records in a caption line and in its
+metadata.
+
+.. figure:: figures/fc_vctrl.png
+   :width: 100%
+
+   Centre frequency against vctrl for every coarse code at tt, ss and ff, one burst per point with
+   the pad at rest (``doc/data/fc_vctrl_tt.csv``, ``fc_vctrl_ss.csv``, ``fc_vctrl_ff.csv``). A
+   cross marks a point without a burst, drawn at the frequency where its spectrum peaks inside the
+   low band. The dashed lines are the two channels.
+
+.. figure:: figures/burst_ch5_tt.png
+   :width: 100%
+
+   Settled burst on channel 5 at tt, code 2, vctrl 0.9395 V: port voltage over the bench window
+   (baseline removed) and its spectrum relative to the peak, with the low band shaded and the
+   -10 dB level dotted (``doc/data/burst_ch5_tt.csv``, ``spectrum_ch5_tt.csv``).
+
+.. figure:: figures/burst_ch9_tt.png
+   :width: 100%
+
+   Settled burst on channel 9 at tt, code 1, vctrl 0.8760 V, as above
+   (``doc/data/burst_ch9_tt.csv``, ``spectrum_ch9_tt.csv``).
+
+The spectrum is that of ``revel/spectrum.py``: the port voltage from 0.2 ns before the measured
+clock edge to 3 ns after, sampled every 1 ps, with the baseline removed and zero-padded to 2^18
+points. The centre frequency is the interpolated peak, the bandwidth is the width above the peak
+less 10 dB, and the low band figure is the peak over the highest bin from dc to 3.1 GHz.
+
+The sweeps took 1630 s at tt, 1738 s at ss and 1564 s at ff, and each burst record about 170 s,
+on one ngspice thread each, three at a time (1801 s in all).
+
+Rows not met
+------------
+
+The rows below were not met at the last runs and stand in ``signoff/pending``, so the IP is not
+signed off. Each best figure is the one that the pending list gives, on the extracted core: the
+tuning and core delay figures from runs at commit a2a13a2, the others from the full run at commit
+8221b6c. The ss figures of the channel 9 rows are missing because no code reaches channel 9 there.
+The sweeps of this datasheet (started at commit f9779b8) agree on channel 9 at ss, where the tuning bench
+again printed -6.45 %.
+
+============================= ====================================================================
+Row                           Best figure and reason
+============================= ====================================================================
+ch9_bracket                   -6.45 % at ss (signoff sim, tuning, ss, at a2a13a2). Each drawn tap
+                              carries about 17.6 fF of wiring, and code 0 no longer reaches
+                              channel 9 at ss.
+ch9_bracket_hot               -8.48 % at ss, 85 C (signoff sim, tuning, ss, at a2a13a2).
+bandwidth_ch9                 No figure at ss. 5075 to 5163 MHz at the other corners.
+swing_ch9                     No figure at ss. 293 to 474 mV at the other corners.
+swing_ch9_hot                 No figure at ss, 85 C.
+swing_ch9_tt_low              192.8 mV at tt, 1.08 V, 85 C. The drive code that would hold it is
+                              not built.
+swing_ch5                     176.1 mV at ss (309 to 479 mV elsewhere). The stacks' drive at
+                              1.08 V and -20 C is short, and the drive code is not built.
+swing_ch5_hot                 165.9 mV at ss, 85 C.
+low_band_ch9                  No figure at ss. 22.99 to 29.16 dB at the other corners.
+low_band_ch9_hot              No figure at ss, 85 C.
+low_band_first_ch9            No figure at ss. 22.48 to 28.44 dB at the other corners.
+low_band_first_ch9_hot        No figure at ss, 85 C.
+low_band_first_idle_low_ch9   No figure at ss. 22.14 to 30.43 dB at the other corners.
+trim_error_ch9                No figure at ss.
+settle_residual_ch9           No figure at ss.
+function                      edges_ok 3 at ss, where the nearest code gives 168 mV bursts 8.4 %
+                              off channel 9. edges_ok 6 at the other corners.
+function_hot                  edges_ok 3 at ss, 85 C, with 160 mV bursts.
+function_working_point        8.40 % at ss (0.23 to 1.90 % elsewhere).
+model_fc                      No figure. The model and its bench are not built.
+stage_delay_fast              62.55 ps at ss (limit 60 ps), from the drawn tap wiring
+                              (``signoff/pulse_core.toml``).
+============================= ====================================================================
+
+The drive code, the model, the model's planted fault and the final form of this datasheet are
+listed in ``signoff/pending`` as parts not built yet. Of the stretch rows, tap_mismatch was met at
+the last full run (sigma 1.268 ps over 30 samples, commit 8221b6c) and the 30 dB low-band rows were
+not.
+
+Model
+-----
+
+The real-number SystemVerilog model, which maps vctrl, coarse code, supply and corner to centre
+frequency, amplitude and envelope width, is not built yet. This section describes it once it lands,
+together with its agreement with the transistors (row model_fc).
