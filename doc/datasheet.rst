@@ -201,8 +201,7 @@ Typical figures
 
 The figures below are the ones that the burst benches printed at tt (1.20 V, 27 C) on the
 extracted core, from ``signoff sim signoff/revel.toml burst_ch5`` and ``burst_ch9`` with
-``--corner tt --samples 0`` at commit db6c0be. They are kept in ``doc/data/burst_ch5_tt.csv`` and
-``doc/data/burst_ch9_tt.csv``. They are single-corner figures and no substitute for the final run.
+``--corner tt --samples 0`` at commit db6c0be, as the burst records' heading lines keep them. They are single-corner figures and no substitute for the final run.
 
 ================================================ ========== ========== ====== ============================
 Parameter                                        Channel 5  Channel 9  Unit   Row
@@ -295,8 +294,9 @@ as no burst and are of no use on either channel.
 Typical curves
 --------------
 
-The curves were drawn by ``make datasheet`` (``doc/plots.py``) from the records in ``doc/data/``,
-which ``make -j3 curves`` makes on the extracted core. Each record names the command and commit
+The curves were drawn by ``make datasheet`` (``doc/plots.py``) from records that ``make -j3 curves`` makes
+on the extracted core. The fc sweeps are committed in ``doc/data/``. The burst and spectrum records
+are waveforms, so they stay in ``build/curves/`` and are not committed. Each record names the command and commit
 that made it in its heading lines, and every PNG names its records in a caption line and in its
 metadata.
 
@@ -313,13 +313,13 @@ metadata.
 
    Settled burst on channel 5 at tt, code 2, vctrl 0.9395 V: port voltage over the bench window
    (baseline removed) and its spectrum relative to the peak, with the low band shaded and the
-   -10 dB level dotted (``doc/data/burst_ch5_tt.csv``, ``spectrum_ch5_tt.csv``).
+   -10 dB level dotted (``build/curves/burst_ch5_tt.csv``, ``spectrum_ch5_tt.csv``).
 
 .. figure:: figures/burst_ch9_tt.png
    :width: 100%
 
    Settled burst on channel 9 at tt, code 1, vctrl 0.8760 V, as above
-   (``doc/data/burst_ch9_tt.csv``, ``spectrum_ch9_tt.csv``).
+   (``build/curves/burst_ch9_tt.csv``, ``spectrum_ch9_tt.csv``).
 
 The spectrum is that of ``revel/spectrum.py``: the port voltage from 0.2 ns before the measured
 clock edge to 3 ns after, sampled every 1 ps, with the baseline removed and zero-padded to 2^18

@@ -12,6 +12,7 @@ import numpy
 
 ROOT = Path(__file__).resolve().parent.parent
 DATA = ROOT / "doc" / "data"
+WAVES = ROOT / "build" / "curves"
 FIGURES = ROOT / "doc" / "figures"
 LAYOUT = ROOT / "doc" / "pulse_core_layout.png"
 CORNERS = ["tt", "ss", "ff"]
@@ -21,9 +22,9 @@ WIDTH_INCHES = 8
 DPI = 100
 
 
-def read(name):
+def read(name, folder=DATA):
     """Comment lines and columns of a record; a missing or empty record is an error."""
-    path = DATA / name
+    path = folder / name
     if not path.exists():
         raise SystemExit(f"plots: {path.relative_to(ROOT)} is missing; make curves records it")
     lines = path.read_text().splitlines()
@@ -45,12 +46,12 @@ def made_by(notes):
 
 def save(figure, name, sources, notes):
     FIGURES.mkdir(exist_ok=True)
-    caption = f"doc/plots.py from {', '.join('doc/data/' + source for source in sources)}"
+    caption = f"doc/plots.py from {', '.join(sources)}"
     figure.text(0.01, 0.005, caption, fontsize=6, color="0.4", ha="left", va="bottom")
     path = FIGURES / name
     figure.savefig(path, dpi=DPI, metadata={
         "Software": "doc/plots.py",
-        "Source": ", ".join(f"doc/data/{source}" for source in sources),
+        "Source": ", ".join(sources),
         "Description": " | ".join(made_by(found) for found in notes),
     })
     pyplot.close(figure)
@@ -98,12 +99,12 @@ def plot_tuning():
     axes[0].set_ylabel("centre frequency (GHz)", fontsize=8)
     axes[-1].legend(title="code", fontsize=6, title_fontsize=7, loc="upper right", ncol=2)
     figure.tight_layout(rect=(0, 0.03, 1, 1))
-    save(figure, "fc_vctrl.png", [f"fc_vctrl_{corner}.csv" for corner in CORNERS], notes)
+    save(figure, "fc_vctrl.png", [f"doc/data/fc_vctrl_{corner}.csv" for corner in CORNERS], notes)
 
 
 def plot_burst(channel):
-    wave_notes, wave = read(f"burst_ch{channel}_tt.csv")
-    spectrum_notes, spectral = read(f"spectrum_ch{channel}_tt.csv")
+    wave_notes, wave = read(f"burst_ch{channel}_tt.csv", WAVES)
+    spectrum_notes, spectral = read(f"spectrum_ch{channel}_tt.csv", WAVES)
     settled = next((note for note in wave_notes if note.startswith("settled burst")), "")
     figure, (left, right) = pyplot.subplots(1, 2, figsize=(WIDTH_INCHES, 3.0))
     left.plot(numbers(wave["time_ns"]), numbers(wave["port_mv"]), linewidth=0.8)
@@ -124,7 +125,8 @@ def plot_burst(channel):
         axis.grid(True, linewidth=0.3)
     figure.suptitle(f"channel {channel} at tt, {settled.replace('settled burst: ', '').replace(';', ',')}", fontsize=8)
     figure.tight_layout(rect=(0, 0.03, 1, 1))
-    save(figure, f"burst_ch{channel}_tt.png", [f"burst_ch{channel}_tt.csv", f"spectrum_ch{channel}_tt.csv"],
+    save(figure, f"burst_ch{channel}_tt.png", [f"build/curves/burst_ch{channel}_tt.csv ({made_by(wave_notes)})",
+                                               f"build/curves/spectrum_ch{channel}_tt.csv"],
          [wave_notes, spectrum_notes])
 
 

@@ -17,6 +17,7 @@ from revel import burst, ngspice, spectrum
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/revel.toml"
 DATA = ROOT / "doc" / "data"
+WAVES = ROOT / "build" / "curves"
 CONTROLS = [round(0.1 * step, 1) for step in range(1, 12)]
 SPECTRUM_TOP = 16e9
 SPECTRUM_FLOOR = -60.0
@@ -183,8 +184,9 @@ def write_burst(channel, folder, values, command, status, start, commit):
         f"low band {figures.low_band_db:.2f} dB",
         "# bench printed: " + ", ".join(f"{key} {value}" for key, value in values.items()),
     ]
-    DATA.mkdir(exist_ok=True)
-    wave = DATA / f"burst_ch{channel}_tt.csv"
+    # waveforms stay out of the repository, so these two records live in build/ next to their run
+    WAVES.mkdir(parents=True, exist_ok=True)
+    wave = WAVES / f"burst_ch{channel}_tt.csv"
     times = (numpy.arange(window.size) * spectrum.STEP - spectrum.BEFORE_EDGE) * 1e9
     wave.write_text("\n".join(
         [f"# port voltage of the channel {channel} burst over the bench window, baseline removed, "
@@ -192,7 +194,7 @@ def write_burst(channel, folder, values, command, status, start, commit):
         + [f"{moment:.3f},{volts * 1e3:.3f}" for moment, volts in zip(times, window)]) + "\n")
 
     keep = (frequency <= SPECTRUM_TOP) & (numpy.arange(frequency.size) % 2 == 0)
-    spectral = DATA / f"spectrum_ch{channel}_tt.csv"
+    spectral = WAVES / f"spectrum_ch{channel}_tt.csv"
     spectral.write_text("\n".join(
         [f"# magnitude spectrum of the channel {channel} burst from revel/spectrum.py "
          f"({spectrum.FFT_POINTS} points at {spectrum.STEP * 1e12:g} ps), every second bin to "

@@ -144,8 +144,9 @@ delay rows), as CI does (`.ci/run`). The project needs the `signoff` tool for th
 whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is listed
 in `signoff/pending`. `make layout-png` renders `doc/pulse_core_layout.png` from the GDS.
 
-The datasheet, `doc/datasheet.rst`, takes its typical curves from runs too long for CI, which are
-recorded in `doc/data/`. `make -j3 curves` runs them on the extracted core, one ngspice thread each:
+The datasheet, `doc/datasheet.rst`, takes its typical curves from runs too long for CI. The fc sweeps
+are recorded in `doc/data/`, and the burst and spectrum records, which are waveforms, in
+`build/curves/`, uncommitted. `make -j3 curves` runs them on the extracted core, one ngspice thread each:
 centre frequency against vctrl for every coarse code at tt, ss and ff (`make curves-fc-CORNER`), and
 the settled burst and its spectrum on each channel at tt (`make curves-burst-5`, `make curves-burst-9`).
 Every record names the command and commit that made it, and keeps a point that gave no burst.
