@@ -258,6 +258,52 @@ With the delay line at about 101 uW, the IP then draws more than the specificati
 The first output stage was therefore kept, with drive0 and drive1 as unconnected pins, and the
 rows that need more swing stay open.
 
+Drive code, second build
+------------------------
+
+A second drive code was built on pulse_core as a schematic, with the drawn core's wiring as
+estimated loads (17.5 fF on each tap, 3.7 fF on each tap buffer's middle node, 5 fF on each base
+route, 1 and 2 fF on the boost routes), and was not drawn, so it is not in this netlist. Every stack
+had boost parts of 0.2 (drive0) and 0.4 (drive1) of its base. Each tap's first inverter drove the
+base second gate and one boost gate per bit, a NOR2 on the inverted bit on even taps and a NAND2
+on the bit on odd taps, with the static input's device at the rail. Each boost gate was sized from
+its own load, and the end taps' base second gates shrank to 3 um, which saved 4.5 uW and paid
+for the boost gates. The base grew to 1.15 (NMOS) and 1.09 (PMOS) times its widths, because the
+boost gates slowed the centre taps' first inverters and moved the net charge.
+
+Figures on channel 9, first burst, from the drive bench on that schematic (signoff sim, drive,
+--schematic, at tt and at 1.08 V with -20 C and 85 C):
+
+================= ====== ====== ====== ======
+Condition         Code 0 Code 1 Code 2 Code 3
+================= ====== ====== ====== ======
+tt, mV            283.4  316.9  343.5  368.6
+tt, uW            201.0  216.7  230.5  245.7
+tt, 1.08 V, -20 C 190.9  212.8  229.7  246.2
+tt, 1.08 V, 85 C  178.3  196.2  213.0  228.8
+ss, -20 C         165.2  185.6  202.1  218.1
+ss, 85 C          155.3  175.0  191.0  206.7
+================= ====== ====== ====== ======
+
+The IP drew 196.14 uW at tt at code 0 in burst_ch9 (the drive bench's own working point gives the
+201.0 uW above), against 193.93 uW for the base part alone on
+the same schematic, so the gating costs about 2 uW. A tt die needs code 2 for 200 mV at 1.08 V and
+85 C, and code 1 already draws 216.7 uW at 1.2 V, so the specification's power and the swing at
+the low supply and high temperature of a tt die cannot both hold with this output stage. At ss,
+code 3 gives 218.1 and 206.7 mV. At code 3 the first burst carried +37.2 % net charge at sf and
++19.3 % at fs (signoff sim, burst_ch9, sf and fs, --schematic).
+
+With clk low the even taps rest low and the odd taps high, which are the levels that disabled
+gates hold, and a code step from 0 to 3 and back gave 0.28 mV pp at the port. With clk high every
+boost output moves and each boost stack conducts until its slower gate has switched (191.7 and
+104.6 mV pp). No choice of NOR2 and NAND2 avoids this at both clock levels, because every odd tap
+feeds one NMOS and one PMOS stack, so the drive code may change only while clk is low.
+
+The schematic with these lumped loads is far from the extracted core: the base part alone gave
+260 mV, +16.8 % first-burst net charge and 148 mV at tt, 1.08 V, 85 C, where the extracted core
+gives 300 mV, +0.9 % and 193 mV. The figures above can therefore only rank the codes, and the drive
+code's figures must be taken again once the boost parts are drawn.
+
 Drawn tap wiring
 ----------------
 

@@ -142,9 +142,11 @@ gate-formed pulse path at ss, and small changes to the measurement code).
        is about 0.5, the best single sizing gave about 223 uW and 195 mV, and a gate-formed pulse
        path (NAND2 or NOR2, pre-driver, single segment) lost every 60 ps pulse at ss.
      - Planned: a static drive code (drive1, drive0) that enables boost parts of every stack. A
-       build of it drew 334.6 uW at tt at its tt code (design notes, drive code attempt), so this
-       netlist keeps the first output stage and leaves drive1 and drive0 unconnected. The stacks
-       moved into pulse_core.
+       build of it drew 334.6 uW at tt at its tt code (design notes, drive code attempt). A second
+       build, on the schematic only, drew 196.1 uW at code 0, but a tt die then keeps 200 mV at
+       1.08 V and 85 C only at code 2, and code 1 already draws 216.7 uW (design notes, drive code,
+       second build). Neither build is drawn, so this netlist keeps the first output stage and
+       leaves drive1 and drive0 unconnected. The stacks moved into pulse_core.
      - Rows power_ch9, swing_ch5 and swing_ch9 at every corner, swing_ch5_hot and swing_ch9_hot;
        the drive code is listed in ``signoff/pending``.
    * - LR2
@@ -230,21 +232,26 @@ Review of the revised plan
      - A drive code chosen afresh at each corner judges tt power at a code that no tt die could
        ship with.
      - The drive code is to be fixed per process corner, from runs at 1.08 V at both temperature
-       ends. Not built in this netlist (see LR1).
+       ends. The second build's table (tt 0, ss 3, ff 1, sf 3, fs 3) came from such runs on the
+       schematic. Not built in this netlist (see LR1).
      - Rows swing_ch5_tt_low and swing_ch9_tt_low; the drive code is listed in ``signoff/pending``.
    * - RR3
      - serious
      - A boost gate on every tap adds fixed load and slows code 0, and the delay line's budget
        could not close as drawn.
      - The delay line was cut to about 101 uW in pulse_core runs with channel 9's reach at ss and
-       85 C in view (design notes). The boost gating is not built (see LR1).
+       85 C in view (design notes). The second drive code build's boost gates cost about 2 uW at
+       code 0 and slowed the centre taps' first inverters by up to 13 ps. On the drawn core, code 0
+       no longer reaches channel 9 at ss (design notes, channel 9 at ss on the drawn core). The
+       boost gating is not built (see LR1).
      - Rows ch9_bracket_hot and power_ch9.
    * - RR4
      - major
      - A search over drive codes hides a dead drive bit.
      - No search: the benches are to read the code from a table, a drive bench to print swing and
        power at every code, rows to hold each bit's swing step, and a dead drive bit to be a
-       planted fault. Not built in this netlist (see LR1).
+       planted fault. The second build had all four, with a tied-off drive0 as its fault (a step of
+       0 against 33.5 mV at tt on the schematic). Not built in this netlist (see LR1).
      - Listed in ``signoff/pending`` (drive_code).
    * - RR5
      - major
@@ -294,3 +301,11 @@ blocks or benches. The design notes give the runs.
      - Secant and false-position steps, up to six bursts, to 1 % residual, then vctrl trimmed
        again at the settled offset, which moves the peak by up to 2 %.
      - burst_ch5 and burst_ch9 print settle_residual_pct; ``tests/test_burst.py``.
+   * - DR18
+     - major
+     - With one boost gate per tap, a drive code change while clk is high makes every boost
+       stack conduct until its slower gate has switched (191.7 mV pp at the port on the
+       schematic), because every odd tap feeds one NMOS and one PMOS stack.
+     - The drive code may change only while clk is low, where the second build's step from code
+       0 to 3 and back gave 0.28 mV pp (design notes, drive code, second build).
+     - Not built in this netlist; listed in ``signoff/pending`` (drive_code).
