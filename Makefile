@@ -2,12 +2,32 @@ PYTHON ?= python3
 CONFIG := signoff/revel.toml
 CORNER ?= tt
 
-.PHONY: all test signoff sim-ch9 layout layout-png clean
+.PHONY: all test model-test signoff sim-ch9 layout layout-png clean
 
 all: test
 
-test:
+test: model-test
 	$(PYTHON) -m pytest -q tests
+
+# the known parameters must pass; a wrong value, a missing or unknown key, a malformed line and a
+# missing file must each stop the testbench with its own message
+MODEL_TB := build/model-test/revel_tb.vvp
+MODEL_FAILS := wrong:"checks failed" missing:"stack_edge_ps is missing" unknown:"unknown key" \
+	malformed:"takes a code and nine delays" absent:"cannot open"
+
+model-test:
+	mkdir -p build/model-test
+	iverilog -g2012 -o $(MODEL_TB) model/revel.sv model/revel_tb.sv
+	vvp -n $(MODEL_TB) +params=tests/cases/model_params.txt > build/model-test/known.log 2>&1 \
+		|| { cat build/model-test/known.log; exit 1; }
+	grep -q "revel_tb: PASS" build/model-test/known.log
+	@for case in $(MODEL_FAILS); do \
+		name=$${case%%:*}; message=$${case#*:}; log=build/model-test/$$name.log; \
+		if vvp -n $(MODEL_TB) +params=tests/cases/model_params_$$name.txt > $$log 2>&1; then \
+			echo "model-test: the $$name case passed"; exit 1; fi; \
+		grep -q "$$message" $$log || { echo "model-test: the $$name case failed without \"$$message\""; cat $$log; exit 1; }; \
+		echo "model-test: the $$name case fails as it must"; \
+	done
 
 signoff:
 	signoff run $(CONFIG)

@@ -120,6 +120,7 @@ class Burst:
     gate_width: float = float("nan")
     extra: dict = field(default_factory=dict)
     charge_before: float = 0.0
+    trace: tuple = ()
 
     @property
     def skew_ps(self):
@@ -185,7 +186,7 @@ wrdata {name}.txt {' '.join(probes)}
         energy = -self.vdd * numpy.trapezoid(current, time)
         idle = -self.vdd * current[time > stop - 0.2e-9].mean()
         burst = Burst(code, vctrl, offset, figures, rises, falls, charge, charge_abs, pad[0] - offset, energy, idle,
-                      charge_before=before)
+                      charge_before=before, trace=(time, port, edge))
         if self.centre:
             # the centre segment conducts while both of its gates, e4 and e5, are high
             start = crossing(time, vectors[12], self.vdd / 2, True, edge)

@@ -80,6 +80,18 @@ def burst_window(time, voltage, edge):
     return burst
 
 
+def envelope_sigma(time, voltage, edge):
+    """Envelope width of the burst in the window: the sigma of a Gaussian envelope with the same
+    second moment of v**2 about its centre, so that a Gaussian-modulated carrier gives its own sigma."""
+    burst = burst_window(time, voltage, edge)
+    moments = STEP * np.arange(burst.size)
+    energy = burst**2
+    total = energy.sum()
+    centre = (moments * energy).sum() / total
+    spread = ((moments - centre) ** 2 * energy).sum() / total
+    return math.sqrt(2 * spread)
+
+
 def magnitude_spectrum(burst):
     magnitude = np.abs(np.fft.rfft(burst, FFT_POINTS))
     frequency = np.fft.rfftfreq(FFT_POINTS, STEP)

@@ -213,3 +213,22 @@ def test_command_fails_on_bad_file(name):
     result = run_command(name)
     assert result.returncode != 0
     assert len(result.stderr.strip().splitlines()) == 1
+
+
+def test_envelope_sigma_of_gaussian_burst():
+    time, voltage = spectrum.read_wrdata(CASES / "burst_ch9.txt")
+    assert spectrum.envelope_sigma(time, voltage, EDGE) * 1e12 == pytest.approx(SIGMA * 1e12, rel=1e-2)
+
+
+def test_envelope_sigma_follows_width():
+    narrow = spectrum.envelope_sigma(TIME, carrier(TIME), EDGE)
+    wide_voltage = 0.1 * gaussian(TIME, EDGE + 1e-9, 2 * SIGMA) * np.cos(2 * math.pi * CENTRE_FREQUENCY * TIME)
+    wide = spectrum.envelope_sigma(TIME, wide_voltage, EDGE)
+    assert wide / narrow == pytest.approx(2.0, rel=1e-2)
+
+
+@pytest.mark.parametrize("name", ["empty.txt", "truncated.txt"])
+def test_envelope_sigma_refuses_bad_waveform(name):
+    with pytest.raises(spectrum.SpectrumError):
+        time, voltage = spectrum.read_wrdata(CASES / name)
+        spectrum.envelope_sigma(time, voltage, EDGE)
