@@ -42,9 +42,10 @@ class Timing:
 
 
 def block_deck(runs, name, vdd):
-    """clock_rx, ctrl_filter and pulse_core, with pad_bias and the bench's pad network behind a
-    sense source at the pad, one transient per run. A change of supply comes last, since it
-    resets the circuit."""
+    """clock_rx, ctrl_filter, pulse_core and pad_bias, with the bench's pad network behind a sense
+    source at the pad, one transient per run. A change of supply comes last, since it resets the
+    circuit. pad_bias sits before the sense source because its resistors' own capacitance loads
+    the pad: it moved the peak of code 0 at ff by 4 %."""
     lines = []
     supply = vdd
     for index, run in enumerate(runs):
@@ -75,8 +76,8 @@ vsupply vdd 0 {{vdd}}
 xclock clk t0 vdd 0 clock_rx
 xfilter vctrl 0 ctrl_filter
 xcore t0 vctrl trim0 trim1 trim2 drive0 drive1 core vdd 0 pulse_core
+xbias core vdd 0 pad_bias
 vsense core pad 0
-xbias pad vdd 0 pad_bias
 cpad pad 0 100f
 lbond pad bond 0.5n
 rbond bond coupled 1.25
@@ -106,7 +107,7 @@ def timing(path, supply):
                   fall=delays[2::2].mean(), buffers=buffered - moments, trace=(time_, current, buffered))
 
 
-def parameter_file(path, corner, vdd, table, fit, currents, supply_delay, supply_current):
+def parameter_file(path, corner, vdd, table, fit, currents, scales, supply_delay, supply_current):
     lines = [f"corner {corner}", f"supply_v {vdd:.6g}",
              "control_v " + " ".join(f"{value:.6g}" for value in CONTROLS),
              f"clock_rx_ps {numpy.mean([table[code, MID_CONTROL].clock_rx for code in CODES]) * 1e12:.3f}"]
@@ -115,6 +116,7 @@ def parameter_file(path, corner, vdd, table, fit, currents, supply_delay, supply
             values = [getattr(table[code, vctrl], field) * 1e12 for vctrl in CONTROLS]
             lines.append(f"{key} {code} " + " ".join(f"{value:.3f}" for value in values))
         lines.append(f"buffer_ps {code} " + " ".join(f"{value * 1e12:.3f}" for value in table[code, MID_CONTROL].buffers))
+        lines.append(f"slice_scale {code} " + " ".join(f"{value:.4f}" for value in scales[code]))
     lines.append(f"supply_delay_per_v {supply_delay:.5f}")
     lines.append(f"stack_delay_ps {fit.shift * 1e12:.3f}")
     lines.append(f"stack_edge_ps {fit.edge * 1e12:.3f}")
@@ -124,16 +126,63 @@ def parameter_file(path, corner, vdd, table, fit, currents, supply_delay, supply
     Path(path).write_text("\n".join(lines) + "\n")
 
 
+def fit_parameters(results, vdd, drive, corner, path):
+    """The model's parameter file from the block runs."""
+    table = {(run.code, run.vctrl): result for run, result in results.items()
+             if run.supply == vdd and run.drive == drive}
+
+    # stack edge and shift from every code at mid control, then each code's own slice boundaries
+    fit = slices.fit([table[code, MID_CONTROL].trace for code in CODES])
+    burst.log(f"slice fit: stack edge {fit.edge * 1e12:.1f} ps, shift {fit.shift * 1e12:+.1f} ps, "
+              f"residual {fit.rms_pct:.2f} % of the peak current")
+    moves = {}
+    for code in CODES:
+        middle = table[code, MID_CONTROL]
+        boundaries = slices.refine(middle.trace, fit.edge, fit.shift)
+        moves[code] = boundaries - fit.shift - middle.trace[2]
+        middle.buffers = middle.buffers + moves[code]
+        burst.log(f"code {code}: slice boundaries moved by " + " ".join(f"{move * 1e12:+.0f}" for move in moves[code]) + " ps")
+
+    # slice currents of every drive code at the reference code
+    def boundaries_of(result):
+        return result.trace[2] + moves[REFERENCE_CODE]
+
+    def currents_of(result):
+        time_, current, _ = result.trace
+        return slices.currents_at([(time_, current, boundaries_of(result))], fit.edge, fit.shift)
+
+    reference = {run.drive: result for run, result in results.items()
+                 if run.code == REFERENCE_CODE and run.vctrl == MID_CONTROL and run.supply == vdd}
+    currents = {code: currents_of(reference[code]) for code in range(DRIVE_CODES)}
+
+    # each code's own slice currents against the reference code's, since short gate pulses shrink
+    scales = {}
+    for code in CODES:
+        time_, current, buffered = table[code, MID_CONTROL].trace
+        own = slices.currents_at([(time_, current, buffered + moves[code])], fit.edge, fit.shift)
+        scales[code] = own / currents[drive]
+
+    # supply coefficients from the stepped run
+    stepped = next(result for run, result in results.items() if run.supply != vdd)
+    nominal = reference[drive]
+    step = vdd * SUPPLY_STEP
+    supply_delay = ((stepped.rise + stepped.fall) / (nominal.rise + nominal.fall) - 1) / step
+    supply_current = (numpy.abs(currents_of(stepped)).sum() / numpy.abs(currents[drive]).sum() - 1) / step
+
+    parameter_file(path, corner, vdd, table, fit, currents, scales, supply_delay, supply_current)
+
+
 def run_model(folder, parameters, vctrl, drive, vdd):
     """The SystemVerilog model in Icarus: one burst per code. Returns each code's port samples
     (time from the clock edge, volts) and the model's own figures."""
+    folder = Path(folder).resolve()
     binary = folder / "model.vvp"
     record = folder / "model_record.txt"
     compiled = subprocess.run(["iverilog", "-g2012", "-o", str(binary)] + [str(source) for source in SOURCES],
                               capture_output=True, text=True)
     if compiled.returncode != 0:
         raise ngspice.SimulationError(f"iverilog failed: {compiled.stderr.strip()}")
-    done = subprocess.run(["vvp", "-n", str(binary), f"+params={parameters}", f"+vctrl={vctrl}",
+    done = subprocess.run(["vvp", "-n", str(binary), f"+params={Path(parameters).resolve()}", f"+vctrl={vctrl}",
                            f"+drive={drive}", f"+vdd={vdd}", f"+out={record}"],
                           capture_output=True, text=True, cwd=folder)
     (folder / "model.log").write_text(done.stdout + done.stderr)
@@ -173,28 +222,9 @@ def main():
     ngspice.run(ngspice.deck("revel model block runs", block_deck(runs, "block", vdd), header, netlist, top=False),
                 folder, "block")
     results = {run: timing(folder / f"block_{index}.txt", run.supply) for index, run in enumerate(runs)}
-    table = {(run.code, run.vctrl): result for run, result in results.items()
-             if run.supply == vdd and run.drive == drive}
     burst.log(f"block runs: {len(runs)} in {time.time() - start:.0f} s")
-
-    # slice currents: edge and shift from every code at mid control, currents per drive code
-    fit = slices.fit([table[code, MID_CONTROL].trace for code in CODES])
-    burst.log(f"slice fit: stack edge {fit.edge * 1e12:.1f} ps, shift {fit.shift * 1e12:+.1f} ps, "
-              f"residual {fit.rms_pct:.2f} % of the peak current")
-    reference = {run.drive: result for run, result in results.items()
-                 if run.code == REFERENCE_CODE and run.vctrl == MID_CONTROL and run.supply == vdd}
-    currents = {code: slices.currents_at([reference[code].trace], fit.edge, fit.shift) for code in range(DRIVE_CODES)}
-
-    # supply coefficients from the stepped run
-    stepped = next(result for run, result in results.items() if run.supply != vdd)
-    nominal = reference[drive]
-    step = vdd * SUPPLY_STEP
-    supply_delay = ((stepped.rise + stepped.fall) / (nominal.rise + nominal.fall) - 1) / step
-    stepped_currents = slices.currents_at([stepped.trace], fit.edge, fit.shift)
-    supply_current = (numpy.abs(stepped_currents).sum() / numpy.abs(currents[drive]).sum() - 1) / step
-
     parameters = folder / "model_parameters.txt"
-    parameter_file(parameters, corner, vdd, table, fit, currents, supply_delay, supply_current)
+    fit_parameters(results, vdd, drive, corner, parameters)
 
     # the model at mid control
     clock = time.time()
@@ -206,22 +236,24 @@ def main():
     errors, swing_errors, width_errors = [], [], []
     for code in CODES:
         model_time, model_port = bursts[code]
-        model = spectrum.measure(model_time, model_port, 0.0)
+        model_fc = spectrum.centre_frequency_mhz(model_time, model_port, 0.0)
+        model_swing = spectrum.swing_mv(model_time, model_port, 0.0)
         model_width = spectrum.envelope_sigma(model_time, model_port, 0.0)
-        circuit = runner.burst(code, MID_CONTROL)
-        circuit_time, circuit_port, edge = circuit.trace
+        circuit_time, circuit_port, edge = runner.burst(code, MID_CONTROL, spectral=False).trace
+        circuit_fc = spectrum.centre_frequency_mhz(circuit_time, circuit_port, edge)
+        circuit_swing = spectrum.swing_mv(circuit_time, circuit_port, edge)
         circuit_width = spectrum.envelope_sigma(circuit_time, circuit_port, edge)
-        error = figures.error_pct(model.fc_mhz, circuit.figures.fc_mhz)
+        error = figures.error_pct(model_fc, circuit_fc)
         errors.append(error)
-        swing_errors.append(figures.error_pct(model.vpp_mv, circuit.figures.vpp_mv))
+        swing_errors.append(figures.error_pct(model_swing, circuit_swing))
         width_errors.append(figures.error_pct(model_width, circuit_width))
-        fc_equation, swing_equation, width_equation, length = own[code]
-        print(f"fc_code{code}_mhz = {circuit.figures.fc_mhz:.1f}")
-        print(f"model_fc_code{code}_mhz = {model.fc_mhz:.1f}")
+        fc_equation, _, _, length = own[code]
+        print(f"fc_code{code}_mhz = {circuit_fc:.1f}")
+        print(f"model_fc_code{code}_mhz = {model_fc:.1f}")
         print(f"model_fc_equation_code{code}_mhz = {fc_equation:.1f}")
         print(f"fc_error_code{code}_pct = {error:.3f}")
-        print(f"vpp_code{code}_mv = {circuit.figures.vpp_mv:.1f}")
-        print(f"model_vpp_code{code}_mv = {model.vpp_mv:.1f}")
+        print(f"vpp_code{code}_mv = {circuit_swing:.1f}")
+        print(f"model_vpp_code{code}_mv = {model_swing:.1f}")
         print(f"envelope_code{code}_ps = {circuit_width * 1e12:.1f}")
         print(f"model_envelope_code{code}_ps = {model_width * 1e12:.1f}")
         print(f"model_burst_length_code{code}_ps = {length:.1f}")

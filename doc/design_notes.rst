@@ -336,3 +336,38 @@ stopped with "No such file or directory: '/tmp/via_stack_code_pre.py'" (signoff 
 buffer4_wrong_skew). The PDK's PCell library writes a preprocessed module under one fixed name in
 the temporary folder and deletes it after loading, so two KLayout runs remove each other's file.
 `make layout` now gives every build a temporary folder of its own.
+
+Half-cycles of the model
+------------------------
+
+The model first took each half-cycle of the burst as one stage delay from the taps. The tap
+buffers do not share one delay, because each drives its own stacks and the centre taps carry the
+widest ones: in the block run at tt, code 4 and vctrl 0.6 V, tap 0 reached its stacks 50 ps after
+crossing mid-supply and tap 4 86 ps after it. The pad's half-cycles therefore run from 75 to 91 ps
+where the stage delays run from 64 to 87 ps. With one buffer delay for every tap (the mean of the
+nine), the model's centre frequency at vctrl 0.6 V was 1.05 to 3.28 % above the whole IP's at tt,
+worst at code 0 (signoff sim, model, tt, at b5fe820, with the parameters rerun on equal buffer
+delays). Slice k now starts at tap k's own buffered edge, and each code carries its nine buffer
+delays. Stage 1, which clock_rx drives with a sharper edge than any tap, is 23 ps faster than the
+later falls at code 4 (64 against 87 ps), so it has a delay table of its own.
+
+Stack current of the model
+--------------------------
+
+With the slice boundaries at the buffered taps' mid-supply crossings and one common shift, the
+model's centre frequency at vctrl 0.6 V was 2.62 % under the whole IP's at ss and 3.55 % over it
+at ff, both at code 0 (signoff sim, model, ss and ff, at b5fe820). A stack switches where its gate
+passes its own threshold, and the moment that this differs from mid-supply follows each tap
+buffer's edge rate. At ss, code 0, the lagged pulses then stretched the second half of the burst:
+from the second to the ninth zero crossing of the pad current the model spanned 407.7 ps against
+399.1 ps in the block run. The bench now moves each slice boundary by up to 10 ps, one at a time,
+to fit each code's own pad current, and the fitted boundaries become the delays to the stacks.
+Refitted from the same block runs, the worst code at ss came to 0.34 % off.
+
+At ff, code 0 then came out 5.80 % high, with 375 mV against 284 mV of swing. Short gate pulses
+do not open the stacks fully, so the slice currents of code 4 are too large for code 0. Every code
+now carries a scale for each slice's current, from its own fit against code 4's, which brought
+code 0 at ff to 4.28 % and 334 mV. The rest of the error at ff was in the block run itself: the pad current through the bench network gave
+16309 MHz where the run's own port gave 15676 MHz. pad_bias sat behind the sense source, and the
+capacitance of its rhigh resistors took part of the pad current. With pad_bias ahead of the sense
+source the same current gives 15684 MHz.

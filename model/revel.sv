@@ -50,6 +50,7 @@ module revel #(
   real buffer_delay[CODES][TAPS];
   real supply_delay;
   real slice_current[DRIVE_CODES][SLICES];
+  real slice_scale[CODES][SLICES];
   real stack_delay;
   real stack_edge;
   real supply_current;
@@ -82,6 +83,7 @@ module revel #(
     bit seen_stack_delay, seen_stack_edge, seen_supply_current;
     bit seen_first[CODES], seen_rise[CODES], seen_fall[CODES], seen_buffer[CODES];
     bit seen_slice[DRIVE_CODES];
+    bit seen_scale[CODES];
 
     file = $fopen(path, "r");
     if (file == 0) $fatal(1, "model parameters: cannot open %s", path);
@@ -178,6 +180,14 @@ module revel #(
         if (seen_slice[index]) fail_line(path, number, "slice_ma given twice for a drive code");
         for (int i = 0; i < SLICES; i++) slice_current[index][i] = value[i];
         seen_slice[index] = 1;
+      end else if (key == "slice_scale") begin
+        count = $sscanf(line, "%s %d %f %f %f %f %f %f %f %f %s", key, index, value[0], value[1],
+                        value[2], value[3], value[4], value[5], value[6], value[7], extra);
+        if (count != 2 + SLICES) fail_line(path, number, "slice_scale takes a code and eight factors");
+        if (index < 0 || index >= CODES) fail_line(path, number, "code out of range");
+        if (seen_scale[index]) fail_line(path, number, "slice_scale given twice for a code");
+        for (int i = 0; i < SLICES; i++) slice_scale[index][i] = value[i];
+        seen_scale[index] = 1;
       end else begin
         fail_line(path, number, {"unknown key ", key});
       end
@@ -197,6 +207,7 @@ module revel #(
       if (!seen_rise[code]) $fatal(1, "%s: rise_ps is missing for code %0d", path, code);
       if (!seen_fall[code]) $fatal(1, "%s: fall_ps is missing for code %0d", path, code);
       if (!seen_buffer[code]) $fatal(1, "%s: buffer_ps is missing for code %0d", path, code);
+      if (!seen_scale[code]) $fatal(1, "%s: slice_scale is missing for code %0d", path, code);
     end
     for (int code = 0; code < DRIVE_CODES; code++)
       if (!seen_slice[code]) $fatal(1, "%s: slice_ma is missing for drive code %0d", path, code);
@@ -268,9 +279,12 @@ module revel #(
     return slice_edge(code, voltage, supply_voltage, SLICES) - slice_edge(code, voltage, supply_voltage, 0);
   endfunction
 
-  // slice current, in A; negative pulls the pad down
-  function automatic real slice_amplitude(input int drive_code, input int slice, input real supply_voltage);
-    return slice_current[drive_code][slice] * 1e-3 * (1.0 + supply_current * (supply_voltage - supply));
+  // slice current, in A; negative pulls the pad down. The code's scale carries the shrinkage of
+  // short gate pulses at the stacks.
+  function automatic real slice_amplitude(input int code, input int drive_code, input int slice,
+                                          input real supply_voltage);
+    return slice_current[drive_code][slice] * slice_scale[code][slice] * 1e-3
+           * (1.0 + supply_current * (supply_voltage - supply));
   endfunction
 
   // network: stack current lags its target by the stack edge; pad capacitance, bond wire,
@@ -335,7 +349,7 @@ module revel #(
     drive_code = drive;
     if ($isunknown(trim) || $isunknown(drive)) $fatal(1, "model: trim or drive unknown at a clock edge");
     for (int k = 0; k < TAPS; k++) slice_start[k] = $realtime + slice_edge(code, vctrl, vdd, k);
-    for (int k = 0; k < SLICES; k++) slice_level[k] = slice_amplitude(drive_code, k, vdd);
+    for (int k = 0; k < SLICES; k++) slice_level[k] = slice_amplitude(code, drive_code, k, vdd);
   end
 
   always begin
@@ -351,7 +365,7 @@ module revel #(
   function automatic void prepare_figures(input int code, input real voltage, input int drive_code,
                                           input real supply_voltage);
     for (int k = 0; k < TAPS; k++) figure_start[k] = slice_edge(code, voltage, supply_voltage, k);
-    for (int k = 0; k < SLICES; k++) figure_level[k] = slice_amplitude(drive_code, k, supply_voltage);
+    for (int k = 0; k < SLICES; k++) figure_level[k] = slice_amplitude(code, drive_code, k, supply_voltage);
   endfunction
 
   function automatic real spectrum_magnitude(input real frequency);

@@ -144,9 +144,11 @@ class Runner:
         self.count += 1
         return f"{stem}_{self.count:02d}"
 
-    def burst(self, code, vctrl, offset=0.0, rest=None, idle_low=False):
+    def burst(self, code, vctrl, offset=0.0, rest=None, idle_low=False, spectral=True):
         """One burst at a pad offset from rest. The clock starts high and falls once before the
-        measured rising edge; with idle_low it starts low and the measured edge is its first."""
+        measured rising edge; with idle_low it starts low and the measured edge is its first.
+        Without spectral the burst carries its trace and no spectrum figures, for a burst whose
+        peak may lie in the low band."""
         name = self.name("burst")
         probes = ["v(port)", "v(pad)", "i(vsupply)"] + [f"v({node})" for node in tap_nodes("xdut.")]
         if self.centre:
@@ -175,7 +177,7 @@ wrdata {name}.txt {' '.join(probes)}
         time, vectors = ngspice.read_columns(self.folder / f"{name}.txt", len(probes))
         port, pad, current = vectors[:3]
         taps = vectors[3:12]
-        figures = spectrum.measure(time, port, edge)
+        figures = spectrum.measure(time, port, edge) if spectral else None
         _, rises, falls = stage_delays(time, taps, self.vdd / 2, edge)
         flow = port / 50
         inside = time >= edge - 0.2e-9
@@ -191,8 +193,9 @@ wrdata {name}.txt {' '.join(probes)}
             # the centre segment conducts while both of its gates, e4 and e5, are high
             start = crossing(time, vectors[12], self.vdd / 2, True, edge)
             burst.gate_width = crossing(time, vectors[13], self.vdd / 2, False, start) - start
+        peak = f"fc {figures.fc_mhz:.1f} MHz" if spectral else "spectrum not taken"
         log(f"{name}: code {code} vctrl {vctrl:.4f} offset {offset * 1e3:+.2f} mV{' idle low' if idle_low else ''}: "
-            f"fc {figures.fc_mhz:.1f} MHz, skew {burst.skew_ps:+.2f} ps, net charge {burst.net_charge_pct:+.2f} %, "
+            f"{peak}, skew {burst.skew_ps:+.2f} ps, net charge {burst.net_charge_pct:+.2f} %, "
             f"before the window {before * 1e15:+.2f} fC")
         return burst
 

@@ -98,3 +98,31 @@ def currents_at(runs, edge, shift, before=0.1e-9, after=0.3e-9):
         measured.append(values)
     currents, _, _, _ = numpy.linalg.lstsq(numpy.vstack(blocks), numpy.concatenate(measured), rcond=None)
     return currents
+
+
+def refine(run, edge, shift, span=10e-12, step=1e-12, rounds=3, before=0.1e-9, after=0.3e-9):
+    """Slice boundaries moved one at a time, each within span of its start (the run's boundary plus
+    the shift), to the position that best gives the run's pad current, in rounds over all nine.
+    A stack switches where its gate passes its own threshold, not mid-supply, and that moment
+    follows each tap buffer's edge rate."""
+    time, current, boundaries = run
+    start = numpy.asarray(boundaries, dtype=float) + shift
+    grid, measured = resample(time, current, start[0] - before, start[-1] + after)
+
+    def residual(trial):
+        matrix = slice_columns(grid, trial, edge, 0.0)
+        currents, _, _, _ = numpy.linalg.lstsq(matrix, measured, rcond=None)
+        return math.sqrt(numpy.mean((matrix @ currents - measured) ** 2))
+
+    moves = numpy.arange(-span, span + step / 2, step)
+    best = start.copy()
+    for _ in range(rounds):
+        for index in range(best.size):
+            candidates = []
+            for move in moves:
+                trial = best.copy()
+                trial[index] = start[index] + move
+                if numpy.all(numpy.diff(trial) > 0):
+                    candidates.append((residual(trial), trial))
+            best = min(candidates, key=lambda candidate: candidate[0])[1]
+    return best

@@ -116,14 +116,11 @@ def low_band_db(frequency, level, peak_level):
     return peak_level - np.max(level[low_band])
 
 
-def measure(time, voltage, edge):
-    burst = burst_window(time, voltage, edge)
-    frequency, magnitude = magnitude_spectrum(burst)
-    resolution = frequency[1]
+def spectral_peak(frequency, magnitude):
+    """Level in dB, peak bin, peak level and centre frequency, from a parabola through the peak bin
+    and its neighbours in dB. A peak at dc is no burst."""
     with np.errstate(divide="ignore"):
         level = 20 * np.log10(magnitude)
-
-    # parabola through the peak bin and its neighbours, in dB
     peak = int(np.argmax(magnitude[:-1]))
     if peak == 0:
         raise NoBurst("the spectrum peaks at dc")
@@ -131,7 +128,26 @@ def measure(time, voltage, edge):
     curvature = left - 2 * centre + right
     offset = 0.5 * (left - right) / curvature if curvature < 0 else 0.0
     peak_level = centre - 0.25 * (left - right) * offset
-    centre_frequency = (peak + offset) * resolution
+    return level, peak, peak_level, (peak + offset) * frequency[1]
+
+
+def centre_frequency_mhz(time, voltage, edge):
+    """Spectral peak of the burst in MHz, wherever it lies. measure() refuses a peak in the low
+    band, since its other figures then mean nothing, but a slow code's peak can be compared."""
+    frequency, magnitude = magnitude_spectrum(burst_window(time, voltage, edge))
+    return float(spectral_peak(frequency, magnitude)[3]) / 1e6
+
+
+def swing_mv(time, voltage, edge):
+    """Peak-to-peak voltage of the burst window in mV."""
+    return float(np.ptp(burst_window(time, voltage, edge))) * 1e3
+
+
+def measure(time, voltage, edge):
+    burst = burst_window(time, voltage, edge)
+    frequency, magnitude = magnitude_spectrum(burst)
+    resolution = frequency[1]
+    level, peak, peak_level, centre_frequency = spectral_peak(frequency, magnitude)
     if centre_frequency <= LOW_BAND_EDGE:
         raise NoBurst(f"the spectrum peaks at {centre_frequency / 1e6:.0f} MHz, inside the low band")
 

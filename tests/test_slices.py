@@ -62,3 +62,17 @@ def test_boundaries_out_of_order_fail():
     time, current, boundaries = measured()
     with pytest.raises(slices.FitError):
         slices.fit([(time, current, boundaries[::-1])])
+
+
+def test_refine_finds_moved_boundaries():
+    moves = np.array([6, 4, 0, -2, 3, 0, -5, -3, -7]) * 1e-12
+    time = np.arange(0.5e-9, 2.2e-9, 1e-12)
+    current = slices.slice_columns(time, BOUNDARIES + moves, EDGE, 0.0) @ CURRENTS
+    found = slices.refine((time, current, BOUNDARIES), EDGE, 0.0)
+    assert found - BOUNDARIES == pytest.approx(moves, abs=0.6e-12)
+    assert slices.currents_at([(time, current, found)], EDGE, 0.0) == pytest.approx(CURRENTS, abs=1e-5)
+
+
+def test_refine_keeps_boundaries_that_fit():
+    found = slices.refine(measured(), EDGE, SHIFT)
+    assert found == pytest.approx(BOUNDARIES + SHIFT, abs=0.6e-12)

@@ -232,3 +232,30 @@ def test_envelope_sigma_refuses_bad_waveform(name):
     with pytest.raises(spectrum.SpectrumError):
         time, voltage = spectrum.read_wrdata(CASES / name)
         spectrum.envelope_sigma(time, voltage, EDGE)
+
+
+def test_centre_frequency_in_the_low_band():
+    low = 2.5e9
+    voltage = 0.1 * gaussian(TIME, EDGE + 1e-9, 2 * SIGMA) * np.cos(2 * math.pi * low * (TIME - EDGE - 1e-9))
+    with pytest.raises(spectrum.NoBurst):
+        spectrum.measure(TIME, voltage, EDGE)
+    assert spectrum.centre_frequency_mhz(TIME, voltage, EDGE) == pytest.approx(low / 1e6, abs=2)
+
+
+def test_centre_frequency_and_swing_match_measure():
+    figures = spectrum.measure(TIME, carrier(TIME), EDGE)
+    assert spectrum.centre_frequency_mhz(TIME, carrier(TIME), EDGE) == figures.fc_mhz
+    assert spectrum.swing_mv(TIME, carrier(TIME), EDGE) == figures.vpp_mv
+    # from the crest at the centre to the troughs half a period either side
+    half_period = 0.5 / CENTRE_FREQUENCY
+    expected = 100 * (1 + math.exp(-half_period**2 / (2 * SIGMA**2)))
+    assert figures.vpp_mv == pytest.approx(expected, rel=1e-2)
+
+
+def test_centre_frequency_refuses_dc_peak_and_bad_waveforms():
+    with pytest.raises(spectrum.NoBurst):
+        spectrum.centre_frequency_mhz(TIME, 0.1 * gaussian(TIME, EDGE + 1e-9, SIGMA), EDGE)
+    for name in ("empty.txt", "truncated.txt"):
+        with pytest.raises(spectrum.SpectrumError):
+            time, voltage = spectrum.read_wrdata(CASES / name)
+            spectrum.centre_frequency_mhz(time, voltage, EDGE)

@@ -18,6 +18,7 @@ def lines():
         text.append(f"rise_ps {code} " + " ".join(f"{value:g}" for value in rise(code)))
         text.append(f"fall_ps {code} " + " ".join(f"{value + 4:g}" for value in rise(code)))
         text.append(f"buffer_ps {code} " + " ".join("50" for _ in range(9)))
+        text.append(f"slice_scale {code} " + " ".join("1" for _ in SLICES))
     text += ["supply_delay_per_v -0.5", "stack_delay_ps 5", "stack_edge_ps 20"]
     for drive in range(4):
         text.append(f"slice_ma {drive} " + " ".join(f"{value * (1 + 0.25 * drive):g}" for value in SLICES))

@@ -125,13 +125,76 @@ stacks) is not built. A build of it is recorded in `doc/design_notes.rst` and is
 `signoff/pending`, so `benches/drive_code.txt` holds code 0 for every process and the benches
 drive both pins low.
 
+## Model
+
+`model/revel.sv` is a timed real-number model of the IP for Icarus Verilog (`iverilog -g2012`). Its
+module `revel` has the pins of the IP, with vctrl, vdd and pad as reals (pad is the port voltage
+into 50 ohm), and reads one corner's parameters at time 0 from the file given by `+params=FILE`.
+A missing file, a missing, repeated or unknown key, and a malformed line stop the simulation with
+`$fatal`.
+
+Tap k crosses mid-supply at t_k = t_clock_rx + d_1 + ... + d_k after the rising clock edge. Stage 1
+is driven by clock_rx and has its own delay d_1, and the later stages alternate between the fall
+delay (odd stages) and the rise delay (even stages). Each delay is interpolated linearly over vctrl
+between the measured points of its code (held beyond the ends) and scaled by
+1 + a (vdd - supply_v). Slice k conducts from t_k + b_k + s to t_k+1 + b_k+1 + s, where b_k is the
+delay from tap k to the moment its stacks switch and s the stack delay. Its stack carries the
+slice current I_k of the drive code times the code's slice scale, which holds the shrinkage of
+short gate pulses, and 1 + c (vdd - supply_v). The stack current follows that target through a
+first-order lag of the stack edge time. The current drives the bench's pad network (100 fF,
+0.5 nH with 1.25 ohm, 100 pF and the 50 ohm port), integrated by fourth-order Runge-Kutta steps of
+0.5 ps. A falling clock edge sends nothing.
+
+The same equations give the burst figures as functions of code, vctrl, drive code and vdd:
+`centre_frequency` is the peak of the port spectrum, which is the slices' transform times the lag
+and the network's transfer function, in MHz. `burst_figures` returns the peak-to-peak swing (mV)
+and the envelope sigma (ps) of one burst from rest over 3 ns. `stage_delay`, `half_cycle` and
+`burst_length` give the timing in ps.
+
+The parameter file holds one key and its values a line, and `#` starts a comment.
+
+| Key | Values | Unit |
+|---|---|---|
+| corner | corner name | |
+| supply_v | supply of the block runs | V |
+| control_v | four rising vctrl points | V |
+| clock_rx_ps | clock edge to t0 | ps |
+| first_ps | code, then stage 1 delay at each vctrl point | ps |
+| rise_ps | code, then mean rise delay of stages 2, 4, 6 and 8 at each point | ps |
+| fall_ps | code, then mean fall delay of stages 3, 5 and 7 at each point | ps |
+| buffer_ps | code, then the delay from taps 0 to 8 to their stacks at the middle point | ps |
+| supply_delay_per_v | a, relative change of stage delay per volt | 1/V |
+| stack_delay_ps | s, stack turn-on after the buffered tap | ps |
+| stack_edge_ps | time constant of the stack current, positive | ps |
+| slice_ma | drive code, then I_0 to I_7 at code 4 (negative pulls the pad down) | mA |
+| slice_scale | code, then the factor on I_0 to I_7 at that code | |
+| supply_current_per_v | c, relative change of slice current per volt | 1/V |
+
+The model bench (`benches/model.py`, bench model of `signoff/revel.toml`) makes this file at each
+corner in its run folder. It runs clock_rx, ctrl_filter, pulse_core and pad_bias into the pad
+network behind a sense source: every code at vctrl 0.1, 0.6, 0.85 and 1.1 V, code 4 at vctrl 0.6 V
+at every drive code, and code 4 at a supply 5 % higher. Stage delays come from the taps at
+mid-supply. The stack edge and stack delay are the best fit to the pad current of every code at
+0.6 V. Each code's slice boundaries then start at its buffered taps' mid-supply crossings and move
+by up to 10 ps, one at a time, to fit its own pad current, which gives the delays to the stacks.
+Each drive code's slice currents are the least-squares fit to its code 4 run, and each code's
+slice scale is its own fit over code 4's. The
+bench then runs the model in Icarus, takes each code's burst at vctrl 0.6 V through
+`revel/spectrum.py`, does the same with a whole-IP burst at every code, and prints the worst
+difference in centre frequency (fc_error_pct, row model_fc), with the swing and envelope sigma of
+both. The drive pins are not connected in this netlist, so every drive code gets the same currents.
+
+`make model-test` runs the testbench `model/revel_tb.sv` on the known parameters of
+`tests/cases/model_params.txt`, which must pass, and on a wrong delay, a missing key, an unknown
+key, a malformed line and a missing file, each of which must fail. `make test` runs it first.
+
 ## Use
 
-Two commands set the project up on a fresh machine of this kind (with ngspice, KLayout, the IHP
-SG13G2 PDK under `PDK_ROOT`, `signoff` on the path, and Python 3 with numpy and pytest, which
-`.ci/run` installs). The first draws pulse_core into `build/pulse_core.gds` and simulates the IP at
-typical on channel 9, which prints the centre frequency, bandwidth, swing, low band and power among
-its figures. The second runs the unit tests.
+Two commands set the project up on a fresh machine of this kind (with ngspice, KLayout, Icarus
+Verilog, the IHP SG13G2 PDK under `PDK_ROOT`, `signoff` on the path, and Python 3 with numpy and
+pytest, which `.ci/run` installs). The first draws pulse_core into `build/pulse_core.gds` and
+simulates the IP at typical on channel 9, which prints the centre frequency, bandwidth, swing, low
+band and power among its figures. The second runs the model's testbench and the unit tests.
 
 ```
 make layout sim-ch9
@@ -150,8 +213,9 @@ in `signoff/pending`. `make layout-png` renders `doc/pulse_core_layout.png` from
 |---|---|
 | netlist/ | One block a file, and `revel.spice`, which only wires the blocks |
 | layout/ | The KLayout script that draws pulse_core, and the one that renders its picture |
-| benches/ | Testbenches: plain ngspice decks, and Python command benches for the searches |
+| benches/ | Testbenches: plain ngspice decks, and Python command benches for the searches and the model |
+| model/ | The real-number SystemVerilog model, its testbench and the top that records its bursts for the model bench |
 | revel/ | Spectrum, burst and figure code used by the benches |
 | signoff/ | Sign-off configurations, the locked limits and the pending list |
-| tests/ | Unit tests, test inputs in tests/cases and planted faults in tests/faults |
+| tests/ | Unit tests, test inputs in tests/cases (the model's parameter files come from `make_model_cases.py`) and planted faults in tests/faults |
 | doc/ | Design notes, the table of review findings, the results generator and the layout picture |
