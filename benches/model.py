@@ -108,7 +108,7 @@ def timing(path, supply):
 
 
 def parameter_file(path, corner, vdd, table, fit, currents, scales, supply_delay, supply_current):
-    lines = [f"corner {corner}", f"supply_v {vdd:.6g}",
+    lines = [f"# written by benches/model.py from the block runs at {corner}", f"corner {corner}", f"supply_v {vdd:.6g}",
              "control_v " + " ".join(f"{value:.6g}" for value in CONTROLS),
              f"clock_rx_ps {numpy.mean([table[code, MID_CONTROL].clock_rx for code in CODES]) * 1e12:.3f}"]
     for code in CODES:

@@ -371,3 +371,8 @@ code 0 at ff to 4.28 % and 334 mV. The rest of the error at ff was in the block 
 16309 MHz where the run's own port gave 15676 MHz. pad_bias sat behind the sense source, and the
 capacitance of its rhigh resistors took part of the pad current. With pad_bias ahead of the sense
 source the same current gives 15684 MHz.
+
+With these changes the worst code is within 0.36 to 0.61 % of the whole IP at the five corners
+(signoff sim, model, each corner, at 1cc335e). Its swing is still 3 to 12 % low at most codes,
+because a least-squares fit of the pad current falls short of the current's peaks, and no row
+holds the swing of the model.

@@ -258,8 +258,8 @@ module revel #(
   endfunction
 
   // Tap k crosses mid-supply after the clock_rx delay and k stage delays: stage 1 is driven by
-  // clock_rx, then falls and rises alternate. Slice k conducts from buffered tap k to buffered
-  // tap k+1, and the stack turns on stack_delay later.
+  // clock_rx, then falls and rises alternate. Slice k conducts from the moment that tap k's
+  // stacks switch, its buffer delay and stack_delay later, to the moment that tap k+1's do.
   function automatic real slice_edge(input int code, input real voltage, input real supply_voltage,
                                      input int tap);
     real moment;

@@ -11,7 +11,7 @@ def rise(code):
 
 
 def lines():
-    text = ["# known parameters for model/revel_tb.sv", "corner known", "supply_v 1.2",
+    text = ["# written by tests/cases/make_model_cases.py: known parameters for model/revel_tb.sv", "corner known", "supply_v 1.2",
             "control_v " + " ".join(f"{value:g}" for value in CONTROLS), "clock_rx_ps 60"]
     for code in range(8):
         text.append(f"first_ps {code} " + " ".join(f"{50 + 10 * code:g}" for _ in CONTROLS))

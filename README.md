@@ -98,8 +98,9 @@ At tt on channel 9 the IP draws 190.98 uW. On the extracted core no code reaches
 against the 3 fF the stage was sized for, so every channel 9 row has no figure at ss and the
 function rows miss there. Swing at ss (176.1 mV on channel 5) and at tt, 1.08 V, 85 C on channel 9
 (192.8 mV) need the drive code, which is not built. Every such row is listed with its reason in
-`signoff/pending`, together with the parts not built yet (the drive code, the model and its bench,
-the model fault, the datasheet). The stretch rows gate nothing: tap_mismatch is met and the 30 dB
+`signoff/pending`, together with the parts not built yet (the drive code and the datasheet). The model
+and its bench came after that run, so its model_fc row reads "bench not built"; the model bench's
+own runs are in the Model section below. The stretch rows gate nothing: tap_mismatch is met and the 30 dB
 low-band rows are not. The planted faults (`tests/faults/`) are caught: the two circuit faults by
 function_tt, and the broken t0 route by LVS.
 
@@ -183,6 +184,28 @@ bench then runs the model in Icarus, takes each code's burst at vctrl 0.6 V thro
 `revel/spectrum.py`, does the same with a whole-IP burst at every code, and prints the worst
 difference in centre frequency (fc_error_pct, row model_fc), with the swing and envelope sigma of
 both. The drive pins are not connected in this netlist, so every drive code gets the same currents.
+
+The model bench gave these figures at vctrl 0.6 V on the extracted core, each from its own run
+(signoff sim, model, at commit 1cc335e). Swing and envelope sigma are the largest differences over
+the eight codes and gate nothing.
+
+| Corner | fc_error_pct (worst code) | Swing difference | Envelope difference | Bench wall time |
+|---|---|---|---|---|
+| tt | 0.594 (code 0) | 12.4 % | 1.0 % | 368 s |
+| ss | 0.408 (code 0) | 10.2 % | 1.4 % | 473 s |
+| ff | 0.355 (code 3) | 5.8 % | 0.7 % | 382 s |
+| sf | 0.614 (code 0) | 11.6 % | 1.2 % | 387 s |
+| fs | 0.553 (code 1) | 11.6 % | 0.8 % | 406 s |
+
+About 230 s of each run are the 36 block runs and about 130 s the eight whole-IP bursts. The
+model's swing is low by 3 to 12 % at most codes, because the fitted currents follow the pad
+current in least squares and fall short of its peaks.
+
+The planted fault `tests/faults/trim2_two_units.patch` gives every stage's four-unit trim
+capacitor the two-unit size. The model bench carries it into the parameters, and the model's
+centre frequency at tt moves from 4052.5 to 5023.5 MHz at code 7 while staying within 0.68 % of
+the transistors. The row ch5_bracket catches it at ff, where the tuning bench gives -7.65 %
+(signoff sim, model, tt, and signoff sim, tuning, ff, on the patched worktree).
 
 `make model-test` runs the testbench `model/revel_tb.sv` on the known parameters of
 `tests/cases/model_params.txt`, which must pass, and on a wrong delay, a missing key, an unknown
