@@ -365,19 +365,48 @@ function                      edges_ok 3 at ss, where the nearest code gives 168
                               off channel 9. edges_ok 6 at the other corners.
 function_hot                  edges_ok 3 at ss, 85 C, with 160 mV bursts.
 function_working_point        8.40 % at ss (0.23 to 1.90 % elsewhere).
-model_fc                      No figure. The model and its bench are not built.
 stage_delay_fast              62.55 ps at ss (limit 60 ps), from the drawn tap wiring
                               (``signoff/pulse_core.toml``).
 ============================= ====================================================================
 
-The drive code, the model, the model's planted fault and the final form of this datasheet are
-listed in ``signoff/pending`` as parts not built yet. Of the stretch rows, tap_mismatch was met at
+The drive code is listed in ``signoff/pending`` as a part not built yet. Of the stretch rows, tap_mismatch was met at
 the last full run (sigma 1.268 ps over 30 samples, commit 8221b6c) and the 30 dB low-band rows were
 not.
 
 Model
 -----
 
-The real-number SystemVerilog model, which maps vctrl, coarse code, supply and corner to centre
-frequency, amplitude and envelope width, is not built yet. This section describes it once it lands,
-together with its agreement with the transistors (row model_fc).
+``model/revel.sv`` is a timed real-number model of Revel for Icarus Verilog (``iverilog -g2012``)
+with the pins of the IP. vctrl, vdd and pad are reals, and pad is the port voltage into 50 ohm.
+Each rising clk edge emits one burst, and a falling edge emits nothing. The model reads one
+corner's parameters at time 0 from the file named by ``+params=FILE``, and a missing file, a
+missing, repeated or unknown key, or a malformed line stops the simulation.
+
+After a rising edge, tap k crosses mid-supply at the clock-to-t0 delay plus the first k stage
+delays. Every stage delay is interpolated over vctrl between the measured points of its code and
+scaled with vdd. Slice k drives the pad from its tap's stack switching time to the next tap's, with
+the slice current of the drive code and the code's own slice scale, through a first-order lag, into
+the bench's pad network (100 fF, 0.5 nH with 1.25 ohm, 100 pF, 50 ohm). The same equations give the
+centre frequency, the swing and the envelope sigma as functions of code, vctrl, drive code and vdd.
+The README lists the parameter file's keys.
+
+The model bench (bench model of ``signoff/revel.toml``) measures the parameters at each corner from
+block runs of clock_rx, ctrl_filter, the extracted pulse_core and pad_bias into the pad network,
+runs the model, and compares its burst at vctrl 0.6 V with a whole-IP burst at every code. The
+figures below come from one run per corner (signoff sim, model, at commit 1cc335e). Swing and
+envelope differences are the largest over the eight codes and gate nothing.
+
+====== ========================= ================ ===================
+Corner fc_error_pct (worst code) Swing difference Envelope difference
+====== ========================= ================ ===================
+tt     0.594 (code 0)            12.4 %           1.0 %
+ss     0.408 (code 0)            10.2 %           1.4 %
+ff     0.355 (code 3)            5.8 %            0.7 %
+sf     0.614 (code 0)            11.6 %           1.2 %
+fs     0.553 (code 1)            11.6 %           0.8 %
+====== ========================= ================ ===================
+
+The model's swing reads 3 to 12 % low, because the fitted slice currents follow the pad current in
+least squares and fall short of its peaks. The drive pins are not connected in this netlist, so
+every drive code carries the same currents. The model was not compared with the transistors at
+other vctrl values or supplies, and its supply coefficients come from one run 5 % above nominal.
