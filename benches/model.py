@@ -62,15 +62,7 @@ def block_deck(runs, name, vdd):
         lines.append("destroy all")
     return f"""
 {burst.parameters(0, MID_CONTROL)}
-vclock clock_source 0 pulse({{vdd}} 0 {{clock_delay}} 100p 100p {{clock_low}} {{clock_period}})
-rclock clock_source clk 50
-cclock clk 0 100f
-vcontrol control_source 0 {{vctrl}}
-rcontrol control_source vctrl 10k
-vtrim0 trim0 0 0
-vtrim1 trim1 0 0
-vtrim2 trim2 0 0
-vdrive0 drive0 0 0
+{burst.STIMULUS}vdrive0 drive0 0 0
 vdrive1 drive1 0 0
 vsupply vdd 0 {{vdd}}
 xclock clk t0 vdd 0 clock_rx

@@ -12,6 +12,18 @@ CONTROL_RANGE = (0.1, 1.1)
 TAPS = [f"t{index}" for index in range(9)]
 
 
+
+# clk through 50 ohm onto 100 fF, vctrl through 10 kohm, the trims at 0 until the deck sets them
+STIMULUS = """vclock clock_source 0 pulse({vdd} 0 {clock_delay} 100p 100p {clock_low} {clock_period})
+rclock clock_source clk 50
+cclock clk 0 100f
+vcontrol control_source 0 {vctrl}
+rcontrol control_source vctrl 10k
+vtrim0 trim0 0 0
+vtrim1 trim1 0 0
+vtrim2 trim2 0 0
+"""
+
 def tap_nodes(prefix):
     """Tap nodes under an instance prefix: t0 is a port of pulse_core, t1 to t8 lie inside it."""
     return [f"{prefix}t0"] + [f"{prefix}xcore.{tap}" for tap in TAPS[1:]]
@@ -218,15 +230,7 @@ wrdata {name}.txt {' '.join(probes)}
             lines.append("destroy all")
         body = f"""
 {parameters(0, 0.1)}
-vclock clock_source 0 pulse({{vdd}} 0 {{clock_delay}} 100p 100p {{clock_low}} {{clock_period}})
-rclock clock_source clk 50
-cclock clk 0 100f
-vcontrol control_source 0 {{vctrl}}
-rcontrol control_source vctrl 10k
-vtrim0 trim0 0 0
-vtrim1 trim1 0 0
-vtrim2 trim2 0 0
-vdrive0 drive0 0 {{vdd*drive_bit0}}
+{STIMULUS}vdrive0 drive0 0 {{vdd*drive_bit0}}
 vdrive1 drive1 0 {{vdd*drive_bit1}}
 vsupply vdd 0 {{vdd}}
 xclock clk t0 vdd 0 clock_rx
