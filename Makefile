@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/revel.toml
 CORNER ?= tt
 
-.PHONY: all test model-test signoff sim-ch9 layout layout-png curves datasheet clean
+.PHONY: all test model-test signoff sim-ch9 layout layout-png curves power datasheet clean
 
 all: test
 
@@ -59,6 +59,12 @@ curves-fc-%: layout
 
 curves-burst-%: layout
 	PYTHONPATH=$(CURDIR) $(PYTHON) doc/sweep.py burst $*
+
+# supply power of each block at the settled channel 9 burst of a burst_ch9 run at tt
+POWER_RUN ?= build/signoff/revel/spec/burst_ch9/tt
+
+power:
+	PYTHONPATH=$(CURDIR) $(PYTHON) doc/power.py $(POWER_RUN)
 
 # plots from the recorded curves; needs matplotlib
 datasheet:

@@ -8,9 +8,6 @@ channel 9 (7987.2 MHz). Each half-cycle lasts one stage delay of a shunt-capacit
 line. Three static trim pins select a coarse delay and the analog input vctrl tunes it finely. The
 board's band-select filter sets the final channel mask.
 
-This is a draft. The figures of the final sign-off run are not in it yet (see `Electrical
-characteristics`_).
-
 Description
 -----------
 
@@ -238,14 +235,288 @@ ff     5.39                        4.71
 Figures of the final run
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-.. important::
+From `signoff run signoff/revel.toml` at commit 26727de, with pulse_core extracted from its layout (capacitance) and clock_rx, ctrl_filter and pad_bias as schematics. Each cell is the figure that its bench printed at the corner of its column; rows ending in _hot run at ss, 1.08 V, 85 C and rows ending in _tt_low at tt, 1.08 V, 85 C.
 
-   The table of the final sign-off run goes here, with one column per corner. It is printed by
-   ``python3 doc/results.py --rst COMMIT`` from ``build/signoff/revel/spec/values.csv`` of
-   ``signoff run signoff/revel.toml`` on the release commit, and every figure in it is on
-   pulse_core as extracted from its layout. No full run was made for this draft. The last full
-   run is the table in ``README.md`` (commit 8221b6c), which predates the present trim plate
-   layout (commit a2a13a2).
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - ch5_bracket
+     - min 0 %
+     - 6.3
+     - 14.28
+     - 5.39
+     - 5.52
+     - 8.9
+   * - ch9_bracket
+     - min 0 %
+     - 10.17
+     - -6.45
+     - 4.71
+     - 7.45
+     - 12.81
+   * - bandwidth_ch5
+     - min 500 MHz
+     - 4198
+     - 4103.9
+     - 4116.8
+     - 4165.6
+     - 4158.1
+   * - bandwidth_ch9
+     - min 500 MHz
+     - 5151.4
+     - no value
+     - 5086.1
+     - 5110
+     - 5138.9
+   * - swing_ch5
+     - min 200 mV
+     - 316.8
+     - 175.7
+     - 479.2
+     - 321
+     - 308.9
+   * - swing_ch9
+     - min 200 mV
+     - 299.6
+     - no value
+     - 473.9
+     - 303.2
+     - 293
+   * - low_band_ch5
+     - min 20 dB
+     - 25.17
+     - 22.91
+     - 26.88
+     - 25.05
+     - 25.38
+   * - low_band_ch9
+     - min 20 dB
+     - 25.5
+     - no value
+     - 29.16
+     - 23.73
+     - 22.99
+   * - low_band_ch5_mismatch
+     - min 20 dB
+     - 22.97 to 27.56 (10 samples)
+     - -
+     - -
+     - -
+     - -
+   * - power_ch9
+     - max 200 uW
+     - 190.56
+     - -
+     - -
+     - -
+     - -
+   * - jitter
+     - max 0.5 ps
+     - 0.254
+     - 0.262
+     - 0.2126
+     - 0.2647
+     - 0.271
+   * - function_tt
+     - min 6
+     - 6
+     - -
+     - -
+     - -
+     - -
+   * - function
+     - min 6
+     - 6
+     - 3
+     - 6
+     - 6
+     - 6
+   * - model_fc
+     - max 3 %
+     - 0.594
+     - 0.408
+     - 0.355
+     - 0.614
+     - 0.553
+   * - tap_mismatch
+     - max 1.5 ps (stretch)
+     - sigma 1.29 (30 samples)
+     - -
+     - -
+     - -
+     - -
+   * - low_band_ch5_stretch
+     - min 30 dB (stretch)
+     - 25.17
+     - 22.91
+     - 26.88
+     - 25.05
+     - 25.38
+   * - low_band_ch9_stretch
+     - min 30 dB (stretch)
+     - 25.5
+     - no value
+     - 29.16
+     - 23.73
+     - 22.99
+   * - low_band_first_ch5
+     - min 20 dB
+     - 25.19
+     - 21.38
+     - 27.54
+     - 25.46
+     - 24.62
+   * - low_band_first_ch9
+     - min 20 dB
+     - 28.09
+     - no value
+     - 28.44
+     - 22.48
+     - 22.99
+   * - low_band_first_idle_low_ch5
+     - min 20 dB
+     - 23.92
+     - 21.83
+     - 27.03
+     - 24.85
+     - 24.2
+   * - low_band_first_idle_low_ch9
+     - min 20 dB
+     - 28.42
+     - no value
+     - 30.43
+     - 24.12
+     - 22.14
+   * - trim_error_ch5
+     - max 0.1 %
+     - 0.0491
+     - 0.0375
+     - 0.0211
+     - 0.0085
+     - 0.0773
+   * - trim_error_ch9
+     - max 0.1 %
+     - 0.0807
+     - no value
+     - 0.0608
+     - 0.0016
+     - 0.0166
+   * - settle_residual_ch5
+     - max 1 %
+     - 0.012
+     - 0.496
+     - 0.012
+     - 0.029
+     - 0.016
+   * - settle_residual_ch9
+     - max 1 %
+     - 0.418
+     - no value
+     - 0.771
+     - 0.448
+     - 0.288
+   * - function_working_point
+     - max 3 %
+     - 2.69
+     - 6.59
+     - 0.97
+     - 0.35
+     - 1.93
+   * - jitter_hot
+     - max 0.5 ps
+     - -
+     - 0.3257
+     - -
+     - -
+     - -
+   * - ch5_bracket_hot
+     - min 0 %
+     - -
+     - 12.64
+     - -
+     - -
+     - -
+   * - ch9_bracket_hot
+     - min 0 %
+     - -
+     - -8.48
+     - -
+     - -
+     - -
+   * - swing_ch5_hot
+     - min 200 mV
+     - -
+     - 165.7
+     - -
+     - -
+     - -
+   * - swing_ch9_hot
+     - min 200 mV
+     - -
+     - no value
+     - -
+     - -
+     - -
+   * - low_band_ch5_hot
+     - min 20 dB
+     - -
+     - 22.57
+     - -
+     - -
+     - -
+   * - low_band_ch9_hot
+     - min 20 dB
+     - -
+     - no value
+     - -
+     - -
+     - -
+   * - low_band_first_ch5_hot
+     - min 20 dB
+     - -
+     - 20.92
+     - -
+     - -
+     - -
+   * - low_band_first_ch9_hot
+     - min 20 dB
+     - -
+     - no value
+     - -
+     - -
+     - -
+   * - function_hot
+     - min 6
+     - -
+     - 3
+     - -
+     - -
+     - -
+   * - swing_ch5_tt_low
+     - min 200 mV
+     - 217.6
+     - -
+     - -
+     - -
+     - -
+   * - swing_ch9_tt_low
+     - min 200 mV
+     - 192.5
+     - -
+     - -
+     - -
+     - -
+
+The run is the clean-clone ``.ci/run`` at commit 26727de (3419 s in all). Every figure in the
+table is on pulse_core as extracted from its layout, with clock_rx, ctrl_filter and pad_bias as
+schematics, and model_fc compares the model with those transistors.
 
 Trimming
 --------
@@ -332,28 +603,25 @@ on one ngspice thread each, three at a time (1801 s in all).
 Rows not met
 ------------
 
-The rows below were not met at the last runs and stand in ``signoff/pending``, so the IP is not
-signed off. Each best figure is the one that the pending list gives, on the extracted core: the
-tuning and core delay figures from runs at commit a2a13a2, the others from the full run at commit
-8221b6c. The ss figures of the channel 9 rows are missing because no code reaches channel 9 there.
-The sweeps of this datasheet (started at commit f9779b8) agree on channel 9 at ss, where the tuning bench
-again printed -6.45 %.
+The rows below were not met at the run above and stand in ``signoff/pending``, so the IP is not
+signed off. The ss figures of the channel 9 rows are missing because no code reaches channel 9
+there on the extracted core. The sweeps of this datasheet (started at commit f9779b8) agree, with
+a channel 9 bracket of -6.45 % at ss.
 
 ============================= ====================================================================
 Row                           Best figure and reason
 ============================= ====================================================================
-ch9_bracket                   -6.45 % at ss (signoff sim, tuning, ss, at a2a13a2). Each drawn tap
-                              carries about 17.6 fF of wiring, and code 0 no longer reaches
-                              channel 9 at ss.
-ch9_bracket_hot               -8.48 % at ss, 85 C (signoff sim, tuning, ss, at a2a13a2).
-bandwidth_ch9                 No figure at ss. 5075 to 5163 MHz at the other corners.
+ch9_bracket                   -6.45 % at ss. Each drawn tap carries about 17.6 fF of wiring, and
+                              code 0 no longer reaches channel 9 at ss.
+ch9_bracket_hot               -8.48 % at ss, 85 C.
+bandwidth_ch9                 No figure at ss. 5086 to 5151 MHz at the other corners.
 swing_ch9                     No figure at ss. 293 to 474 mV at the other corners.
 swing_ch9_hot                 No figure at ss, 85 C.
-swing_ch9_tt_low              192.8 mV at tt, 1.08 V, 85 C. The drive code that would hold it is
-                              not built.
-swing_ch5                     176.1 mV at ss (309 to 479 mV elsewhere). The stacks' drive at
+swing_ch9_tt_low              192.5 mV at tt, 1.08 V, 85 C. 200 mV there would need a drive code
+                              that costs more than the 200 uW of power_ch9.
+swing_ch5                     175.7 mV at ss (309 to 479 mV elsewhere). The stacks' drive at
                               1.08 V and -20 C is short, and the drive code is not built.
-swing_ch5_hot                 165.9 mV at ss, 85 C.
+swing_ch5_hot                 165.7 mV at ss, 85 C.
 low_band_ch9                  No figure at ss. 22.99 to 29.16 dB at the other corners.
 low_band_ch9_hot              No figure at ss, 85 C.
 low_band_first_ch9            No figure at ss. 22.48 to 28.44 dB at the other corners.
@@ -361,17 +629,17 @@ low_band_first_ch9_hot        No figure at ss, 85 C.
 low_band_first_idle_low_ch9   No figure at ss. 22.14 to 30.43 dB at the other corners.
 trim_error_ch9                No figure at ss.
 settle_residual_ch9           No figure at ss.
-function                      edges_ok 3 at ss, where the nearest code gives 168 mV bursts 8.4 %
+function                      edges_ok 3 at ss, where the nearest code gives 166 mV bursts 6.59 %
                               off channel 9. edges_ok 6 at the other corners.
-function_hot                  edges_ok 3 at ss, 85 C, with 160 mV bursts.
-function_working_point        8.40 % at ss (0.23 to 1.90 % elsewhere).
+function_hot                  edges_ok 3 at ss, 85 C, with 158 mV bursts.
+function_working_point        6.59 % at ss (0.35 to 2.69 % elsewhere).
 stage_delay_fast              62.55 ps at ss (limit 60 ps), from the drawn tap wiring
                               (``signoff/pulse_core.toml``).
 ============================= ====================================================================
 
-The drive code is listed in ``signoff/pending`` as a part not built yet. Of the stretch rows, tap_mismatch was met at
-the last full run (sigma 1.268 ps over 30 samples, commit 8221b6c) and the 30 dB low-band rows were
-not.
+The drive code is listed in ``signoff/pending`` as a part not built yet, and drive1 and drive0 are
+reserved. Of the stretch rows, tap_mismatch is met (sigma 1.29 ps over 30 samples) and the 30 dB
+low-band rows are not.
 
 Model
 -----

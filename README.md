@@ -43,66 +43,69 @@ slices in one orientation with the stacks along the pad bus in taper order, and 
 
 ## Results
 
-From `signoff run signoff/revel.toml` at commit 8221b6c, with pulse_core extracted from its layout (capacitance) and clock_rx, ctrl_filter and pad_bias as schematics. Each cell is the figure that its bench printed at the corner of its column; rows ending in _hot run at ss, 1.08 V, 85 C and rows ending in _tt_low at tt, 1.08 V, 85 C.
+From `signoff run signoff/revel.toml` at commit 26727de, with pulse_core extracted from its layout (capacitance) and clock_rx, ctrl_filter and pad_bias as schematics. Each cell is the figure that its bench printed at the corner of its column; rows ending in _hot run at ss, 1.08 V, 85 C and rows ending in _tt_low at tt, 1.08 V, 85 C.
 
 | Row | Limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
-| ch5_bracket | min 0 % | 7.66 | 12.91 | 5.39 | 5.06 | 10.21 |
-| ch9_bracket | min 0 % | 11.05 | -8.26 | 5.57 | 8.36 | 13.67 |
-| bandwidth_ch5 | min 500 MHz | 4197.9 | 4104.2 | 4116.8 | 4165 | 4161.6 |
+| ch5_bracket | min 0 % | 6.3 | 14.28 | 5.39 | 5.52 | 8.9 |
+| ch9_bracket | min 0 % | 10.17 | -6.45 | 4.71 | 7.45 | 12.81 |
+| bandwidth_ch5 | min 500 MHz | 4198 | 4103.9 | 4116.8 | 4165.6 | 4158.1 |
 | bandwidth_ch9 | min 500 MHz | 5151.4 | no value | 5086.1 | 5110 | 5138.9 |
-| swing_ch5 | min 200 mV | 317.3 | 176.1 | 479.2 | 320.9 | 309.2 |
+| swing_ch5 | min 200 mV | 316.8 | 175.7 | 479.2 | 321 | 308.9 |
 | swing_ch9 | min 200 mV | 299.6 | no value | 473.9 | 303.2 | 293 |
-| low_band_ch5 | min 20 dB | 25.08 | 22.95 | 26.88 | 25.07 | 25.06 |
+| low_band_ch5 | min 20 dB | 25.17 | 22.91 | 26.88 | 25.05 | 25.38 |
 | low_band_ch9 | min 20 dB | 25.5 | no value | 29.16 | 23.73 | 22.99 |
-| low_band_ch5_mismatch | min 20 dB | 21.51 to 28.6 (10 samples) | - | - | - | - |
-| power_ch9 | max 200 uW | 190.98 | - | - | - | - |
-| jitter | max 0.5 ps | 0.2543 | 0.2606 | 0.2124 | 0.2648 | 0.2711 |
+| low_band_ch5_mismatch | min 20 dB | 22.97 to 27.56 (10 samples) | - | - | - | - |
+| power_ch9 | max 200 uW | 190.56 | - | - | - | - |
+| jitter | max 0.5 ps | 0.254 | 0.262 | 0.2126 | 0.2647 | 0.271 |
 | function_tt | min 6 | 6 | - | - | - | - |
 | function | min 6 | 6 | 3 | 6 | 6 | 6 |
-| model_fc | max 3 % | bench not built | bench not built | bench not built | bench not built | bench not built |
-| tap_mismatch | max 1.5 ps (stretch) | sigma 1.268 (30 samples) | - | - | - | - |
-| low_band_ch5_stretch | min 30 dB (stretch) | 25.08 | 22.95 | 26.88 | 25.07 | 25.06 |
+| model_fc | max 3 % | 0.594 | 0.408 | 0.355 | 0.614 | 0.553 |
+| tap_mismatch | max 1.5 ps (stretch) | sigma 1.29 (30 samples) | - | - | - | - |
+| low_band_ch5_stretch | min 30 dB (stretch) | 25.17 | 22.91 | 26.88 | 25.05 | 25.38 |
 | low_band_ch9_stretch | min 30 dB (stretch) | 25.5 | no value | 29.16 | 23.73 | 22.99 |
-| low_band_first_ch5 | min 20 dB | 25.12 | 21.57 | 27.54 | 25.49 | 25.06 |
+| low_band_first_ch5 | min 20 dB | 25.19 | 21.38 | 27.54 | 25.46 | 24.62 |
 | low_band_first_ch9 | min 20 dB | 28.09 | no value | 28.44 | 22.48 | 22.99 |
-| low_band_first_idle_low_ch5 | min 20 dB | 23.9 | 21.93 | 27 | 24.9 | 24.73 |
+| low_band_first_idle_low_ch5 | min 20 dB | 23.92 | 21.83 | 27.03 | 24.85 | 24.2 |
 | low_band_first_idle_low_ch9 | min 20 dB | 28.42 | no value | 30.43 | 24.12 | 22.14 |
-| trim_error_ch5 | max 0.1 % | 0.0382 | 0.0411 | 0.0182 | 0.014 | 0.0462 |
+| trim_error_ch5 | max 0.1 % | 0.0491 | 0.0375 | 0.0211 | 0.0085 | 0.0773 |
 | trim_error_ch9 | max 0.1 % | 0.0807 | no value | 0.0608 | 0.0016 | 0.0166 |
-| settle_residual_ch5 | max 1 % | 0.002 | 0.406 | 0.012 | 0.028 | 0.776 |
+| settle_residual_ch5 | max 1 % | 0.012 | 0.496 | 0.012 | 0.029 | 0.016 |
 | settle_residual_ch9 | max 1 % | 0.418 | no value | 0.771 | 0.448 | 0.288 |
-| function_working_point | max 3 % | 0.67 | 8.4 | 1.59 | 1.9 | 0.23 |
-| jitter_hot | max 0.5 ps | - | 0.3238 | - | - | - |
-| ch5_bracket_hot | min 0 % | - | 10.47 | - | - | - |
-| ch9_bracket_hot | min 0 % | - | -10.24 | - | - | - |
-| swing_ch5_hot | min 200 mV | - | 165.9 | - | - | - |
+| function_working_point | max 3 % | 2.69 | 6.59 | 0.97 | 0.35 | 1.93 |
+| jitter_hot | max 0.5 ps | - | 0.3257 | - | - | - |
+| ch5_bracket_hot | min 0 % | - | 12.64 | - | - | - |
+| ch9_bracket_hot | min 0 % | - | -8.48 | - | - | - |
+| swing_ch5_hot | min 200 mV | - | 165.7 | - | - | - |
 | swing_ch9_hot | min 200 mV | - | no value | - | - | - |
-| low_band_ch5_hot | min 20 dB | - | 22.61 | - | - | - |
+| low_band_ch5_hot | min 20 dB | - | 22.57 | - | - | - |
 | low_band_ch9_hot | min 20 dB | - | no value | - | - | - |
-| low_band_first_ch5_hot | min 20 dB | - | 20.97 | - | - | - |
+| low_band_first_ch5_hot | min 20 dB | - | 20.92 | - | - | - |
 | low_band_first_ch9_hot | min 20 dB | - | no value | - | - | - |
 | function_hot | min 6 | - | 3 | - | - | - |
-| swing_ch5_tt_low | min 200 mV | 211.4 | - | - | - | - |
-| swing_ch9_tt_low | min 200 mV | 192.8 | - | - | - | - |
+| swing_ch5_tt_low | min 200 mV | 217.6 | - | - | - | - |
+| swing_ch9_tt_low | min 200 mV | 192.5 | - | - | - | - |
 
 The table was generated by `doc/results.py` from that run's `spec/values.csv`, with the bench's
 own printed figure where values.csv leaves a row out because one corner gave no value. signoff
 labels these figures "on the schematic" because clock_rx, ctrl_filter and pad_bias are not drawn;
-every bench run included pulse_core as extracted by Magic from `build/pulse_core.gds`. The run
-took 1994 s on 8 cores, and `signoff run signoff/pulse_core.toml` (DRC, LVS, extraction, the stage
-delay rows and the layout fault) about 130 s. Both ended open, so the IP is not signed off.
+every bench run included pulse_core as extracted by Magic from `build/pulse_core.gds`. The run was
+the clean-clone `.ci/run` at 26727de: 3324 s for `signoff run signoff/revel.toml` on 8 cores (2388 s
+of rows and 935 s of faults), 83 s for `signoff/pulse_core.toml`, and 3419 s in all, well over the
+30-minute aim. The model bench and the trim fault's tuning runs took most of the growth, and the
+trim fault has since moved to `signoff/pulse_core.toml`, where a short row catches it. Both
+configurations ended open, so the IP is not signed off.
 
-At tt on channel 9 the IP draws 190.98 uW. On the extracted core no code reaches channel 9 at ss
-(bracket -8.26 %, and -10.24 % at 85 C), because each drawn tap carries about 17.5 fF of wiring
+At tt on channel 9 the IP draws 190.56 uW. On the extracted core no code reaches channel 9 at ss
+(bracket -6.45 %, and -8.48 % at 85 C), because each drawn tap carries about 17.6 fF of wiring
 against the 3 fF the stage was sized for, so every channel 9 row has no figure at ss and the
-function rows miss there. Swing at ss (176.1 mV on channel 5) and at tt, 1.08 V, 85 C on channel 9
-(192.8 mV) need the drive code, which is not built. Every such row is listed with its reason in
-`signoff/pending`, together with the parts not built yet (the drive code and the datasheet). The model
-and its bench came after that run, so its model_fc row reads "bench not built"; the model bench's
-own runs are in the Model section below. The stretch rows gate nothing: tap_mismatch is met and the 30 dB
-low-band rows are not. The planted faults (`tests/faults/`) are caught: the two circuit faults by
-function_tt, and the broken t0 route by LVS.
+function rows miss there. Swing at ss (175.7 mV on channel 5) and at tt, 1.08 V, 85 C on channel 9
+(192.5 mV) miss as well. A drive code would raise the swing at ss, but at tt it cannot hold 200 mV
+at 1.08 V and 85 C within the 200 uW of power_ch9 (design notes, drive code, second build). Every
+such row is listed with its reason in `signoff/pending`, together with the drive code, which is
+not built. The model meets model_fc at every corner. The stretch rows gate nothing: tap_mismatch is
+met and the 30 dB low-band rows are not. The planted faults (`tests/faults/`) are caught: two
+circuit faults by function_tt, the trim fault by stage_delay_slow, and the broken t0 route by LVS.
 
 Corners are those of the specification: tt (1.2 V, 27 C), ss (1.08 V, -20 C, wcs), ff (1.32 V,
 -20 C, bcs), sf and fs (1.2 V, 27 C). The burst rows are taken at the settled pad offset with vctrl
@@ -204,8 +207,10 @@ current in least squares and fall short of its peaks.
 The planted fault `tests/faults/trim2_two_units.patch` gives every stage's four-unit trim
 capacitor the two-unit size. The model bench carries it into the parameters, and the model's
 centre frequency at tt moves from 4052.5 to 5023.5 MHz at code 7 while staying within 0.68 % of
-the transistors. The row ch5_bracket catches it at ff, where the tuning bench gives -7.65 %
-(signoff sim, model, tt, and signoff sim, tuning, ff, on the patched worktree).
+the transistors. The row stage_delay_slow of `signoff/pulse_core.toml` catches it: code 7 at vctrl
+1.1 V gives 66.17 ps at ff against at least 75 ps (faults check of `signoff run
+signoff/pulse_core.toml`). With the fault the tuning bench also gives ch5_bracket -7.65 % at ff, and
+the model figures above come from the model bench at tt, both on a patched copy.
 
 `make model-test` runs the testbench `model/revel_tb.sv` on the known parameters of
 `tests/cases/model_params.txt`, which must pass, and on a wrong delay, a missing key, an unknown
