@@ -1,5 +1,6 @@
 # records the supply power of each block on channel 9 at tt, at the settled working point of burst_ch9
 # usage: python3 doc/power.py RUN_FOLDER   (make power; RUN_FOLDER is burst_ch9/tt of a signoff run or sim)
+import subprocess
 import sys
 import time
 from pathlib import Path
@@ -77,10 +78,12 @@ def main():
     total, *parts = split_burst(runner, code, vctrl, offset, first.rest)
     rest_of_ip = total - sum(parts)
 
+    found = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=folder, capture_output=True, text=True)
+    run_commit = found.stdout.strip() if found.returncode == 0 else "unknown"
     lines = [
         "# supply power of each block, channel 9 at tt (1.2 V, 27 C), settled burst, one 62.4 MHz period",
         f"# made by `make power` (python3 doc/power.py {folder}) at commit {sweep.revision()}",
-        f"# working point from that run: code {code}, vctrl {vctrl} V, pad offset {offset * 1e3:.2f} mV; "
+        f"# working point from that run (a checkout at commit {run_commit}): code {code}, vctrl {vctrl} V, pad offset {offset * 1e3:.2f} mV; "
         f"the bench printed power_uw {values['power_uw']}",
         "# whole IP with pulse_core extracted from its layout (capacitance) as in that run; "
         f"wall time {time.time() - start:.0f} s, one ngspice thread",
