@@ -518,6 +518,43 @@ The run is the clean-clone ``.ci/run`` at commit 26727de (3419 s in all). Every 
 table is on pulse_core as extracted from its layout, with clock_rx, ctrl_filter and pad_bias as
 schematics, and model_fc compares the model with those transistors.
 
+Power and jitter by block
+-------------------------
+
+The supply power of each block on channel 9 at tt comes from ``make power``, which runs the settled
+burst of the run above once more with one supply source per block (``doc/data/power_ch9_tt.csv``,
+code 1, vctrl 0.876 V, pad offset 50 mV). pulse_core holds the delay line, the tap buffers and the
+stacks behind one supply pin, so this run does not split it further. ctrl_filter draws no supply
+current.
+
+========== ========
+Block      Power
+========== ========
+clock_rx   5.78 uW
+pulse_core 184.27 uW
+pad_bias   0.51 uW
+Total      190.56 uW
+========== ========
+
+The jitter bench sums the noise of each stage along the path in power (run above, tt). Each term is
+the RMS timing noise of one crossing in fs, and vctrl's term is added in amplitude.
+
+===================================== ========= =========
+Term                                  Channel 5 Channel 9
+===================================== ========= =========
+clock_rx input                        68.18     68.19
+clock_rx output                       72.37     71.52
+stage 1                               68.07     61.61
+stage 2                               89.26     72.85
+stage 3                               87.04     74.88
+stage 4                               90.80     73.59
+stage 5                               87.18     74.97
+tap buffer of t5, first inverter      115.63    103.89
+tap buffer of t5, second inverter     52.40     51.34
+vctrl                                 4.92      4.84
+Total (ps)                            0.254     0.226
+===================================== ========= =========
+
 Trimming
 --------
 

@@ -243,6 +243,9 @@ the settled burst and its spectrum on each channel at tt (`make curves-burst-5`,
 Every record names the command and commit that made it, and keeps a point that gave no burst.
 `make datasheet` draws the plots in `doc/figures/` from these records and prints the trim table. It
 needs matplotlib (`python3 -m pip install matplotlib`), which CI does not install.
+`make power` runs the settled channel 9 burst of a burst_ch9 run at tt again with one supply
+source per block and records the split in `doc/data/power_ch9_tt.csv` (`POWER_RUN` names the run
+folder, by default the last `signoff run`'s).
 
 ## Layout of the repository
 
