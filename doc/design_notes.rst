@@ -183,7 +183,7 @@ The first mirror_bias set vmirror near vdd - vctrl through long-channel devices,
 does not follow the 0.13 um pass gates over temperature, so its error changed sign between -20 C
 and 85 C. It now takes vctrl - Vtn from a replica of one finger of the NMOS pass gate, turns that
 into a current through a 1 Mohm rhigh, mirrors it into an equal rhigh from vdd, and drops the
-result by |Vtp| on a replica of one finger of the PMOS pass gate. Both replicas carry the pass
+result by ``|Vtp|`` on a replica of one finger of the PMOS pass gate. Both replicas carry the pass
 gates' body effect. The bias draws under 2 uW.
 
 At ss and vctrl 1.1 V the copied current is 15 % short (0.340 against 0.402 uA), because the
@@ -202,7 +202,7 @@ channel 9 and 14.51 dB on channel 5 at tt, and 6.75 dB on channel 9 at ss (burst
 burst_ch5, low_band_first_idle_low_db).
 
 A keeper PMOS from each off plate to its tap, gated by the trim bit, now holds the plate at the
-tap while the tap is above |vtp|, so every fall leaves the plate near 0 V whatever the clock did
+tap while the tap is above ``|vtp|``, so every fall leaves the plate near 0 V whatever the clock did
 before. With it the first burst after clk idle low reaches 21.98 dB at tt on channel 9, at
 7907.7 MHz against 7994.6 MHz for the first burst after clk idle high (signoff sim, burst_ch9,
 tt).
@@ -227,20 +227,20 @@ on the first inverter's output of the light taps brought their delay near the ce
 The drive code table came from the drive bench at 1.08 V and both temperature ends of every
 process (signoff sim, drive, --at vdd=1.08 with temp -20 and 85):
 
-====== ====== ====== ====== ====== ======
+======= ====== ====== ====== ====== ======
 Process Temp   Code 0 Code 1 Code 2 Code 3
-====== ====== ====== ====== ====== ======
-tt     -20 C  186.9  231.1  272.4  304.4
-tt     85 C   169.8  210.5  254.8  286.9
-ss     -20 C  129.5  156.9  184.8  204.2
-ss     85 C   121.4  148.4  180.0  201.1
-ff     -20 C  255.5  318.9  373.1  418.0
-ff     85 C   222.6  274.6  325.5  366.7
-sf     -20 C  194.1  240.5  289.0  323.0
-sf     85 C   165.0  207.4  250.1  281.4
-fs     -20 C  191.2  237.4  270.6  299.9
-fs     85 C   175.2  218.3  254.4  283.7
-====== ====== ====== ====== ====== ======
+======= ====== ====== ====== ====== ======
+tt      -20 C  186.9  231.1  272.4  304.4
+tt      85 C   169.8  210.5  254.8  286.9
+ss      -20 C  129.5  156.9  184.8  204.2
+ss      85 C   121.4  148.4  180.0  201.1
+ff      -20 C  255.5  318.9  373.1  418.0
+ff      85 C   222.6  274.6  325.5  366.7
+sf      -20 C  194.1  240.5  289.0  323.0
+sf      85 C   165.0  207.4  250.1  281.4
+fs      -20 C  191.2  237.4  270.6  299.9
+fs      85 C   175.2  218.3  254.4  283.7
+======= ====== ====== ====== ====== ======
 
 Swing is in mV pp at the port on channel 9, first burst. No code reached 230 mV at ss, and the
 230 mV rule at 85 C put tt at code 2, where burst_ch9 at tt drew 334.6 uW with 399.1 mV and an
