@@ -239,7 +239,7 @@ TAP_X = gap(2, 0)
 LANDING_X = gap(3, 0)
 
 # each bottom plate sits over its own switch's riser, so the off plates carry little wiring;
-# the last riser falls under the middle plate and steps right on metal4 below the row
+# the last riser falls under the middle plate and steps right on metal4 below the plates
 RISERS = [gap(5 + bit, 0) for bit in range(3)]
 footprints = [w + 1.2 for w, l in TRIM_CAPS]
 CAP_X = [RISERS[0] + 0.3 - footprints[0]]
@@ -360,7 +360,7 @@ def stage_slice(x0, buffer_kind, dummy=False):
         vwire("m2", keeper.stripes[0], keeper.bar_y, mirror.strap_y, 0.4)
         hwire("m2", mirror.odd[0], keeper.stripes[0], mirror.strap_y, 0.4)
         contact_x = x0 + CONTACT_X[bit]
-        if contact_x == riser:
+        if CONTACT_X[bit] == RISERS[bit]:
             vwire("m3", riser, switch.strap_y, Y_CAP + 0.3)
             via(riser, Y_CAP + 0.3, "m3", "m5")
         else:
@@ -399,7 +399,7 @@ def tap_wiring(x0):
     via(branch_x, Y_CAP + 2.6, "m3", "m5")
     box("m5", branch_x - 0.31, Y_CAP + 2.6 - 0.31, branch_x + 0.31, Y_CAP + 2.6 + 0.31)
     box("topvia1", branch_x - 0.21, Y_CAP + 2.6 - 0.21, branch_x + 0.21, Y_CAP + 2.6 + 0.21)
-    box("tm1", branch_x - 0.82, Y_CAP + 1.78, branch_x + 0.82 + 3.0, Y_CAP + 3.42)
+    box("tm1", branch_x - 0.82, Y_CAP + 1.78, x0 + CAP_X[0] + 0.86 + 0.5, Y_CAP + 3.42)
 
 
 def tap_buffer(x0, buffer_kind):

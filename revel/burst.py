@@ -11,8 +11,6 @@ PERIOD = 1 / 62.4e6
 CONTROL_RANGE = (0.1, 1.1)
 TAPS = [f"t{index}" for index in range(9)]
 
-
-
 # clk through 50 ohm onto 100 fF, vctrl through 10 kohm, the trims at 0 until the deck sets them
 STIMULUS = """vclock clock_source 0 pulse({vdd} 0 {clock_delay} 100p 100p {clock_low} {clock_period})
 rclock clock_source clk 50
@@ -23,6 +21,7 @@ vtrim0 trim0 0 0
 vtrim1 trim1 0 0
 vtrim2 trim2 0 0
 """
+
 
 def tap_nodes(prefix):
     """Tap nodes under an instance prefix: t0 is a port of pulse_core, t1 to t8 lie inside it."""
