@@ -1,12 +1,8 @@
-* two inverters from a delay tap to the segment gates, skewed: the edges that the rising clock
+* two gates from a delay tap to the segment gates, skewed: the edges that the rising clock
 * sends are fast, those of the falling clock slow, so the charge that the segment gates couple
 * into the pad is small when no burst is due
-* even taps rise on the rising clock and use tap_buffer_up, odd taps use tap_buffer_down
-
-.subckt tap_buffer_up tap edge vdd vss
-xfirst tap mid vdd vss tap_buffer_up_first
-xsecond mid edge vdd vss tap_buffer_up_second
-.ends
+* even taps rise on the rising clock and use the up gates, odd taps the down gates. The first
+* inverter is shared by the base part and both boost parts, so every tap has one buffer input.
 
 .subckt tap_buffer_up_first a y vdd vss
 xn y a vss vss sg13_lv_nmos w=2.5u l=0.13u $ fast fall of mid on the rising clock
@@ -14,13 +10,13 @@ xp y a vdd vdd sg13_lv_pmos w=2.5u l=0.13u $ 5u of load on the tap, trip point a
 .ends
 
 .subckt tap_buffer_up_second a y vdd vss
-xn y a vss vss sg13_lv_nmos w=1u l=0.13u $ slow fall on the falling clock
-xp y a vdd vdd sg13_lv_pmos w=13u l=0.13u ng=5 $ rise into up to 53u of segment gates, sized for swing at ss
+xn y a vss vss sg13_lv_nmos w=1.8u l=0.13u $ slow fall on the falling clock; wider than before the drive code, because the larger stacks overlap longer on slower edges and leave more residue
+xp y a vdd vdd sg13_lv_pmos w=14.56u l=0.13u ng=5 $ rise into up to 59u of base segment gates; 1.12 times the width that preceded the drive code, for the larger base part
 .ends
 
-.subckt tap_buffer_down tap edge vdd vss
-xfirst tap mid vdd vss tap_buffer_down_first
-xsecond mid edge vdd vss tap_buffer_down_second
+.subckt tap_buffer_end_second a y vdd vss
+xn y a vss vss sg13_lv_nmos w=0.37u l=0.13u $ slow fall on the falling clock, in the ratio of tap_buffer_up_second
+xp y a vdd vdd sg13_lv_pmos w=3u l=0.13u $ rise into 1.2u (t0) or 3.1u (t8) of segment gates and the route
 .ends
 
 .subckt tap_buffer_down_first a y vdd vss
@@ -29,6 +25,113 @@ xp y a vdd vdd sg13_lv_pmos w=3.9u l=0.13u $ fast rise of mid on the rising cloc
 .ends
 
 .subckt tap_buffer_down_second a y vdd vss
-xn y a vss vss sg13_lv_nmos w=9u l=0.13u ng=4 $ fall delay matched to the rise of tap_buffer_up at tt
-xp y a vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ slow rise on the falling clock
+xn y a vss vss sg13_lv_nmos w=10.08u l=0.13u ng=4 $ fall delay matched to the rise of tap_buffer_up at tt, 1.12 times as tap_buffer_up_second
+xp y a vdd vdd sg13_lv_pmos w=2.15u l=0.13u $ slow rise on the falling clock, as tap_buffer_up_second
+.ends
+
+.subckt tap_buffer_light_second a y vdd vss
+xn y a vss vss sg13_lv_nmos w=3u l=0.13u $ fall into 10.7u (t1) or 9.3u (t7) of segment gates and the route
+xp y a vdd vdd sg13_lv_pmos w=0.64u l=0.13u $ slow rise on the falling clock, in the ratio of tap_buffer_down_second
+.ends
+
+* boost gates
+* a nor2 on the even taps, held low by the inverted drive bit, and a nand2 on the odd taps, held
+* high by the bit, so a disabled part keeps the pad-side device of its stacks off. The static
+* input's device sits at the rail: while it is off the switching device's channel floats away
+* from the rail, so a disabled gate loads mid with about half of its gate capacitance.
+
+.subckt tap_buffer_up_gate a disable y vdd vss wp=1u ngp=1 wq=2.5u ngq=1 wn=0.15u
+xp y a inner vdd sg13_lv_pmos w={wp} l=0.13u ng={ngp} $ given per tap: the boost load over the base fanout, 1.35 to 1.4 times for the series device
+xq inner disable vdd vdd sg13_lv_pmos w={wq} l=0.13u ng={ngq} $ 2.5 times xp, so the series pair is nearly as strong as xp alone; static, its gate costs no power
+xn y a vss vss sg13_lv_nmos w={wn} l=0.13u $ slow fall on the falling clock, scaled from tap_buffer_up_second
+xhold y disable vss vss sg13_lv_nmos w=0.5u l=0.13u $ holds a still output low; at 0.15 and 0.3 um the operating point of some seed runs passed through a singular matrix on this node
+.ends
+
+.subckt tap_buffer_down_gate a enable y vdd vss wn=1u ngn=1 wq=2.5u ngq=1 wp=0.15u
+xn y a inner vss sg13_lv_nmos w={wn} l=0.13u ng={ngn} $ given per tap: the boost load over the base fanout, 1.2 to 1.35 times for the series device
+xq inner enable vss vss sg13_lv_nmos w={wq} l=0.13u ng={ngq} $ 2.5 times xn, as in tap_buffer_up_gate
+xp y a vdd vdd sg13_lv_pmos w={wp} l=0.13u $ slow rise on the falling clock, scaled from tap_buffer_down_second
+xhold y enable vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ holds a still output high, as in tap_buffer_up_gate
+.ends
+
+.subckt drive_inverter a y vdd vss
+xn y a vss vss sg13_lv_nmos w=0.3u l=0.13u $ static, drives only still gates
+xp y a vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ static, twice xn for a mid-supply trip point
+.ends
+
+* tap buffers
+* each boost gate is sized from its own load (0.2 or 0.4 of the base part's segment gates, at least
+* that of a 25u tap, plus 1 or 2 fF of route) at the fanout of the centre taps' base gates. On the
+* light taps the base gates are far faster than that, so their boost edges come 10 to 16 ps late.
+
+.subckt tap_buffer0 tap edge boost0 boost1 disable0 disable1 vdd vss
+xfirst tap mid vdd vss tap_buffer_up_first
+xsecond mid edge vdd vss tap_buffer_end_second
+xboost0 mid disable0 boost0 vdd vss tap_buffer_up_gate wp=1.86u wq=4.66u ngq=2 wn=0.16u
+xboost1 mid disable1 boost1 vdd vss tap_buffer_up_gate wp=3.59u wq=8.98u ngq=3 wn=0.33u
+xwire mid vss cparasitic c=3.7f
+.ends
+
+.subckt tap_buffer1 tap edge boost0 boost1 enable0 enable1 vdd vss
+xfirst tap mid vdd vss tap_buffer_down_first
+xsecond mid edge vdd vss tap_buffer_light_second
+xboost0 mid enable0 boost0 vdd vss tap_buffer_down_gate wn=1.36u wq=3.4u ngq=2 wp=0.21u
+xboost1 mid enable1 boost1 vdd vss tap_buffer_down_gate wn=2.42u wq=6.04u ngq=3 wp=0.43u
+xwire mid vss cparasitic c=3.7f
+.ends
+
+.subckt tap_buffer2 tap edge boost0 boost1 disable0 disable1 vdd vss
+xfirst tap mid vdd vss tap_buffer_up_first
+xsecond mid edge vdd vss tap_buffer_up_second
+xboost0 mid disable0 boost0 vdd vss tap_buffer_up_gate wp=1.86u wq=4.66u ngq=2 wn=0.16u
+xboost1 mid disable1 boost1 vdd vss tap_buffer_up_gate wp=3.59u wq=8.98u ngq=3 wn=0.33u
+xwire mid vss cparasitic c=3.7f
+.ends
+
+.subckt tap_buffer3 tap edge boost0 boost1 enable0 enable1 vdd vss
+xfirst tap mid vdd vss tap_buffer_down_first
+xsecond mid edge vdd vss tap_buffer_down_second
+xboost0 mid enable0 boost0 vdd vss tap_buffer_down_gate wn=2.35u wq=5.87u ngq=3 wp=0.37u
+xboost1 mid enable1 boost1 vdd vss tap_buffer_down_gate wn=4.18u ngn=2 wq=10.44u ngq=5 wp=0.74u
+xwire mid vss cparasitic c=3.7f
+.ends
+
+.subckt tap_buffer4 tap edge boost0 boost1 disable0 disable1 vdd vss
+xfirst tap mid vdd vss tap_buffer_up_first
+xsecond mid edge vdd vss tap_buffer_up_second
+xboost0 mid disable0 boost0 vdd vss tap_buffer_up_gate wp=4.08u ngp=2 wq=10.19u ngq=4 wn=0.36u
+xboost1 mid disable1 boost1 vdd vss tap_buffer_up_gate wp=7.86u ngp=3 wq=19.66u ngq=8 wn=0.72u
+xwire mid vss cparasitic c=3.7f
+.ends
+
+.subckt tap_buffer5 tap edge boost0 boost1 enable0 enable1 vdd vss
+xfirst tap mid vdd vss tap_buffer_down_first
+xsecond mid edge vdd vss tap_buffer_down_second
+xboost0 mid enable0 boost0 vdd vss tap_buffer_down_gate wn=2.72u wq=6.8u ngq=3 wp=0.43u
+xboost1 mid enable1 boost1 vdd vss tap_buffer_down_gate wn=4.84u ngn=2 wq=12.1u ngq=5 wp=0.86u
+xwire mid vss cparasitic c=3.7f
+.ends
+
+.subckt tap_buffer6 tap edge boost0 boost1 disable0 disable1 vdd vss
+xfirst tap mid vdd vss tap_buffer_up_first
+xsecond mid edge vdd vss tap_buffer_up_second
+xboost0 mid disable0 boost0 vdd vss tap_buffer_up_gate wp=2.66u wq=6.64u ngq=3 wn=0.23u
+xboost1 mid disable1 boost1 vdd vss tap_buffer_up_gate wp=5.12u ngp=2 wq=12.81u ngq=5 wn=0.47u
+xwire mid vss cparasitic c=3.7f
+.ends
+
+.subckt tap_buffer7 tap edge boost0 boost1 enable0 enable1 vdd vss
+xfirst tap mid vdd vss tap_buffer_down_first
+xsecond mid edge vdd vss tap_buffer_light_second
+xboost0 mid enable0 boost0 vdd vss tap_buffer_down_gate wn=1.36u wq=3.4u ngq=2 wp=0.21u
+xboost1 mid enable1 boost1 vdd vss tap_buffer_down_gate wn=2.42u wq=6.04u ngq=3 wp=0.43u
+xwire mid vss cparasitic c=3.7f
+.ends
+
+.subckt tap_buffer8 tap edge boost0 boost1 disable0 disable1 vdd vss
+xfirst tap mid vdd vss tap_buffer_up_first
+xsecond mid edge vdd vss tap_buffer_end_second
+xboost0 mid disable0 boost0 vdd vss tap_buffer_up_gate wp=1.86u wq=4.66u ngq=2 wn=0.16u
+xboost1 mid disable1 boost1 vdd vss tap_buffer_up_gate wp=3.59u wq=8.98u ngq=3 wn=0.33u
+xwire mid vss cparasitic c=3.7f
 .ends
