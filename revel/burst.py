@@ -155,11 +155,12 @@ class Runner:
         self.count += 1
         return f"{stem}_{self.count:02d}"
 
-    def burst(self, code, vctrl, offset=0.0, rest=None, idle_low=False, spectral=True):
+    def burst(self, code, vctrl, offset=0.0, rest=None, idle_low=False, spectral=True, drive=None):
         """One burst at a pad offset from rest. The clock starts high and falls once before the
         measured rising edge; with idle_low it starts low and the measured edge is its first.
         Without spectral the burst carries its trace and no spectrum figures, for a burst whose
-        peak may lie in the low band."""
+        peak may lie in the low band. The drive code is the process's own from the table unless
+        one is given."""
         name = self.name("burst")
         probes = ["v(port)", "v(pad)", "i(vsupply)"] + [f"v({node})" for node in tap_nodes("xdut.")]
         if self.centre:
@@ -167,10 +168,10 @@ class Runner:
         initial = f".ic v(coupled)={rest + offset:.6f}" if offset else ""
         if idle_low:
             edge, stop = IDLE_EDGE, IDLE_STOP
-            clock = parameters(code, vctrl, delay=IDLE_DELAY)
+            clock = parameters(code, vctrl, drive=drive, delay=IDLE_DELAY)
         else:
             edge, stop = EDGE, STOP
-            clock = parameters(code, vctrl)
+            clock = parameters(code, vctrl, drive=drive)
         body = f"""
 {clock}
 .include {ngspice.ROOT / 'benches' / 'fixture.spice'}
@@ -205,7 +206,7 @@ wrdata {name}.txt {' '.join(probes)}
             start = crossing(time, vectors[12], self.vdd / 2, True, edge)
             burst.gate_width = crossing(time, vectors[13], self.vdd / 2, False, start) - start
         peak = f"fc {figures.fc_mhz:.1f} MHz" if spectral else "spectrum not taken"
-        log(f"{name}: code {code} vctrl {vctrl:.4f} offset {offset * 1e3:+.2f} mV{' idle low' if idle_low else ''}: "
+        log(f"{name}: code {code}{'' if drive is None else f' drive {drive}'} vctrl {vctrl:.4f} offset {offset * 1e3:+.2f} mV{' idle low' if idle_low else ''}: "
             f"{peak}, skew {burst.skew_ps:+.2f} ps, net charge {burst.net_charge_pct:+.2f} %, "
             f"before the window {before * 1e15:+.2f} fC")
         return burst
@@ -441,7 +442,14 @@ def settle(runner, first, resistance, runs=SETTLE_RUNS, tolerance=SETTLE_TOLERAN
     kept = 0
     offset = max(min(trial, highest), lowest)
     for _ in range(runs if abs(points[0][1]) * 100 > tolerance else 0):
-        burst = runner.burst(first.code, first.vctrl, offset, first.rest)
+        try:
+            burst = runner.burst(first.code, first.vctrl, offset, first.rest)
+        except spectrum.NoBurst as reason:
+            # far from balance one set of stacks runs out of headroom and the pulse turns one-sided,
+            # so the next trial goes halfway back toward the last offset that gave a burst
+            log(f"offset {offset * 1e3:+.2f} mV: no burst ({reason})")
+            offset = (offset + points[-1][0]) / 2
+            continue
         share = charge(burst)
         points.append((offset, share, burst))
         if abs(share) * 100 <= tolerance:

@@ -104,6 +104,30 @@ def test_settle_finds_a_bent_root_on_either_side(zero):
     assert len(runner.offsets) <= 1 + burst.SETTLE_RUNS
 
 
+class WallRunner(ChargeRunner):
+    """As ChargeRunner, but past a wall the burst is one-sided and its spectrum peaks at dc."""
+
+    def __init__(self, zero, wall):
+        super().__init__(zero)
+        self.wall = wall
+
+    def burst(self, code, vctrl, offset=0.0, rest=0.6):
+        if abs(offset) > self.wall:
+            self.offsets.append(offset)
+            raise spectrum.NoBurst("the spectrum peaks at dc")
+        return super().burst(code, vctrl, offset, rest)
+
+
+@pytest.mark.parametrize("zero", [0.25, -0.25])
+def test_settle_steps_back_from_an_offset_without_a_burst(zero):
+    runner = WallRunner(zero, wall=0.3)
+    first = runner.burst(3, 0.5)
+    settled = burst.settle(runner, first, resistance=1e15, runs=10)
+    assert any(abs(offset) > 0.3 for offset in runner.offsets)
+    assert settled.offset == pytest.approx(zero, abs=0.01)
+    assert abs(settled.extra["residual_pct"]) <= burst.SETTLE_TOLERANCE
+
+
 def test_settle_reports_the_residual_when_runs_run_out():
     runner = ChargeRunner(0.25)
     first = runner.burst(3, 0.5)
