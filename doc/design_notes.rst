@@ -422,3 +422,149 @@ With these changes the worst code is within 0.36 to 0.61 % of the whole IP at th
 (signoff sim, model, each corner, at 1cc335e). Its swing is still 3 to 12 % low at most codes,
 because a least-squares fit of the pad current falls short of the current's peaks, and no row
 holds the swing of the model.
+
+Drive code
+----------
+
+Every combining stack has its base part and two boost parts, boost0 at 0.2 and boost1 at 0.4 of
+the base, with the base part's trimmed widths. Each tap's first inverter drives the base second
+gate and one boost gate per drive bit. The even taps' boost gates are NOR2 gates on the inverted
+bit (one static inverter per bit), the odd taps' NAND2 gates on the bit. A disabled part therefore
+holds low the gate of its NMOS stacks' pad-side device (taken from an even tap) and holds high the
+gate of its PMOS stacks' pad-side device (taken from an odd tap), so no disabled stack conducts and
+none of its gates moves. In each boost gate the device on the static input sits at the rail. While
+it is off, the switching device's channel is cut off from that rail, so a disabled gate loads
+the first inverter less than an enabled one.
+
+With clk low the even taps rest low and the odd taps high, which are exactly the levels that the
+disabled gates hold, so no boost gate output moves when the code changes. With clk high every
+boost gate output moves, and in every boost stack one gate turns its device on while the other
+turns its device off. The stack conducts until the slower of the two has switched. With one gate
+per tap no choice of NOR2 and NAND2 avoids this at both clock levels: an NMOS stack is safe at
+both levels only with a NOR2 on both of its taps and a PMOS stack only with a NAND2 on both, and
+every odd tap serves one of each. A transient of the whole IP at tt with the code stepped from 0
+to 3 and back (100 ps edges, clk held static) gave 0.28 mV pp at the port with clk low, and 191.7
+and 104.6 mV pp with clk high. The drive code must therefore be changed only while clk is low.
+
+The drive code table, `benches/drive_code.txt`, holds the code of each process, and the benches
+read it. It is the lowest code that keeps 230 mV pp at 1.08 V at both -20 C and 85 C. At tt no
+code above 0 stays within the specification's 200 uW at 1.2 V, so tt holds code 0 and does not
+keep 200 mV at 1.08 V and 85 C. ss, sf and fs reach 230 mV at no code and hold code 3.
+
+Power of the boost gates
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The boost gates' inputs switch with the first inverter on every cycle at every code. Boost gates
+of one design per polarity and bit, scaled from the 13 um and 9 um base second gates, added
+7.4 uW at code 0 and slowed every tap buffer by 9 to 11 ps, which cost 7 % of the first burst's
+swing. Removing the boost stacks but keeping their gates changed the swing by 2 % only, so the
+loss came from the slower first inverters. The boost gates are now sized from their own loads
+(0.2 or 0.4 of the tap's base segment gates, counted as at least a 25 um tap, plus 1 or 2 fF of
+route) at the centre taps' fanout. The end taps t0 and t8, with 1.2 and 3.1 um of segment gates,
+had carried the same 13 um PMOS as the centre taps, and t1 and t7 the same 9 um NMOS. Second
+gates of 3 um on those four taps saved 4.5 uW without a change in swing, and paid for the boost
+gates. Figures in this paragraph come from one-burst transients of the whole IP at tt (code 1,
+vctrl 0.664 V, first burst), which are not kept in the project.
+
+On the light taps the base second gates are far faster than the centre taps', so those taps'
+boost edges arrive 10 to 16 ps after their base edges, against 1 to 4 ps on t3 to t5.
+
+Balance
+~~~~~~~
+
+The boost gates load the centre taps' first inverters most, which slowed t4 by 13 ps and t0 by
+1.5 ps. The inner pulses grew against the outer ones, the pull-up pulses more than the pull-down
+ones, and the first burst's net charge rose by 2.6 to 3.8 points. The base widths now follow the
+delivered charge again at 1.15 (NMOS) and 1.09 (PMOS) times the widths that preceded the drive
+code, with the base second gates at 1.12 times.
+
+The larger stacks then left more charge after each falling clock edge (24.2 against 20.2 fC at
+tt), because on the falling clock consecutive stacks overlap while their slow edges pass. Wider
+slow-edge devices in the base second gates (1.8 um NMOS and 2.15 um PMOS, against 1 and 1.2 um)
+bring it back to about 20.8 fC in the one-burst transient. Slower edges raise it further (33.6 fC
+with 0.85 and 1.0 um).
+
+Figures at the tt code
+~~~~~~~~~~~~~~~~~~~~~~
+
+Both columns come from pulse_core as a schematic with the estimated wiring of the drawn core
+(17.5 fF on each tap, 3.7 fF on each tap buffer's middle node, 5 fF on each base route), the
+first from the netlist that preceded the drive code and the second at drive code 0 (signoff sim,
+burst_ch9, tt, --schematic). The boost routes are estimated at 1 fF (boost0) and 2 fF (boost1).
+
+=================================== ============ ============
+Figure, channel 9                   Base alone   Drive code 0
+=================================== ============ ============
+power_uw at tt                      193.93       196.14
+vpp_mv at tt                        260.3        258.8
+vpp_mv at tt, 85 C                  240.5        238.6
+vpp_mv at tt, 1.08 V, 85 C          148.2        142.6
+net charge, first burst, tt         +16.80 %     +16.27 %
+net charge, settled, tt             -8.55 %      -7.62 %
+low band, first burst, tt (dB)      12.94        13.00
+low band, settled, tt (dB)          19.25        19.22
+charge after the falling edge, tt   20.2 fC      18.0 fC
+=================================== ============ ============
+
+The drive bench gives swing and power at every code on channel 9, first burst, with the working
+point trimmed at the process's own code (signoff sim, drive, --schematic):
+
+================= ====== ====== ====== ======
+Condition         Code 0 Code 1 Code 2 Code 3
+================= ====== ====== ====== ======
+tt, mV            283.4  316.9  343.5  368.6
+tt, uW            201.0  216.7  230.5  245.7
+tt, 1.08 V, -20 C 190.9  212.8  229.7  246.2
+tt, 1.08 V, 85 C  178.3  196.2  213.0  228.8
+ss, -20 C         165.2  185.6  202.1  218.1
+ss, 85 C          155.3  175.0  191.0  206.7
+================= ====== ====== ====== ======
+
+At ss no code reaches channel 9 on this schematic, and the ss rows are taken at the burst nearest
+it (code 0, vctrl 0.1 V, 6.2 to 6.6 GHz). Every other process is in `benches/drive_code.txt`.
+At tt the specification's 200 mV at 1.08 V and 85 C needs code 2 and the 230 mV target more than
+code 3, while code 1 already draws 216.7 uW at 1.2 V, so tt keeps code 0 and the row
+swing_ch9_tt_low stays open. The ratio of swing at 1.08 V, 85 C to swing at 1.2 V, 27 C is 0.63,
+close to the 0.655 of the earlier attempt.
+
+At the table's code 3, burst_ch9 at sf carries +37.2 % net charge in the first burst and -17.0 %
+settled (5.31 and 13.03 dB low band, rise-fall skew -6.7 ps), and at fs +19.3 % and -9.8 % (11.19
+and 16.12 dB, skew +6.4 ps), with 233.2 and 204.6 uW (signoff sim, burst_ch9, sf and fs,
+--schematic). The function bench at tt gives edges_ok 6, with 8.5 to 8.6 mV pp after each falling
+edge (signoff sim, function, tt, --schematic). With drive0 tied off in a copy
+(`tests/faults/drive0_tied_off.patch`) the drive bench at tt gives a drive0 step of 0 mV against
+33.5 mV. The late-tap fault still gives edges_ok 3 at tt, and the wrong-skew fault edges_ok 3
+with 53 mV pp after each falling edge.
+
+Schematic against the drawn core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The drawn core has no boost parts, so the drive code was sized on the schematic. With the wiring
+estimates above the base part alone gives 260.3 mV, +16.8 % first-burst net charge and 148.2 mV at
+1.08 V and 85 C, against 299.6 mV, +0.9 % and 192.8 mV on the extracted core. The extraction also
+puts 38 fF on the pad, 4.7 to 10 fF on the routes e0 to e8 and 4.9 to 12.7 fF on the stacks'
+middle nodes. With those added to the base netlist the first burst carried +20.0 % (signoff sim,
+burst_ch9, tt), so
+the gap lies in what no lumped load to ground reproduces, such as the coupling between the gate
+routes, the middle nodes and the pad. Every sizing step above was therefore judged against the
+base part on the same schematic, and the figures must be taken again on the extracted core once
+the layout carries the boost parts.
+
+Bench failures on the way
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At tt, 1.08 V, 85 C the settle search of burst_ch9 stepped the pad to an offset where the burst
+turned one-sided, and the bench stopped with "the spectrum peaks at dc" (signoff sim, burst_ch9,
+tt). The settle search now steps halfway back toward the last offset that gave a burst.
+
+The seed runs of the drive bench at sf, 1.08 V, -20 C and of burst_ch9 and the drive bench at
+tt stopped with "singular matrix" on e7_boost0 during the dynamic gmin stepping of one operating
+point, which then completed, and the project's runner refuses every such warning. The hold devices
+of the boost gates grew from 0.15 to 0.3 and then 0.5 um, and each size cleared the warning at
+one of those conditions only. With 0.5 um the seed run at sf, 1.08 V, -20 C still stops (signoff
+sim, drive, sf, --at vdd=1.08 --at temp=-20), so that crossing has no figure, and the cause is not
+found yet.
+
+On the drawn core from `make layout` at this netlist's base, burst_ch9 stopped with "no such vector
+xdut.xcore.e4" (signoff sim, burst_ch9, tt), because the extracted core names the routes e0 to e8
+by position.

@@ -10,7 +10,8 @@ pins select a coarse delay and the analog input vctrl tunes it finely.
  clk ---> clock_rx --t0--> pulse_core (drawn) ---------------------------------------+
                            sci_stage x8, input replica on t8, taps t0 .. t8           |
  vctrl -> ctrl_filter ---> one mirror_bias for every stage's falling-edge branch     |
- trim2..0 ---------------> tap_buffer_up on even taps, tap_buffer_down on odd taps    |
+ trim2..0 ---------------> tap buffers, up skew on even taps, down skew on odd taps  |
+ drive1..0 --------------> boost gates after each tap buffer's first inverter        |
                            NMOS stacks on even tap pairs, PMOS stacks on odd pairs,  |
                            Gaussian taper, all on the pad bus                        |
                                                                                      |
@@ -120,14 +121,15 @@ operating point with clk low (idle_low).
 | clk | in | Pulse-repetition clock, 62.4 MHz, 0 to vdd; it may rest at either level between bursts |
 | vctrl | in, analog | Fine tuning, 0.1 to 1.1 V, driven through 10 kohm |
 | trim2, trim1, trim0 | in, static | Coarse code 0 to 7 (trim2 is the most significant bit); a set bit adds delay |
-| drive1, drive0 | in, static | Reserved for the drive code; not connected in this netlist, tie to vss |
+| drive1, drive0 | in, static | Drive code 0 to 3 (drive1 is the most significant bit); a set bit enables a boost part of every combining stack. Change it only while clk is low |
 | pad | out | Burst output to the bond pad |
 | vdd, vss | supply | 1.08 to 1.32 V |
 
-The drive code of the plan (a static code per process corner that enables boost parts of the
-stacks) is not built. A build of it is recorded in `doc/design_notes.rst` and is listed in
-`signoff/pending`, so `benches/drive_code.txt` holds code 0 for every process and the benches
-drive both pins low.
+Every combining stack has a base part and two boost parts, 0.2 (drive0) and 0.4 (drive1) of the
+base. The drive code is set once per die from its process corner, and `benches/drive_code.txt`
+holds the code of each process, which the benches read. The drawn core does not carry the boost
+parts yet, so the extracted rows above are those of the base part alone, and the figures of the
+drive code come from the schematic with estimated wiring (`doc/design_notes.rst`, Drive code).
 
 ## Model
 
