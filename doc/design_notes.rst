@@ -466,8 +466,9 @@ gates of 3 um on those four taps saved 4.5 uW without a change in swing, and pai
 gates. Figures in this paragraph come from one-burst transients of the whole IP at tt (code 1,
 vctrl 0.664 V, first burst), which are not kept in the project.
 
-On the light taps the base second gates are far faster than the centre taps', so those taps'
-boost edges arrive 10 to 16 ps after their base edges, against 1 to 4 ps on t3 to t5.
+On t2 and t6 the 14.56 um base second gates drive 19 and 35 um of segment gates and run faster
+than on the centre taps, so those taps' boost edges arrive 14 to 19 ps after their base edges,
+against 5 ps early to 6 ps late on the other taps (one-burst transient at drive code 3).
 
 Balance
 ~~~~~~~

@@ -61,8 +61,8 @@ xp y a vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ static, twice xn for a mid-supply t
 
 * tap buffers
 * each boost gate is sized from its own load (0.2 or 0.4 of the base part's segment gates, at least
-* that of a 25u tap, plus 1 or 2 fF of route) at the fanout of the centre taps' base gates. On the
-* light taps the base gates are far faster than that, so their boost edges come 10 to 16 ps late.
+* that of a 25u tap, plus 1 or 2 fF of route) at the fanout of the centre taps' base gates. On t2
+* and t6 the base gates are faster than that, so their boost edges come 14 to 19 ps late.
 
 .subckt tap_buffer0 tap edge boost0 boost1 disable0 disable1 vdd vss
 xfirst tap mid vdd vss tap_buffer_up_first
