@@ -535,7 +535,9 @@ and 16.12 dB, skew +6.4 ps), with 233.2 and 204.6 uW (signoff sim, burst_ch9, sf
 edge (signoff sim, function, tt, --schematic). With drive0 tied off in a copy
 (`tests/faults/drive0_tied_off.patch`) the drive bench at tt gives a drive0 step of 0 mV against
 33.5 mV. The late-tap fault still gives edges_ok 3 at tt, and the wrong-skew fault edges_ok 3
-with 53 mV pp after each falling edge.
+with 53 mV pp after each falling edge. The jitter bench at tt gives 0.264 ps, in which the first
+inverter of t5's buffer, whose output now also drives the boost gates, carries 130 to 134 fs
+(signoff sim, jitter, tt, --schematic).
 
 Schematic against the drawn core
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
