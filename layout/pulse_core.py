@@ -18,28 +18,57 @@ STAGE = {
 }
 TRIM_CAPS = [(3.72, 3.72), (3.72, 7.45), (7.45, 7.45)]
 
-BUFFER = {
-    "up": {
-        "first_n": ("nmos", 2.5, 0.13, 1), "first_p": ("pmos", 2.5, 0.13, 1),
-        "second_n": ("nmos", 1.0, 0.13, 1), "second_p": ("pmos", 13.0, 0.13, 5),
-    },
-    "down": {
-        "first_n": ("nmos", 1.1, 0.13, 1), "first_p": ("pmos", 3.9, 0.13, 1),
-        "second_n": ("nmos", 9.0, 0.13, 4), "second_p": ("pmos", 1.2, 0.13, 1),
-    },
+# tap buffers, one per tap: the shared first inverter, the base second gate, and one boost gate
+# per drive bit (NOR2 "up" gates on the even taps, NAND2 "down" gates on the odd ones)
+FIRST = {
+    "up": {"n": ("nmos", 2.5, 0.13, 1), "p": ("pmos", 2.5, 0.13, 1)},
+    "down": {"n": ("nmos", 1.1, 0.13, 1), "p": ("pmos", 3.9, 0.13, 1)},
 }
-BUFFER_KINDS = ["up", "down", "up", "down", "up", "down", "up", "down", "up"]
+SECOND = {
+    "up": {"n": ("nmos", 1.8, 0.13, 1), "p": ("pmos", 14.56, 0.13, 5)},
+    "down": {"n": ("nmos", 10.08, 0.13, 4), "p": ("pmos", 2.15, 0.13, 1)},
+    "end": {"n": ("nmos", 0.37, 0.13, 1), "p": ("pmos", 3.0, 0.13, 1)},
+    "light": {"n": ("nmos", 3.0, 0.13, 1), "p": ("pmos", 0.64, 0.13, 1)},
+}
+BUFFER_KINDS = ["up", "down", "up", "down", "up", "down", "up", "down", "up"]  # first inverters
+SECOND_KINDS = ["end", "light", "up", "down", "up", "down", "up", "light", "end"]
 
-# combining stacks in taper order, each (a, b) device
+
+def up_gate(wp, ngp, wq, ngq, wn):
+    return {"switch": ("pmos", wp, 0.13, ngp), "static": ("pmos", wq, 0.13, ngq),
+            "switch_pull": ("nmos", wn, 0.13, 1), "hold": ("nmos", 0.5, 0.13, 1)}
+
+
+def down_gate(wn, ngn, wq, ngq, wp):
+    return {"switch": ("nmos", wn, 0.13, ngn), "static": ("nmos", wq, 0.13, ngq),
+            "switch_pull": ("pmos", wp, 0.13, 1), "hold": ("pmos", 0.5, 0.13, 1)}
+
+
+# (boost0, boost1) of each tap, as in netlist/tap_buffer.spice
+BOOST = [
+    (up_gate(1.86, 1, 4.66, 2, 0.16), up_gate(3.59, 2, 8.98, 4, 0.33)),
+    (down_gate(1.36, 1, 3.4, 2, 0.21), down_gate(2.42, 1, 6.04, 3, 0.43)),
+    (up_gate(1.86, 1, 4.66, 2, 0.16), up_gate(3.59, 2, 8.98, 4, 0.33)),
+    (down_gate(2.35, 1, 5.87, 3, 0.37), down_gate(4.18, 2, 10.44, 5, 0.74)),
+    (up_gate(4.08, 2, 10.19, 5, 0.36), up_gate(7.86, 4, 19.66, 8, 0.72)),
+    (down_gate(2.72, 2, 6.8, 3, 0.43), down_gate(4.84, 2, 12.1, 5, 0.86)),
+    (up_gate(2.66, 2, 6.64, 3, 0.23), up_gate(5.12, 3, 12.81, 6, 0.47)),
+    (down_gate(1.36, 1, 3.4, 2, 0.21), down_gate(2.42, 1, 6.04, 3, 0.43)),
+    (up_gate(1.86, 1, 4.66, 2, 0.16), up_gate(3.59, 2, 8.98, 4, 0.33)),
+]
+DRIVE_INVERTER = {"n": ("nmos", 0.3, 0.13, 1), "p": ("pmos", 0.6, 0.13, 1)}
+
+# combining stacks in taper order, each with its base part and its two boost parts
+# (base, boost0, boost1), as in netlist/comb_nand.spice and netlist/comb_nor.spice
 STACKS = [
-    ("nmos", 1.18, 0.13, 1),
-    ("pmos", 9.04, 0.13, 4),
-    ("nmos", 8.7, 0.13, 4),
-    ("pmos", 32.81, 0.13, 14),
-    ("nmos", 20.16, 0.13, 10),
-    ("pmos", 27.91, 0.13, 12),
-    ("nmos", 5.87, 0.13, 3),
-    ("pmos", 2.98, 0.13, 2),
+    (("nmos", 1.36, 0.13, 1), ("nmos", 0.27, 0.13, 1), ("nmos", 0.54, 0.13, 2)),
+    (("pmos", 9.85, 0.13, 4), ("pmos", 1.97, 0.13, 2), ("pmos", 3.94, 0.13, 2)),
+    (("nmos", 10.0, 0.13, 4), ("nmos", 2.0, 0.13, 2), ("nmos", 4.0, 0.13, 2)),
+    (("pmos", 35.76, 0.13, 10), ("pmos", 7.15, 0.13, 2), ("pmos", 14.31, 0.13, 4)),
+    (("nmos", 23.18, 0.13, 10), ("nmos", 4.64, 0.13, 2), ("nmos", 9.27, 0.13, 4)),
+    (("pmos", 30.42, 0.13, 10), ("pmos", 6.08, 0.13, 2), ("pmos", 12.17, 0.13, 4)),
+    (("nmos", 6.75, 0.13, 3), ("nmos", 1.35, 0.13, 2), ("nmos", 2.7, 0.13, 2)),
+    (("pmos", 3.25, 0.13, 2), ("pmos", 0.65, 0.13, 2), ("pmos", 1.3, 0.13, 2)),
 ]
 
 # the mirrors are drawn in fingers that fit the rows; they merge back into one device in LVS
@@ -205,10 +234,9 @@ def finger(spec):
     return max(int(w / ng / 0.005 + 1e-6) * 0.005, 0.3)
 
 
-buffers = list(BUFFER.values())
 COLUMN_DEVICES = [
-    [b["first_n"] for b in buffers] + [b["first_p"] for b in buffers],
-    [b["second_n"] for b in buffers] + [b["second_p"] for b in buffers],
+    [spec for first in FIRST.values() for spec in first.values()],
+    [spec for second in SECOND.values() for spec in second.values()],
     [STAGE["mn"], STAGE["mp"]],
     [STAGE["pass"], STAGE["moscap"]],
     [STAGE["mirrorcap"], STAGE["mirror"]],
@@ -247,14 +275,41 @@ CAP_X.append(CAP_X[0] + footprints[0] + 0.64)
 CAP_X.append(CAP_X[1] + footprints[1] + 0.64)
 CONTACT_X = [RISERS[0], RISERS[1], CAP_X[2] + 0.45]
 
-TALLEST_STACK_N = max(finger(spec) for spec in STACKS if spec[0] == "nmos")
-TALLEST_STACK_P = max(finger(spec) for spec in STACKS if spec[0] == "pmos")
-Y_STACK_N = VSS_RAIL[0] - 0.9
+# the boost gates hang in a row of their own under the slices: NMOS under the slices' ground
+# rail, the gate bars facing the PMOS, and a supply rail of their own below
+gate_devices = [spec for pair in BOOST for gate in pair for spec in gate.values()] + list(DRIVE_INVERTER.values())
+TALLEST_GATE_N = max(finger(spec) for spec in gate_devices if spec[0] == "nmos")
+TALLEST_GATE_P = max(finger(spec) for spec in gate_devices if spec[0] == "pmos")
+G_N_GATES = VSS_RAIL[0] - 0.9 - TALLEST_GATE_N
+GTRACK = {name: G_N_GATES - 1.0 - 0.7 * i for i, name in enumerate(["mid", "drive0", "drive1", "disable0", "disable1"])}
+G_P_GATES = GTRACK["disable1"] - 1.025
+GATE_VDD = (G_P_GATES - TALLEST_GATE_P - 2.3, G_P_GATES - TALLEST_GATE_P - 0.9)
+# the boost routes run on metal5 from their gates to the stacks, boost1 below boost0
+BOOST_TRACK = [VSS_RAIL[0] - 1.3, VSS_RAIL[0] - 2.1]
+
+# combining stacks: NMOS under a ground rail of their own, the pad bus, PMOS over the stack supply
+TALLEST_STACK_N = max(finger(spec) for parts in STACKS for spec in parts if spec[0] == "nmos")
+TALLEST_STACK_P = max(finger(spec) for parts in STACKS for spec in parts if spec[0] == "pmos")
+STACK_VSS = (GATE_VDD[0] - 2.8, GATE_VDD[0] - 1.7)
+Y_STACK_N = STACK_VSS[0] - 0.9
 PAD_BUS = (Y_STACK_N - TALLEST_STACK_N - 3.0, Y_STACK_N - TALLEST_STACK_N - 1.0)
 Y_STACK_P = PAD_BUS[0] - 0.96 - TALLEST_STACK_P
 STACK_VDD = (Y_STACK_P - 2.3, Y_STACK_P - 0.9)
 EDGE_X = gap(1, 0)
-EDGE_BOTTOM = Y_STACK_P + min(finger(spec) for spec in STACKS if spec[0] == "pmos") - 0.1
+EDGE_BOTTOM = Y_STACK_P + min(finger(parts[0]) for parts in STACKS if parts[0][0] == "pmos") - 0.1
+
+# each stack's parts sit in fixed slots from its two edge risers, the base next to the risers and
+# boost1, then boost0, inboard, so that every boost route has the same length in every stack
+STACK_MARGIN = 1.0
+STACK_GAP = 0.9
+SLOT = {}
+for kind in ("nmos", "pmos"):
+    widest = [max(width(parts[i]) for parts in STACKS if parts[0][0] == kind) for i in range(3)]
+    early_boost1 = STACK_MARGIN + widest[0] + STACK_GAP
+    early_boost0 = early_boost1 + widest[2] + STACK_GAP
+    late_boost1 = -(STACK_MARGIN + widest[0] + STACK_GAP + widest[2])
+    late_boost0 = late_boost1 - STACK_GAP - widest[1]
+    SLOT[kind] = {"early": (early_boost0, early_boost1), "late": (late_boost0, late_boost1)}
 
 
 def rail(y_range, x1, x2, taps, kind):
@@ -284,13 +339,12 @@ def upper(spec, x, tie=False):
     return Mos(spec, x, P_GATES + finger(spec), flip=True, tie=tie)
 
 
-def stage_slice(x0, buffer_kind, dummy=False):
+def stage_slice(x0, tap, dummy=False):
     """One delay stage with the tap buffer on its input. The dummy keeps the stage's inverter
-    alone, so the last tap sees the load of every other tap."""
+    alone, so the last tap sees the load of every other tap. Returns the boost outputs."""
     X = [x0 + cx for cx in column_x]
     G = lambda column, track: x0 + gap(column, track)
-    if buffer_kind is not None:
-        tap_buffer(x0, buffer_kind)
+    outputs = tap_buffer(x0, tap) if tap is not None else {}
 
     # inverter
     mn = lower(STAGE["mn"], X[2])
@@ -306,7 +360,7 @@ def stage_slice(x0, buffer_kind, dummy=False):
     via(out_x, mp.strap_y, "m2", "m3")
     if dummy:
         vwire("m3", out_x, mn.strap_y, mp.strap_y)
-        return
+        return outputs
     vwire("m3", out_x, mn.strap_y, mp.strap_y)
     via(out_x, TRACK["tap"], "m2", "m3")
     hwire("m2", out_x, mn.gates[0] + PITCH, TRACK["tap"])
@@ -383,7 +437,7 @@ def stage_slice(x0, buffer_kind, dummy=False):
     box("topvia1", landing_x - 0.21, Y_CAP + 2.6 - 0.21, landing_x + 0.21, Y_CAP + 2.6 + 0.21)
     box("m5", landing_x - 0.31, Y_CAP + 2.6 - 0.31, landing_x + 0.31, Y_CAP + 2.6 + 0.31)
     via(landing_x, Y_CAP + 2.6, "m3", "m5")
-
+    return outputs
 
 
 def tap_wiring(x0):
@@ -402,12 +456,59 @@ def tap_wiring(x0):
     box("tm1", branch_x - 0.82, Y_CAP + 1.78, x0 + CAP_X[0] + 0.86 + 0.5, Y_CAP + 3.42)
 
 
-def tap_buffer(x0, buffer_kind):
+def gate_lower(spec, x):
+    return Mos(spec, x, G_N_GATES + finger(spec), flip=True)
+
+
+def gate_upper(spec, x):
+    return Mos(spec, x, G_P_GATES - finger(spec))
+
+
+def boost_gate(x, sizes, static_track):
+    """One boost gate from x on: the switching and static devices in series on one side, the
+    switching pull and the hold device in parallel on the other, each pair on one gate line.
+    Returns its output's riser and the gate's right edge."""
+    nand = sizes["switch"][0] == "nmos"
+    series_row, parallel_row = (gate_lower, gate_upper) if nand else (gate_upper, gate_lower)
+    series_rail, parallel_rail = (VSS_RAIL[0], GATE_VDD[1]) if nand else (GATE_VDD[1], VSS_RAIL[0])
+    switch = series_row(sizes["switch"], x)
+    static = series_row(sizes["static"], x + width(sizes["switch"]) + 1.0)
+    pull = parallel_row(sizes["switch_pull"], x)
+    hold = parallel_row(sizes["hold"], static.left)
+    static.to_rail(series_rail)
+    pull.to_rail(parallel_rail)
+    hold.to_rail(parallel_rail)
+
+    # series node
+    middle_x = static.left - 0.5
+    switch.bar_to(middle_x)
+    via(middle_x, switch.bar_y, "m1", "m2")
+    vwire("m2", middle_x, switch.bar_y, static.strap_y, 0.4)
+    static.strap_to(middle_x)
+
+    # output
+    out_x = x - 0.45
+    switch.strap_to(out_x)
+    low, high = sorted((pull.strap_y, hold.strap_y))
+    box("m2", out_x - 0.2, low - 0.2, hold.odd[-1] + 0.2, high + 0.2)
+    via(out_x, switch.strap_y, "m2", "m3")
+    via(out_x, pull.strap_y, "m2", "m3")
+
+    # inputs
+    vwire("m1", switch.gates[0], switch.gate_y, pull.gate_y, 0.26)
+    vwire("m1", static.gates[0], static.gate_y, hold.gate_y, 0.26)
+    via(switch.gates[0], GTRACK["mid"], "m1", "m2")
+    via(static.gates[0], GTRACK[static_track], "m1", "m4")
+    return out_x, (switch.strap_y, pull.strap_y), switch.gates[0], static.right
+
+
+def tap_buffer(x0, tap):
     X = [x0 + cx for cx in column_x]
     G = lambda column, track: x0 + gap(column, track)
-    sizes = BUFFER[buffer_kind]
-    first_n = lower(sizes["first_n"], X[0])
-    first_p = upper(sizes["first_p"], X[0])
+    first = FIRST[BUFFER_KINDS[tap]]
+    second = SECOND[SECOND_KINDS[tap]]
+    first_n = lower(first["n"], X[0])
+    first_p = upper(first["p"], X[0])
     first_n.to_rail(VSS_RAIL[1])
     first_p.to_rail(VDD_RAIL[0])
     vwire("m1", first_n.gates[0], first_n.gate_y, first_p.gate_y, 0.26)
@@ -417,9 +518,9 @@ def tap_buffer(x0, buffer_kind):
     first_p.strap_to(mid_x)
     via(mid_x, first_n.strap_y, "m2", "m3")
     via(mid_x, first_p.strap_y, "m2", "m3")
-    vwire("m3", mid_x, first_n.strap_y, first_p.strap_y)
-    second_n = lower(sizes["second_n"], X[1])
-    second_p = upper(sizes["second_p"], X[1])
+    vwire("m3", mid_x, GTRACK["mid"], first_p.strap_y)
+    second_n = lower(second["n"], X[1])
+    second_p = upper(second["p"], X[1])
     second_n.to_rail(VSS_RAIL[1])
     second_p.to_rail(VDD_RAIL[0])
     vwire("m1", second_n.gates[0], second_n.gate_y, second_p.gate_y, 0.26)
@@ -433,43 +534,93 @@ def tap_buffer(x0, buffer_kind):
     via(edge_x, second_p.strap_y, "m2", "m3")
     vwire("m3", edge_x, EDGE_BOTTOM, second_p.strap_y)
 
+    # boost gates in the gate row, fed from mid; even taps take the inverted drive bits
+    x = edge_x + 1.1
+    outputs = []
+    last_gate = mid_x
+    for bit in (1, 0):
+        nand = BOOST[tap][bit]["switch"][0] == "nmos"
+        static_track = ("drive%d" if nand else "disable%d") % bit
+        out_x, straps, gate_x, right = boost_gate(x, BOOST[tap][bit], static_track)
+        low = min(straps + (BOOST_TRACK[bit],))
+        high = max(straps + (BOOST_TRACK[bit],))
+        vwire("m3", out_x, low, high)
+        via(out_x, BOOST_TRACK[bit], "m3", "m5")
+        outputs.append((bit, out_x))
+        last_gate = gate_x
+        x = right + 1.1
+    via(mid_x, GTRACK["mid"], "m2", "m3")
+    hwire("m2", mid_x, last_gate, GTRACK["mid"])
+    return dict(outputs)
+
+
+def drive_inverter(x, bit):
+    n = gate_lower(DRIVE_INVERTER["n"], x)
+    p = gate_upper(DRIVE_INVERTER["p"], x)
+    n.to_rail(VSS_RAIL[0])
+    p.to_rail(GATE_VDD[1])
+    vwire("m1", n.gates[0], n.gate_y, p.gate_y, 0.26)
+    via(n.gates[0], GTRACK["drive%d" % bit], "m1", "m4")
+    out_x = n.right + 0.45
+    n.strap_to(out_x)
+    p.strap_to(out_x)
+    via(out_x, n.strap_y, "m2", "m3")
+    via(out_x, p.strap_y, "m2", "m3")
+    vwire("m3", out_x, n.strap_y, p.strap_y)
+    via(out_x, GTRACK["disable%d" % bit], "m3", "m4")
+
 
 def buses(x1, x2):
     for name in ["vctrl", "vmirror", "trim0", "trim1", "trim2"]:
         hwire("m4", x1, x2, TRACK[name])
 
 
-def stack(index, spec, x_early, x_late):
-    """One combining stack between the edges of its two taps: the early device at the pad,
-    the late one at the rail."""
-    kind, w, l, ng = spec
-    nmos = kind == "nmos"
+def stack_part(spec, x, nmos):
     y = Y_STACK_N if nmos else Y_STACK_P
-    rail_edge = VSS_RAIL[0] if nmos else STACK_VDD[1]
-    width = ng * (l + 0.38) + 0.3
-    early = Mos(spec, x_early + STACK_MARGIN, y, flip=nmos)
-    late = Mos(spec, x_late - STACK_MARGIN - width, y, flip=nmos)
-    late.to_rail(rail_edge)
+    return Mos(spec, x, y, flip=nmos)
 
-    # series node
-    middle_x = late.left - 0.8
-    early.bar_to(middle_x)
-    via(middle_x, early.bar_y, "m1", "m2")
-    vwire("m2", middle_x, early.bar_y, late.strap_y, 0.4)
-    late.strap_to(middle_x)
+
+def stack(parts, x_early, x_late):
+    """One combining stack between the edges of its two taps: in each part the early device at
+    the pad and the late one at the rail. The base part's gates take the edge risers; the boost
+    parts' gates take metal5 drops, returned as (bit, side, x, y)."""
+    base = parts[0]
+    kind = base[0]
+    nmos = kind == "nmos"
+    rail_edge = STACK_VSS[0] if nmos else STACK_VDD[1]
+    pad_y = PAD_BUS[1] - 0.3 if nmos else PAD_BUS[0] + 0.3
+    early = [stack_part(base, x_early + STACK_MARGIN, nmos)]
+    late = [stack_part(base, x_late - STACK_MARGIN - width(base), nmos)]
+    for bit in (0, 1):
+        early.append(stack_part(parts[1 + bit], x_early + SLOT[kind]["early"][bit], nmos))
+        late.append(stack_part(parts[1 + bit], x_late + SLOT[kind]["late"][bit], nmos))
+    drops = []
+    # series nodes on metal3 toward the rail, the boost0 line nearest, the base line farthest
+    for level, (e, l) in zip((2, 0, 1), zip(early, late)):
+        l.to_rail(rail_edge)
+        line_y = e.y(-0.47 - 0.7 * level)
+        via(e.stripes[0], e.bar_y, "m1", "m3")
+        vwire("m3", e.stripes[0], e.bar_y, line_y)
+        via(l.odd[0], l.strap_y, "m2", "m3")
+        vwire("m3", l.odd[0], l.strap_y, line_y)
+        hwire("m3", e.stripes[0], l.odd[0], line_y)
+        for sx in e.odd:
+            via(sx, e.strap_y, "m2", "m3")
+            vwire("m3", sx, e.strap_y, pad_y)
+            via(sx, pad_y, "m3", "m4")
 
     # inputs
-    early.gate_to(x_early)
-    late.gate_to(x_late)
-    via(x_early, early.gate_y, "m1", "m3")
-    via(x_late, late.gate_y, "m1", "m3")
-
-    # pad
-    pad_y = PAD_BUS[1] - 0.3 if nmos else PAD_BUS[0] + 0.3
-    for sx in early.odd:
-        via(sx, early.strap_y, "m2", "m3")
-        vwire("m3", sx, early.strap_y, pad_y)
-        via(sx, pad_y, "m3", "m4")
+    early[0].gate_to(x_early)
+    late[0].gate_to(x_late)
+    via(x_early, early[0].gate_y, "m1", "m3")
+    via(x_late, late[0].gate_y, "m1", "m3")
+    for bit in (0, 1):
+        for side, device in (("early", early[1 + bit]), ("late", late[1 + bit])):
+            drop_x = device.left - 0.35
+            device.gate_to(drop_x)
+            via(drop_x, device.gate_y, "m1", "m5")
+            drops.append((bit, side, drop_x, device.gate_y))
+    return drops
 
 
 def resistor(x, y):
@@ -547,7 +698,6 @@ def mirror_bias(x0):
     return reflected_x
 
 
-STACK_MARGIN = 1.0
 SLICES = len(BUFFER_KINDS)
 
 if TARGET == "sci_stage":
@@ -565,8 +715,9 @@ if TARGET == "sci_stage":
     label("m1", "vdd", -1.5, sum(VDD_RAIL) / 2)
 else:
     # delay line, one slice per stage, the dummy last
-    for k, kind in enumerate(BUFFER_KINDS):
-        stage_slice(k * PITCH, kind, dummy=k + 1 == SLICES)
+    boost_outputs = []
+    for k in range(SLICES):
+        boost_outputs.append(stage_slice(k * PITCH, k, dummy=k + 1 == SLICES))
         if k + 1 < SLICES:
             label("m2", "t%d" % (k + 1), k * PITCH + TAP_X + 1.0, TRACK["tap"], port=False)
     t0_x = TAP_X - PITCH
@@ -575,35 +726,55 @@ else:
     label("m2", "t0", t0_x, TRACK["tap"])
 
     # stacks between the edges of their taps
-    for j, spec in enumerate(STACKS):
-        stack(j, spec, j * PITCH + EDGE_X, (j + 1) * PITCH + EDGE_X)
+    drops = {(k, bit): [] for k in range(SLICES) for bit in (0, 1)}
+    for j, parts in enumerate(STACKS):
+        for bit, side, x, y in stack(parts, j * PITCH + EDGE_X, (j + 1) * PITCH + EDGE_X):
+            drops[(j if side == "early" else j + 1, bit)].append((x, y))
     box("m4", EDGE_X, PAD_BUS[0], (SLICES - 1) * PITCH + EDGE_X, PAD_BUS[1])
     label("m4", "pad", EDGE_X + 0.5 * PITCH, sum(PAD_BUS) / 2)
 
+    # boost routes: each boost gate's output along its metal5 track, dropping to its stacks
+    for (k, bit), points in drops.items():
+        track_y = BOOST_TRACK[bit]
+        xs = [boost_outputs[k][bit]] + [x for x, y in points]
+        hwire("m5", min(xs), max(xs), track_y)
+        for x, y in points:
+            vwire("m5", x, y, track_y)
+
     right = mirror_bias(SLICES * PITCH + 1.0) + 3.0
-    left = -4.0
+    left = -8.0
 
     # supplies, with the wells and substrate tied along every rail
-    rail(VSS_RAIL, left, right, [left + 1.0 + 5.0 * i for i in range(int((right - left - 2.0) / 5.0) + 1)], "ptap1")
-    rail(VDD_RAIL, left, right, [left + 2.0 + 10.0 * i for i in range(int((right - left - 4.0) / 10.0) + 1)], "ntap1")
-    rail(STACK_VDD, left, right, [left + 2.0 + 10.0 * i for i in range(int((right - left - 4.0) / 10.0) + 1)], "ntap1")
+    ptaps = [left + 1.0 + 5.0 * i for i in range(int((right - left - 2.0) / 5.0) + 1)]
+    ntaps = [left + 2.0 + 10.0 * i for i in range(int((right - left - 4.0) / 10.0) + 1)]
+    rail(VSS_RAIL, left, right, ptaps, "ptap1")
+    rail(VDD_RAIL, left, right, ntaps, "ntap1")
+    rail(GATE_VDD, left, right, ntaps, "ntap1")
+    rail(STACK_VSS, left, right, ptaps, "ptap1")
+    rail(STACK_VDD, left, right, ntaps, "ntap1")
     box("nwell", left, P_GATES - 0.7, right, VDD_RAIL[1] + 1.3)
+    box("nwell", left, GATE_VDD[0] - 1.3, right, G_P_GATES + 0.7)
     box("nwell", left, STACK_VDD[0] - 1.3, right, Y_STACK_P + TALLEST_STACK_P + 0.5)
     for x in (left + 1.0, right - 1.0):
         box("m3", x - 0.8, STACK_VDD[0] + 0.1, x + 0.8, VDD_RAIL[1] - 0.1)
-        for y_range in (STACK_VDD, VDD_RAIL):
+        for y_range in (STACK_VDD, GATE_VDD, VDD_RAIL):
             for dx in (-0.4, 0.4):
                 via(x + dx, sum(y_range) / 2, "m2", "m3")
+    for x in (left + 2.8, right - 2.8):
+        box("m3", x - 0.6, STACK_VSS[0] + 0.1, x + 0.6, VSS_RAIL[1] - 0.1)
+        for y_range in (STACK_VSS, VSS_RAIL):
+            via(x, sum(y_range) / 2, "m2", "m3")
     label("m1", "vss", left + 0.5, sum(VSS_RAIL) / 2)
     label("m1", "vdd", left + 3.0, sum(VDD_RAIL) / 2)
 
-    # control buses
+    # control buses, and the drive bits with their inverters for the even taps
     buses(left, right)
     for name in ["vctrl", "trim0", "trim1", "trim2"]:
         label("m4", name, left + 0.5, TRACK[name])
-    for i, name in enumerate(["drive0", "drive1"]):
-        y = TRACK["trim2"] + 0.7 * (i + 1)
-        hwire("m4", left, left + 2.0, y)
-        label("m4", name, left + 0.5, y)
+    for name in ["drive0", "drive1", "disable0", "disable1"]:
+        hwire("m4", left if name.startswith("drive") else -4.0, SLICES * PITCH, GTRACK[name])
+    for bit in (0, 1):
+        drive_inverter(-4.5 + 1.8 * bit, bit)
+        label("m4", "drive%d" % bit, left + 0.5, GTRACK["drive%d" % bit])
 
 layout.write(OUTPUT)

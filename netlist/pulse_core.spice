@@ -48,42 +48,4 @@ xnor1 e1 e2 e1_boost0 e2_boost0 e1_boost1 e2_boost1 pad vdd vss comb_nor_30
 xnor3 e3 e4 e3_boost0 e4_boost0 e3_boost1 e4_boost1 pad vdd vss comb_nor_95
 xnor5 e5 e6 e5_boost0 e6_boost0 e5_boost1 e6_boost1 pad vdd vss comb_nor_64
 xnor7 e7 e8 e7_boost0 e8_boost0 e7_boost1 e8_boost1 pad vdd vss comb_nor_09
-
-* estimated wiring until the layout carries the drive parts: 17.5 fF on each tap as extracted
-* from the drawn core, 5 fF on each base route, and boost routes in proportion to their parts
-xwire1 t1 vss cparasitic c=17.5f
-xwire2 t2 vss cparasitic c=17.5f
-xwire3 t3 vss cparasitic c=17.5f
-xwire4 t4 vss cparasitic c=17.5f
-xwire5 t5 vss cparasitic c=17.5f
-xwire6 t6 vss cparasitic c=17.5f
-xwire7 t7 vss cparasitic c=17.5f
-xwire8 t8 vss cparasitic c=17.5f
-xroute0 e0 vss cparasitic c=5f
-xroute1 e1 vss cparasitic c=5f
-xroute2 e2 vss cparasitic c=5f
-xroute3 e3 vss cparasitic c=5f
-xroute4 e4 vss cparasitic c=5f
-xroute5 e5 vss cparasitic c=5f
-xroute6 e6 vss cparasitic c=5f
-xroute7 e7 vss cparasitic c=5f
-xroute8 e8 vss cparasitic c=5f
-xroute0_boost0 e0_boost0 vss cparasitic c=1f
-xroute1_boost0 e1_boost0 vss cparasitic c=1f
-xroute2_boost0 e2_boost0 vss cparasitic c=1f
-xroute3_boost0 e3_boost0 vss cparasitic c=1f
-xroute4_boost0 e4_boost0 vss cparasitic c=1f
-xroute5_boost0 e5_boost0 vss cparasitic c=1f
-xroute6_boost0 e6_boost0 vss cparasitic c=1f
-xroute7_boost0 e7_boost0 vss cparasitic c=1f
-xroute8_boost0 e8_boost0 vss cparasitic c=1f
-xroute0_boost1 e0_boost1 vss cparasitic c=2f
-xroute1_boost1 e1_boost1 vss cparasitic c=2f
-xroute2_boost1 e2_boost1 vss cparasitic c=2f
-xroute3_boost1 e3_boost1 vss cparasitic c=2f
-xroute4_boost1 e4_boost1 vss cparasitic c=2f
-xroute5_boost1 e5_boost1 vss cparasitic c=2f
-xroute6_boost1 e6_boost1 vss cparasitic c=2f
-xroute7_boost1 e7_boost1 vss cparasitic c=2f
-xroute8_boost1 e8_boost1 vss cparasitic c=2f
 .ends

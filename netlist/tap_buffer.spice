@@ -62,14 +62,14 @@ xp y a vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ static, twice xn for a mid-supply t
 * tap buffers
 * each boost gate is sized from its own load (0.2 or 0.4 of the base part's segment gates, at least
 * that of a 25u tap, plus 1 or 2 fF of route) at the fanout of the centre taps' base gates. On t2
-* and t6 the base gates are faster than that, so their boost edges come 14 to 19 ps late.
+* and t6 the base gates are faster than that, so their boost edges come 14 to 19 ps late. The
+* finger counts keep every finger at 2.5 um or less, the height of the gate row.
 
 .subckt tap_buffer0 tap edge boost0 boost1 disable0 disable1 vdd vss
 xfirst tap mid vdd vss tap_buffer_up_first
 xsecond mid edge vdd vss tap_buffer_end_second
 xboost0 mid disable0 boost0 vdd vss tap_buffer_up_gate wp=1.86u wq=4.66u ngq=2 wn=0.16u
-xboost1 mid disable1 boost1 vdd vss tap_buffer_up_gate wp=3.59u wq=8.98u ngq=3 wn=0.33u
-xwire mid vss cparasitic c=3.7f
+xboost1 mid disable1 boost1 vdd vss tap_buffer_up_gate wp=3.59u ngp=2 wq=8.98u ngq=4 wn=0.33u
 .ends
 
 .subckt tap_buffer1 tap edge boost0 boost1 enable0 enable1 vdd vss
@@ -77,15 +77,13 @@ xfirst tap mid vdd vss tap_buffer_down_first
 xsecond mid edge vdd vss tap_buffer_light_second
 xboost0 mid enable0 boost0 vdd vss tap_buffer_down_gate wn=1.36u wq=3.4u ngq=2 wp=0.21u
 xboost1 mid enable1 boost1 vdd vss tap_buffer_down_gate wn=2.42u wq=6.04u ngq=3 wp=0.43u
-xwire mid vss cparasitic c=3.7f
 .ends
 
 .subckt tap_buffer2 tap edge boost0 boost1 disable0 disable1 vdd vss
 xfirst tap mid vdd vss tap_buffer_up_first
 xsecond mid edge vdd vss tap_buffer_up_second
 xboost0 mid disable0 boost0 vdd vss tap_buffer_up_gate wp=1.86u wq=4.66u ngq=2 wn=0.16u
-xboost1 mid disable1 boost1 vdd vss tap_buffer_up_gate wp=3.59u wq=8.98u ngq=3 wn=0.33u
-xwire mid vss cparasitic c=3.7f
+xboost1 mid disable1 boost1 vdd vss tap_buffer_up_gate wp=3.59u ngp=2 wq=8.98u ngq=4 wn=0.33u
 .ends
 
 .subckt tap_buffer3 tap edge boost0 boost1 enable0 enable1 vdd vss
@@ -93,31 +91,27 @@ xfirst tap mid vdd vss tap_buffer_down_first
 xsecond mid edge vdd vss tap_buffer_down_second
 xboost0 mid enable0 boost0 vdd vss tap_buffer_down_gate wn=2.35u wq=5.87u ngq=3 wp=0.37u
 xboost1 mid enable1 boost1 vdd vss tap_buffer_down_gate wn=4.18u ngn=2 wq=10.44u ngq=5 wp=0.74u
-xwire mid vss cparasitic c=3.7f
 .ends
 
 .subckt tap_buffer4 tap edge boost0 boost1 disable0 disable1 vdd vss
 xfirst tap mid vdd vss tap_buffer_up_first
 xsecond mid edge vdd vss tap_buffer_up_second
-xboost0 mid disable0 boost0 vdd vss tap_buffer_up_gate wp=4.08u ngp=2 wq=10.19u ngq=4 wn=0.36u
-xboost1 mid disable1 boost1 vdd vss tap_buffer_up_gate wp=7.86u ngp=3 wq=19.66u ngq=8 wn=0.72u
-xwire mid vss cparasitic c=3.7f
+xboost0 mid disable0 boost0 vdd vss tap_buffer_up_gate wp=4.08u ngp=2 wq=10.19u ngq=5 wn=0.36u
+xboost1 mid disable1 boost1 vdd vss tap_buffer_up_gate wp=7.86u ngp=4 wq=19.66u ngq=8 wn=0.72u
 .ends
 
 .subckt tap_buffer5 tap edge boost0 boost1 enable0 enable1 vdd vss
 xfirst tap mid vdd vss tap_buffer_down_first
 xsecond mid edge vdd vss tap_buffer_down_second
-xboost0 mid enable0 boost0 vdd vss tap_buffer_down_gate wn=2.72u wq=6.8u ngq=3 wp=0.43u
+xboost0 mid enable0 boost0 vdd vss tap_buffer_down_gate wn=2.72u ngn=2 wq=6.8u ngq=3 wp=0.43u
 xboost1 mid enable1 boost1 vdd vss tap_buffer_down_gate wn=4.84u ngn=2 wq=12.1u ngq=5 wp=0.86u
-xwire mid vss cparasitic c=3.7f
 .ends
 
 .subckt tap_buffer6 tap edge boost0 boost1 disable0 disable1 vdd vss
 xfirst tap mid vdd vss tap_buffer_up_first
 xsecond mid edge vdd vss tap_buffer_up_second
-xboost0 mid disable0 boost0 vdd vss tap_buffer_up_gate wp=2.66u wq=6.64u ngq=3 wn=0.23u
-xboost1 mid disable1 boost1 vdd vss tap_buffer_up_gate wp=5.12u ngp=2 wq=12.81u ngq=5 wn=0.47u
-xwire mid vss cparasitic c=3.7f
+xboost0 mid disable0 boost0 vdd vss tap_buffer_up_gate wp=2.66u ngp=2 wq=6.64u ngq=3 wn=0.23u
+xboost1 mid disable1 boost1 vdd vss tap_buffer_up_gate wp=5.12u ngp=3 wq=12.81u ngq=6 wn=0.47u
 .ends
 
 .subckt tap_buffer7 tap edge boost0 boost1 enable0 enable1 vdd vss
@@ -125,13 +119,11 @@ xfirst tap mid vdd vss tap_buffer_down_first
 xsecond mid edge vdd vss tap_buffer_light_second
 xboost0 mid enable0 boost0 vdd vss tap_buffer_down_gate wn=1.36u wq=3.4u ngq=2 wp=0.21u
 xboost1 mid enable1 boost1 vdd vss tap_buffer_down_gate wn=2.42u wq=6.04u ngq=3 wp=0.43u
-xwire mid vss cparasitic c=3.7f
 .ends
 
 .subckt tap_buffer8 tap edge boost0 boost1 disable0 disable1 vdd vss
 xfirst tap mid vdd vss tap_buffer_up_first
 xsecond mid edge vdd vss tap_buffer_end_second
 xboost0 mid disable0 boost0 vdd vss tap_buffer_up_gate wp=1.86u wq=4.66u ngq=2 wn=0.16u
-xboost1 mid disable1 boost1 vdd vss tap_buffer_up_gate wp=3.59u wq=8.98u ngq=3 wn=0.33u
-xwire mid vss cparasitic c=3.7f
+xboost1 mid disable1 boost1 vdd vss tap_buffer_up_gate wp=3.59u ngp=2 wq=8.98u ngq=4 wn=0.33u
 .ends
