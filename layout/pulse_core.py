@@ -29,9 +29,11 @@ SECOND = {
     "down": {"n": ("nmos", 10.08, 0.13, 4), "p": ("pmos", 2.15, 0.13, 1)},
     "end": {"n": ("nmos", 0.37, 0.13, 1), "p": ("pmos", 3.0, 0.13, 1)},
     "light": {"n": ("nmos", 3.0, 0.13, 1), "p": ("pmos", 0.64, 0.13, 1)},
+    "up_t2": {"n": ("nmos", 0.7, 0.13, 1), "p": ("pmos", 5.7, 0.13, 2)},
+    "up_t6": {"n": ("nmos", 1.19, 0.13, 1), "p": ("pmos", 9.6, 0.13, 4)},
 }
 BUFFER_KINDS = ["up", "down", "up", "down", "up", "down", "up", "down", "up"]  # first inverters
-SECOND_KINDS = ["end", "light", "up", "down", "up", "down", "up", "light", "end"]
+SECOND_KINDS = ["end", "light", "up_t2", "down", "up", "down", "up_t6", "light", "end"]
 
 
 def up_gate(wp, ngp, wq, ngq, wn):
@@ -46,15 +48,15 @@ def down_gate(wn, ngn, wq, ngq, wp):
 
 # (boost0, boost1) of each tap, as in netlist/tap_buffer.spice
 BOOST = [
-    (up_gate(1.86, 1, 4.66, 2, 0.16), up_gate(3.59, 2, 8.98, 4, 0.33)),
-    (down_gate(1.36, 1, 3.4, 2, 0.21), down_gate(2.42, 1, 6.04, 3, 0.43)),
-    (up_gate(1.86, 1, 4.66, 2, 0.16), up_gate(3.59, 2, 8.98, 4, 0.33)),
-    (down_gate(2.35, 1, 5.87, 3, 0.37), down_gate(4.18, 2, 10.44, 5, 0.74)),
-    (up_gate(4.08, 2, 10.19, 5, 0.36), up_gate(7.86, 4, 19.66, 8, 0.72)),
-    (down_gate(2.72, 2, 6.8, 3, 0.43), down_gate(4.84, 2, 12.1, 5, 0.86)),
-    (up_gate(2.66, 2, 6.64, 3, 0.23), up_gate(5.12, 3, 12.81, 6, 0.47)),
-    (down_gate(1.36, 1, 3.4, 2, 0.21), down_gate(2.42, 1, 6.04, 3, 0.43)),
-    (up_gate(1.86, 1, 4.66, 2, 0.16), up_gate(3.59, 2, 8.98, 4, 0.33)),
+    (up_gate(2.79, 2, 6.99, 3, 0.24), up_gate(4.31, 2, 10.78, 5, 0.396)),
+    (down_gate(2.04, 1, 5.1, 3, 0.315), down_gate(2.9, 2, 7.25, 3, 0.516)),
+    (up_gate(2.79, 2, 6.99, 3, 0.24), up_gate(4.31, 2, 10.78, 5, 0.396)),
+    (down_gate(3.53, 2, 8.8, 4, 0.555), down_gate(5.02, 3, 12.53, 6, 0.888)),
+    (up_gate(6.12, 3, 15.29, 7, 0.54), up_gate(9.43, 4, 23.59, 10, 0.864)),
+    (down_gate(4.08, 2, 10.2, 5, 0.645), down_gate(5.81, 3, 14.52, 6, 1.03)),
+    (up_gate(3.99, 2, 9.96, 4, 0.345), up_gate(6.14, 3, 15.37, 7, 0.564)),
+    (down_gate(2.04, 1, 5.1, 3, 0.315), down_gate(2.9, 2, 7.25, 3, 0.516)),
+    (up_gate(2.79, 2, 6.99, 3, 0.24), up_gate(4.31, 2, 10.78, 5, 0.396)),
 ]
 DRIVE_INVERTER = {"n": ("nmos", 0.3, 0.13, 1), "p": ("pmos", 0.6, 0.13, 1)}
 
@@ -285,7 +287,7 @@ GTRACK = {name: G_N_GATES - 1.0 - 0.7 * i for i, name in enumerate(["mid", "driv
 G_P_GATES = GTRACK["disable1"] - 1.025
 GATE_VDD = (G_P_GATES - TALLEST_GATE_P - 2.3, G_P_GATES - TALLEST_GATE_P - 0.9)
 # the boost routes run on metal5 from their gates to the stacks, boost1 below boost0
-BOOST_TRACK = [VSS_RAIL[0] - 1.3, VSS_RAIL[0] - 2.1]
+BOOST_TRACK = [VSS_RAIL[0] - 1.2, VSS_RAIL[0] - 2.8]
 
 # combining stacks: NMOS under a ground rail of their own, the pad bus, PMOS over the stack supply
 TALLEST_STACK_N = max(finger(spec) for parts in STACKS for spec in parts if spec[0] == "nmos")
@@ -544,7 +546,7 @@ def tap_buffer(x0, tap):
         out_x, straps, gate_x, right = boost_gate(x, BOOST[tap][bit], static_track)
         low = min(straps + (BOOST_TRACK[bit],))
         high = max(straps + (BOOST_TRACK[bit],))
-        vwire("m3", out_x, low, high)
+        vwire("m3", out_x, low, high, 0.4)
         via(out_x, BOOST_TRACK[bit], "m3", "m5")
         outputs.append((bit, out_x))
         last_gate = gate_x

@@ -9,9 +9,9 @@ xn y a vss vss sg13_lv_nmos w=2.5u l=0.13u $ fast fall of mid on the rising cloc
 xp y a vdd vdd sg13_lv_pmos w=2.5u l=0.13u $ 5u of load on the tap, trip point a little under mid-supply
 .ends
 
-.subckt tap_buffer_up_second a y vdd vss
-xn y a vss vss sg13_lv_nmos w=1.8u l=0.13u $ slow fall on the falling clock; wider than before the drive code, because the larger stacks overlap longer on slower edges and leave more residue
-xp y a vdd vdd sg13_lv_pmos w=14.56u l=0.13u ng=5 $ rise into up to 59u of base segment gates; 1.12 times the width that preceded the drive code, for the larger base part
+.subckt tap_buffer_up_second a y vdd vss wn=1.8u wp=14.56u ngp=5
+xn y a vss vss sg13_lv_nmos w={wn} l=0.13u $ slow fall on the falling clock; 1.8u on t4, wider than before the drive code, because the larger stacks overlap longer on slower edges and leave more residue; in the ratio of xp on t2 and t6
+xp y a vdd vdd sg13_lv_pmos w={wp} l=0.13u ng={ngp} $ rise into 59u of base segment gates on t4 (14.56u, 1.12 times the width that preceded the drive code); on t2 (20u) and t6 (37u) scaled to the load with the drawn route, so that all three taps share one delay
 .ends
 
 .subckt tap_buffer_end_second a y vdd vss
@@ -61,69 +61,70 @@ xp y a vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ static, twice xn for a mid-supply t
 
 * tap buffers
 * each boost gate is sized from its own load (0.2 or 0.4 of the base part's segment gates, at least
-* that of a 25u tap, plus 1 or 2 fF of route) at the fanout of the centre taps' base gates. On t2
-* and t6 the base gates are faster than that, so their boost edges come 14 to 19 ps late. The
-* finger counts keep every finger at 2.5 um or less, the height of the gate row.
+* that of a 25u tap, plus 1 or 2 fF of route) at the fanout of the centre taps' base gates, then
+* widened 1.5 times (boost0) and 1.2 times (boost1) for the 9 to 11 fF of drawn metal5 route, on
+* which the boost edges lagged their base edges by 7 to 15 ps and 0 to 10 ps at ss. The finger
+* counts keep every finger at 2.5 um or less, the height of the gate row.
 
 .subckt tap_buffer0 tap edge boost0 boost1 disable0 disable1 vdd vss
 xfirst tap mid vdd vss tap_buffer_up_first
 xsecond mid edge vdd vss tap_buffer_end_second
-xboost0 mid disable0 boost0 vdd vss tap_buffer_up_gate wp=1.86u wq=4.66u ngq=2 wn=0.16u
-xboost1 mid disable1 boost1 vdd vss tap_buffer_up_gate wp=3.59u ngp=2 wq=8.98u ngq=4 wn=0.33u
+xboost0 mid disable0 boost0 vdd vss tap_buffer_up_gate wp=2.79u ngp=2 wq=6.99u ngq=3 wn=0.24u
+xboost1 mid disable1 boost1 vdd vss tap_buffer_up_gate wp=4.31u ngp=2 wq=10.78u ngq=5 wn=0.396u
 .ends
 
 .subckt tap_buffer1 tap edge boost0 boost1 enable0 enable1 vdd vss
 xfirst tap mid vdd vss tap_buffer_down_first
 xsecond mid edge vdd vss tap_buffer_light_second
-xboost0 mid enable0 boost0 vdd vss tap_buffer_down_gate wn=1.36u wq=3.4u ngq=2 wp=0.21u
-xboost1 mid enable1 boost1 vdd vss tap_buffer_down_gate wn=2.42u wq=6.04u ngq=3 wp=0.43u
+xboost0 mid enable0 boost0 vdd vss tap_buffer_down_gate wn=2.04u wq=5.1u ngq=3 wp=0.315u
+xboost1 mid enable1 boost1 vdd vss tap_buffer_down_gate wn=2.9u ngn=2 wq=7.25u ngq=3 wp=0.516u
 .ends
 
 .subckt tap_buffer2 tap edge boost0 boost1 disable0 disable1 vdd vss
 xfirst tap mid vdd vss tap_buffer_up_first
-xsecond mid edge vdd vss tap_buffer_up_second
-xboost0 mid disable0 boost0 vdd vss tap_buffer_up_gate wp=1.86u wq=4.66u ngq=2 wn=0.16u
-xboost1 mid disable1 boost1 vdd vss tap_buffer_up_gate wp=3.59u ngp=2 wq=8.98u ngq=4 wn=0.33u
+xsecond mid edge vdd vss tap_buffer_up_second wn=0.7u wp=5.7u ngp=2
+xboost0 mid disable0 boost0 vdd vss tap_buffer_up_gate wp=2.79u ngp=2 wq=6.99u ngq=3 wn=0.24u
+xboost1 mid disable1 boost1 vdd vss tap_buffer_up_gate wp=4.31u ngp=2 wq=10.78u ngq=5 wn=0.396u
 .ends
 
 .subckt tap_buffer3 tap edge boost0 boost1 enable0 enable1 vdd vss
 xfirst tap mid vdd vss tap_buffer_down_first
 xsecond mid edge vdd vss tap_buffer_down_second
-xboost0 mid enable0 boost0 vdd vss tap_buffer_down_gate wn=2.35u wq=5.87u ngq=3 wp=0.37u
-xboost1 mid enable1 boost1 vdd vss tap_buffer_down_gate wn=4.18u ngn=2 wq=10.44u ngq=5 wp=0.74u
+xboost0 mid enable0 boost0 vdd vss tap_buffer_down_gate wn=3.53u ngn=2 wq=8.8u ngq=4 wp=0.555u
+xboost1 mid enable1 boost1 vdd vss tap_buffer_down_gate wn=5.02u ngn=3 wq=12.53u ngq=6 wp=0.888u
 .ends
 
 .subckt tap_buffer4 tap edge boost0 boost1 disable0 disable1 vdd vss
 xfirst tap mid vdd vss tap_buffer_up_first
 xsecond mid edge vdd vss tap_buffer_up_second
-xboost0 mid disable0 boost0 vdd vss tap_buffer_up_gate wp=4.08u ngp=2 wq=10.19u ngq=5 wn=0.36u
-xboost1 mid disable1 boost1 vdd vss tap_buffer_up_gate wp=7.86u ngp=4 wq=19.66u ngq=8 wn=0.72u
+xboost0 mid disable0 boost0 vdd vss tap_buffer_up_gate wp=6.12u ngp=3 wq=15.29u ngq=7 wn=0.54u
+xboost1 mid disable1 boost1 vdd vss tap_buffer_up_gate wp=9.43u ngp=4 wq=23.59u ngq=10 wn=0.864u
 .ends
 
 .subckt tap_buffer5 tap edge boost0 boost1 enable0 enable1 vdd vss
 xfirst tap mid vdd vss tap_buffer_down_first
 xsecond mid edge vdd vss tap_buffer_down_second
-xboost0 mid enable0 boost0 vdd vss tap_buffer_down_gate wn=2.72u ngn=2 wq=6.8u ngq=3 wp=0.43u
-xboost1 mid enable1 boost1 vdd vss tap_buffer_down_gate wn=4.84u ngn=2 wq=12.1u ngq=5 wp=0.86u
+xboost0 mid enable0 boost0 vdd vss tap_buffer_down_gate wn=4.08u ngn=2 wq=10.2u ngq=5 wp=0.645u
+xboost1 mid enable1 boost1 vdd vss tap_buffer_down_gate wn=5.81u ngn=3 wq=14.52u ngq=6 wp=1.03u
 .ends
 
 .subckt tap_buffer6 tap edge boost0 boost1 disable0 disable1 vdd vss
 xfirst tap mid vdd vss tap_buffer_up_first
-xsecond mid edge vdd vss tap_buffer_up_second
-xboost0 mid disable0 boost0 vdd vss tap_buffer_up_gate wp=2.66u ngp=2 wq=6.64u ngq=3 wn=0.23u
-xboost1 mid disable1 boost1 vdd vss tap_buffer_up_gate wp=5.12u ngp=3 wq=12.81u ngq=6 wn=0.47u
+xsecond mid edge vdd vss tap_buffer_up_second wn=1.19u wp=9.6u ngp=4
+xboost0 mid disable0 boost0 vdd vss tap_buffer_up_gate wp=3.99u ngp=2 wq=9.96u ngq=4 wn=0.345u
+xboost1 mid disable1 boost1 vdd vss tap_buffer_up_gate wp=6.14u ngp=3 wq=15.37u ngq=7 wn=0.564u
 .ends
 
 .subckt tap_buffer7 tap edge boost0 boost1 enable0 enable1 vdd vss
 xfirst tap mid vdd vss tap_buffer_down_first
 xsecond mid edge vdd vss tap_buffer_light_second
-xboost0 mid enable0 boost0 vdd vss tap_buffer_down_gate wn=1.36u wq=3.4u ngq=2 wp=0.21u
-xboost1 mid enable1 boost1 vdd vss tap_buffer_down_gate wn=2.42u wq=6.04u ngq=3 wp=0.43u
+xboost0 mid enable0 boost0 vdd vss tap_buffer_down_gate wn=2.04u wq=5.1u ngq=3 wp=0.315u
+xboost1 mid enable1 boost1 vdd vss tap_buffer_down_gate wn=2.9u ngn=2 wq=7.25u ngq=3 wp=0.516u
 .ends
 
 .subckt tap_buffer8 tap edge boost0 boost1 disable0 disable1 vdd vss
 xfirst tap mid vdd vss tap_buffer_up_first
 xsecond mid edge vdd vss tap_buffer_end_second
-xboost0 mid disable0 boost0 vdd vss tap_buffer_up_gate wp=1.86u wq=4.66u ngq=2 wn=0.16u
-xboost1 mid disable1 boost1 vdd vss tap_buffer_up_gate wp=3.59u ngp=2 wq=8.98u ngq=4 wn=0.33u
+xboost0 mid disable0 boost0 vdd vss tap_buffer_up_gate wp=2.79u ngp=2 wq=6.99u ngq=3 wn=0.24u
+xboost1 mid disable1 boost1 vdd vss tap_buffer_up_gate wp=4.31u ngp=2 wq=10.78u ngq=5 wn=0.396u
 .ends
