@@ -263,7 +263,8 @@ Drive code, second build
 
 A second drive code was built on pulse_core as a schematic, with the drawn core's wiring as
 estimated loads (17.5 fF on each tap, 3.7 fF on each tap buffer's middle node, 5 fF on each base
-route, 1 and 2 fF on the boost routes), and was not drawn, so it is not in this netlist. Every stack
+route, 1 and 2 fF on the boost routes). Its drawn form, with what the extracted core changed, is in
+the section Drive code drawn. Every stack
 had boost parts of 0.2 (drive0) and 0.4 (drive1) of its base. Each tap's first inverter drove the
 base second gate and one boost gate per bit, a NOR2 on the inverted bit on even taps and a NAND2
 on the bit on odd taps, with the static input's device at the rail. Each boost gate was sized from
@@ -447,9 +448,11 @@ to 3 and back (100 ps edges, clk held static) gave 0.28 mV pp at the port with c
 and 104.6 mV pp with clk high. The drive code must therefore be changed only while clk is low.
 
 The drive code table, `benches/drive_code.txt`, holds the code of each process, and the benches
-read it. It is the lowest code that keeps 230 mV pp at 1.08 V at both -20 C and 85 C. At tt no
-code above 0 stays within the specification's 200 uW at 1.2 V, so tt holds code 0 and does not
-keep 200 mV at 1.08 V and 85 C. ss, sf and fs reach 230 mV at no code and hold code 3.
+read it. It is the lowest code that keeps 230 mV pp at 1.08 V at both -20 C and 85 C, unless that
+code loses a row of the specification at the process. At tt no code above 0 stays within the
+specification's 200 uW at 1.2 V, so tt holds code 0 and does not keep 200 mV at 1.08 V and 85 C.
+On the schematic ss, sf and fs reached 230 mV at no code and held code 3; on the drawn core sf
+and fs hold code 0 (section Drive code drawn).
 
 Power of the boost gates
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -466,7 +469,8 @@ gates of 3 um on those four taps saved 4.5 uW without a change in swing, and pai
 gates. Figures in this paragraph come from one-burst transients of the whole IP at tt (code 1,
 vctrl 0.664 V, first burst), which are not kept in the project.
 
-On t2 and t6 the 14.56 um base second gates drive 19 and 35 um of segment gates and run faster
+On t2 and t6 the 14.56 um base second gates (since sized to their loads, see Drive code drawn)
+drive 19 and 35 um of segment gates and run faster
 than on the centre taps, so those taps' boost edges arrive 14 to 19 ps after their base edges,
 against 5 ps early to 6 ps late on the other taps (one-burst transient at drive code 3).
 
@@ -542,7 +546,7 @@ inverter of t5's buffer, whose output now also drives the boost gates, carries 1
 Schematic against the drawn core
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The drawn core has no boost parts, so the drive code was sized on the schematic. With the wiring
+Before the boost parts were drawn, the drive code was sized on the schematic. With the wiring
 estimates above the base part alone gives 260.3 mV, +16.8 % first-burst net charge and 148.2 mV at
 1.08 V and 85 C, against 299.6 mV, +0.9 % and 192.8 mV on the extracted core. The extraction also
 puts 38 fF on the pad, 4.7 to 10 fF on the routes e0 to e8 and 4.9 to 12.7 fF on the stacks'
@@ -570,4 +574,93 @@ found yet.
 
 On the drawn core from `make layout` at this netlist's base, burst_ch9 stopped with "no such vector
 xdut.xcore.e4" (signoff sim, burst_ch9, tt), because the extracted core names the routes e0 to e8
-by position.
+by position. On the drawn drive code the same bench found e4 and e5 in the extracted core (signoff
+sim, burst_ch9, tt, builds 1 to 3 below).
+
+Drive code drawn
+----------------
+
+The drive code of the second build is drawn in `layout/pulse_core.py`, and every row now runs on
+its extracted netlist. The boost gates sit in a row of their own under the slices: their NMOS hang
+from the slices' ground rail, their PMOS stand on a supply rail of their own, and the middle node
+of each tap buffer reaches them on the metal3 riser that already joined the first inverter's two
+devices. Four metal4 buses between the two device rows carry drive0, drive1 and the inverted bits
+from the two drive inverters at the row's left end. The combining stacks moved under that row,
+with a ground rail of their own. Each stack's span holds its base part next to the two edge risers
+and boost1, then boost0, inboard, each part in a fixed slot, and each part's series node runs on
+metal3 toward the rail, so no part's node crosses another's. Each boost gate's output runs along
+one of two metal5 tracks over the gate row and drops straight onto the gates of its two stacks,
+so every boost route has the same shape in every slice. The PMOS stacks are drawn in fingers of
+up to 3.6 um (ten for the two widest base parts), so that the three parts fit one span, and every
+boost gate finger is at most 2.5 um; the netlist's finger counts follow the drawing. LVS matches
+301 devices and 144 nets (signoff run signoff/pulse_core.toml --only drc,lvs).
+
+The extraction puts 9 to 11.5 fF of wiring on each boost route, 2.8 fF of it between the two
+metal5 tracks where they ran 0.8 um apart, 5.7 to 12.2 fF on the base routes e0 to e8 (against
+4.7 to 10 fF before the gate row), 57 fF on the pad (38 fF before) and, as before, about 17.5 fF
+on each of t1 to t8.
+
+Three builds of the drawn drive code were measured, each with `signoff sim signoff/revel.toml
+BENCH --corner C` on its extracted core.
+
+Build 1 (commit 519d6b9) took the second build's sizes as they stood. At tt, code 0, burst_ch9
+gave 195.39 uW, 288.7 mV, 22.86 dB settled and 23.8 dB first-burst low band, and 177.8 mV at
+1.08 V and 85 C, all worse than the core without boost parts (190.56 uW, 299.6 mV, 25.5 and
+28.09 dB, 192.5 mV). At code 3 the first burst's low band fell to 12.15 dB at sf (+18.0 % net
+charge) and 18.01 dB at fs, and at ss burst_ch5 met its swing (205.2 mV) but lost its first-burst
+low band (18.73 dB). A transient of the extracted core at ss, code 3, with every boost route
+probed showed why: the boost0 edges lagged their base edges by 7 to 15 ps and the boost1 edges by
+0 to 10 ps, and on t2 and t6, whose base second gates of 14.56 um drive only 20 and 37 um of
+segment gates, by 21 to 42 ps.
+
+Build 2 (commit 94c6678) sized the base second gates of t2 and t6 to their own loads (5.7 and
+9.6 um, so that t2, t4 and t6 share one delay), widened the boost gates 1.5 times (boost0) and
+1.2 times (boost1) for their drawn routes, and moved the two metal5 tracks 1.6 um apart. The boost
+edges then came within 4 ps early to 8 ps late of their base edges at ss, code 3. At tt, code 0,
+burst_ch9 gave 192.58 uW, 284.3 mV and 23.56 and 24.8 dB; at ss, code 3, burst_ch5 gave
+221.6 mV and 206.6 mV at 85 C, so both ss swing rows were met, but 18.54 dB settled and 18.79 dB
+first-burst low band. At sf the first burst at code 0 still carried +8.4 % net charge (18.72 dB,
+burst_ch9 with the table at code 0), and the drive bench at fs gave -7.4 % at code 0 and -13.0 %
+at code 3. The core without boost parts had +6.1 % at sf and -3.4 % at fs, so the boost gates'
+load on each first inverter's output (about as much again as the base second gate) had widened the
+spread between the processes: the even taps' middle nodes fall through the first inverter's NMOS
+and the odd taps' rise through its PMOS, and a heavier node turns the process skew between the
+two into a skew between the pull-down and pull-up pulses.
+
+Build 3, this netlist, widens the first inverters' fast devices, the NMOS of the even taps from
+2.5 to 4 um and the PMOS of the odd taps from 3.9 to 6 um, and leaves their slow devices alone.
+Each tap then carries 1.5 um (even) or 2.1 um (odd) more gate. Figures on channel 9 unless named:
+
+=============================== ========= ========= ========= =========
+Run (burst bench, corner, code) vpp mV    low band  first     power uW
+=============================== ========= ========= ========= =========
+burst_ch9, tt, code 0           307.1     25.69 dB  26.50 dB  197.44
+burst_ch9, tt 85 C, code 0      288.7     24.00 dB  25.65 dB  195.81
+burst_ch9, tt 1.08 V 85 C       194.7     22.54 dB  17.01 dB  140.24
+burst_ch9, sf, code 0           313.2     25.83 dB  23.62 dB  198.93
+burst_ch9, fs, code 0           300.4     23.27 dB  24.03 dB  195.53
+burst_ch5, ss, code 3           253.6     23.32 dB  19.49 dB
+burst_ch5, ss 85 C, code 3      239.2     22.85 dB  18.63 dB
+burst_ch5, ss, code 2           228.9     23.09 dB  18.71 dB
+burst_ch5, ss, code 1           202.8     21.59 dB  17.12 dB
+=============================== ========= ========= ========= =========
+
+The tuning bench at ff gave 7.49 % of channel 9 bracket and 5.19 % of channel 5 bracket, and the
+function bench at tt edges_ok 6 with 7.2 to 8.1 mV pp after each falling edge. The drive bench at
+tt (first burst, the working point trimmed at code 0) gives swing and power at every code:
+
+========= ======= ======= ======= =======
+At tt     Code 0  Code 1  Code 2  Code 3
+========= ======= ======= ======= =======
+vpp mV    308.8   351.6   390.6   426.9
+power uW  198.50  218.99  228.43  246.02
+low band  26.50   26.10   25.53   24.69
+========= ======= ======= ======= =======
+
+with a drive0 step of 42.8 mV and a drive1 step of 81.8 mV. At ss, code 3 is the best code for
+both swing and the first burst, and the first burst there keeps +7.6 % net charge (+8.4 % at
+85 C) and misses its 20 dB (19.49 and 18.63 dB), where the core without boost parts gave 21.40
+and 20.93 dB at 175.7 and 165.7 mV. These two rows and swing_ch9_tt_low are the drawn drive
+code's misses; the three builds above are their attempts. At sf and fs code 3 costs the first
+burst's low band, so those processes hold code 0 (`benches/drive_code.txt`). power_ch9 keeps
+2.56 uW of margin at tt.

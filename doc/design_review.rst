@@ -141,14 +141,14 @@ gate-formed pulse path at ss, and small changes to the measurement code).
      - Power at tt and swing at ss cannot both be met by sizing. The stacks' ss to tt drive ratio
        is about 0.5, the best single sizing gave about 223 uW and 195 mV, and a gate-formed pulse
        path (NAND2 or NOR2, pre-driver, single segment) lost every 60 ps pulse at ss.
-     - Planned: a static drive code (drive1, drive0) that enables boost parts of every stack. A
-       build of it drew 334.6 uW at tt at its tt code (design notes, drive code attempt). A second
-       build, on the schematic only, drew 196.1 uW at code 0, but a tt die then keeps 200 mV at
-       1.08 V and 85 C only at code 2, and code 1 already draws 216.7 uW (design notes, drive code,
-       second build). Neither build is drawn, so this netlist keeps the first output stage and
-       leaves drive1 and drive0 unconnected. The stacks moved into pulse_core.
-     - Rows power_ch9, swing_ch5 and swing_ch9 at every corner, swing_ch5_hot and swing_ch9_hot;
-       the drive code is listed in ``signoff/pending``.
+     - A static drive code (drive1, drive0) enables boost parts of 0.2 and 0.4 of every stack,
+       drawn in pulse_core (design notes, drive code drawn). A first build drew 334.6 uW at tt at
+       its tt code (design notes, drive code attempt). On the drawn build ss holds code 3 and
+       meets swing_ch5 (253.6 mV) and swing_ch5_hot (239.2 mV), and tt holds code 0 at 197.44 uW;
+       the first burst's low band at ss (19.49 and 18.63 dB) and tt at 1.08 V, 85 C (194.7 mV)
+       stay open. The stacks moved into pulse_core.
+     - Rows power_ch9, swing_ch5 and swing_ch9 at every corner, swing_ch5_hot and swing_ch9_hot,
+       drive0_step and drive1_step; the rows still open are listed in ``signoff/pending``.
    * - LR2
      - serious
      - The delay line drew 141 uW against 70 uW: a full ninth stage, nine mirror_bias copies and a
@@ -232,9 +232,12 @@ Review of the revised plan
      - A drive code chosen afresh at each corner judges tt power at a code that no tt die could
        ship with.
      - The drive code is to be fixed per process corner, from runs at 1.08 V at both temperature
-       ends. The second build's table (tt 0, ss 3, ff 1, sf 3, fs 3) came from such runs on the
-       schematic. Not built in this netlist (see LR1).
-     - Rows swing_ch5_tt_low and swing_ch9_tt_low; the drive code is listed in ``signoff/pending``.
+       ends. ``benches/drive_code.txt`` holds tt 0, ss 3, ff 1, sf 0 and fs 0: ff from such runs
+       on the schematic, and sf and fs at 0 because no code keeps 230 mV there at 1.08 V and 85 C
+       and code 3 cost the first burst's low band on the drawn core (design notes, drive code
+       drawn). The benches read the table.
+     - Rows swing_ch5_tt_low and swing_ch9_tt_low; swing_ch9_tt_low is listed in
+       ``signoff/pending``.
    * - RR3
      - serious
      - A boost gate on every tap adds fixed load and slows code 0, and the delay line's budget
@@ -242,8 +245,10 @@ Review of the revised plan
      - The delay line was cut to about 101 uW in pulse_core runs with channel 9's reach at ss and
        85 C in view (design notes). The second drive code build's boost gates cost about 2 uW at
        code 0 and slowed the centre taps' first inverters by up to 13 ps. On the drawn core, code 0
-       no longer reaches channel 9 at ss (design notes, channel 9 at ss on the drawn core). The
-       boost gating is not built (see LR1).
+       no longer reaches channel 9 at ss (design notes, channel 9 at ss on the drawn core). On the
+       drawn drive code the boost gates doubled each first inverter's load and widened the first
+       burst's net charge between sf and fs, and first inverters with wider fast devices brought
+       it back at the cost of 2 ps of stage delay at ss (design notes, drive code drawn).
      - Rows ch9_bracket_hot and power_ch9.
    * - RR4
      - major
@@ -251,8 +256,9 @@ Review of the revised plan
      - No search: the benches are to read the code from a table, a drive bench to print swing and
        power at every code, rows to hold each bit's swing step, and a dead drive bit to be a
        planted fault. The second build had all four, with a tied-off drive0 as its fault (a step of
-       0 against 33.5 mV at tt on the schematic). Not built in this netlist (see LR1).
-     - Listed in ``signoff/pending`` (drive_code).
+       0 against 33.5 mV at tt on the schematic). All four are built on the drawn core, and the
+       tied-off drive0 patches the netlist and the layout script alike.
+     - Bench drive; rows drive0_step and drive1_step; fault tests/faults/drive0_tied_off.patch.
    * - RR5
      - major
      - CI time grows with the crossing rows, the function bench's search and the extracted core.
@@ -308,4 +314,4 @@ blocks or benches. The design notes give the runs.
        schematic), because every odd tap feeds one NMOS and one PMOS stack.
      - The drive code may change only while clk is low, where the second build's step from code
        0 to 3 and back gave 0.28 mV pp (design notes, drive code, second build).
-     - Not built in this netlist; listed in ``signoff/pending`` (drive_code).
+     - Stated in the README's pins table. The code step was not run again on the drawn core.

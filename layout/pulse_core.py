@@ -21,8 +21,8 @@ TRIM_CAPS = [(3.72, 3.72), (3.72, 7.45), (7.45, 7.45)]
 # tap buffers, one per tap: the shared first inverter, the base second gate, and one boost gate
 # per drive bit (NOR2 "up" gates on the even taps, NAND2 "down" gates on the odd ones)
 FIRST = {
-    "up": {"n": ("nmos", 2.5, 0.13, 1), "p": ("pmos", 2.5, 0.13, 1)},
-    "down": {"n": ("nmos", 1.1, 0.13, 1), "p": ("pmos", 3.9, 0.13, 1)},
+    "up": {"n": ("nmos", 4.0, 0.13, 2), "p": ("pmos", 2.5, 0.13, 1)},
+    "down": {"n": ("nmos", 1.1, 0.13, 1), "p": ("pmos", 6.0, 0.13, 2)},
 }
 SECOND = {
     "up": {"n": ("nmos", 1.8, 0.13, 1), "p": ("pmos", 14.56, 0.13, 5)},

@@ -5,8 +5,8 @@
 * inverter is shared by the base part and both boost parts, so every tap has one buffer input.
 
 .subckt tap_buffer_up_first a y vdd vss
-xn y a vss vss sg13_lv_nmos w=2.5u l=0.13u $ fast fall of mid on the rising clock
-xp y a vdd vdd sg13_lv_pmos w=2.5u l=0.13u $ 5u of load on the tap, trip point a little under mid-supply
+xn y a vss vss sg13_lv_nmos w=4u l=0.13u ng=2 $ fast fall of mid on the rising clock into the base second gate, both boost gates and the gate row riser; 2.5u left the net charge of the first burst too process dependent, as tap_buffer_down_first
+xp y a vdd vdd sg13_lv_pmos w=2.5u l=0.13u $ slow rise of mid on the falling clock; 6.5u of load on the tap, trip point under mid-supply
 .ends
 
 .subckt tap_buffer_up_second a y vdd vss wn=1.8u wp=14.56u ngp=5
@@ -20,8 +20,8 @@ xp y a vdd vdd sg13_lv_pmos w=3u l=0.13u $ rise into 1.2u (t0) or 3.1u (t8) of s
 .ends
 
 .subckt tap_buffer_down_first a y vdd vss
-xn y a vss vss sg13_lv_nmos w=1.1u l=0.13u $ slow fall of mid on the falling clock
-xp y a vdd vdd sg13_lv_pmos w=3.9u l=0.13u $ fast rise of mid on the rising clock into 3.7 fF of drawn wiring; 5u of load on the tap, as tap_buffer_up
+xn y a vss vss sg13_lv_nmos w=1.1u l=0.13u $ slow fall of mid on the falling clock; 7.1u of load on the tap with xp
+xp y a vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 $ fast rise of mid on the rising clock into the base second gate, both boost gates and the gate row riser; at 3.9u the extra load of the boost gates spread the first burst's net charge from +8.4 % at sf to -7.4 % at fs
 .ends
 
 .subckt tap_buffer_down_second a y vdd vss

@@ -36,9 +36,12 @@ whichever level the clock rested at.
 The pad is AC-coupled, so between bursts pad_bias holds it near mid-supply, and in steady operation
 it settles at the offset where the net charge of a whole clock period is zero.
 
-pulse_core is drawn by `layout/pulse_core.py` from the PDK's device PCells, nine identical stage
-slices in one orientation with the stacks along the pad bus in taper order, and every row of
-`signoff/revel.toml` simulates its extracted netlist (capacitance only).
+pulse_core is drawn by `layout/pulse_core.py` from the PDK's device PCells: nine stage slices in
+one orientation, each with its tap buffer; under them a row of boost gates fed from each buffer's
+first inverter, with the drive inverters at its left end; and under that the stacks along the pad
+bus in taper order, each stack's base and boost parts in fixed slots of its span, the boost routes
+on metal5 in one shape per tap. Every row of `signoff/revel.toml` simulates its extracted netlist
+(capacitance only).
 
 ![pulse_core layout](doc/pulse_core_layout.png)
 
@@ -126,10 +129,31 @@ operating point with clk low (idle_low).
 | vdd, vss | supply | 1.08 to 1.32 V |
 
 Every combining stack has a base part and two boost parts, 0.2 (drive0) and 0.4 (drive1) of the
-base. The drive code is set once per die from its process corner, and `benches/drive_code.txt`
-holds the code of each process, which the benches read. The drawn core does not carry the boost
-parts yet, so the extracted rows above are those of the base part alone, and the figures of the
-drive code come from the schematic with estimated wiring (`doc/design_notes.rst`, Drive code).
+base. Each tap's first inverter drives the base second gate and one boost gate per bit, a NOR2 on
+the inverted bit on even taps and a NAND2 on the bit on odd taps, so a disabled part holds its
+stacks off and none of its gates moves. The drive code is set once per die from its process
+corner, at test, since the IP has no amplitude detector: measure the burst swing at the port and
+set the lowest code that keeps 230 mV pp at 1.08 V, or the process's code from the table below.
+`benches/drive_code.txt` holds the code of each process, and the benches read it:
+
+| Process | Drive code | Why |
+|---|---|---|
+| tt | 0 | every higher code draws more than 200 uW at 1.2 V |
+| ss | 3 | no code keeps 230 mV; code 3 also gives the best first-burst low band |
+| ff | 1 | 230 mV at 1.08 V and 85 C (schematic crossing runs) |
+| sf, fs | 0 | no code keeps 230 mV at 1.08 V and 85 C, and code 3 costs the first burst's low band |
+
+Swing and power at every drive code at tt, channel 9, first burst, from the drive bench
+(`signoff sim signoff/revel.toml drive --corner tt` on the extracted core; design notes, Drive
+code drawn):
+
+| Drive code | 0 | 1 | 2 | 3 |
+|---|---|---|---|---|
+| Swing (mV pp) | 308.8 | 351.6 | 390.6 | 426.9 |
+| Power (uW) | 198.50 | 218.99 | 228.43 | 246.02 |
+
+Change the drive code only while clk is low: with clk high every boost output moves and each
+boost stack conducts until its slower gate has switched.
 
 ## Model
 
@@ -188,7 +212,7 @@ slice scale is its own fit over code 4's. The
 bench then runs the model in Icarus, takes each code's burst at vctrl 0.6 V through
 `revel/spectrum.py`, does the same with a whole-IP burst at every code, and prints the worst
 difference in centre frequency (fc_error_pct, row model_fc), with the swing and envelope sigma of
-both. The drive pins are not connected in this netlist, so every drive code gets the same currents.
+both.
 
 The model bench gave these figures at vctrl 0.6 V on the extracted core, each from its own run
 (signoff sim, model, at commit 1cc335e). Swing and envelope sigma are the largest differences over
