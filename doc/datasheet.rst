@@ -63,16 +63,25 @@ clk                     in             Pulse-repetition clock, 62.4 MHz, 0 to vd
 vctrl                   in, analog     Fine tuning, 0.1 to 1.1 V, driven through 10 kohm.
 trim2, trim1, trim0     in, static     Coarse code 0 to 7 (trim2 is the most significant bit). A set bit
                                        adds delay and lowers the centre frequency.
-drive1, drive0          reserved       Not connected in this netlist. Tie to vss.
+drive1, drive0          in, static     Drive code 0 to 3 (drive1 is the most significant bit). A set
+                                       bit enables a boost part of every stack. Change it only while
+                                       clk is low.
 pad                     out            Burst output to the bond pad.
 vdd, vss                supply         1.08 to 1.32 V.
 ======================= ============== =====================================================================
 
-The drive code is not built. The plan gave drive1 and drive0 a static code per process corner that
-enables boost parts of every stack, so that swing holds at the slow corner. A build of it drew
-334.6 uW at tt at its tt code, against the 200 uW limit, and is recorded in the design notes
-(drive code attempt). The pins are kept so that a later netlist can use them without a change of
-footprint.
+Every stack has a base part and two boost parts, 0.2 (drive0) and 0.4 (drive1) of the base. The
+drive code is set once per die, at test, from the die's process corner: tt 0, ss 3, ff 1, sf 0 and
+fs 0 (``benches/drive_code.txt``, which the benches read). The IP has no amplitude detector, so a
+die's code is chosen from the swing measured at the port. At tt no code above 0 stays within the
+200 uW of power_ch9. The drive bench at tt (first burst on channel 9, extracted core) gives:
+
+============= ======= ======= ======= =======
+At tt         Code 0  Code 1  Code 2  Code 3
+============= ======= ======= ======= =======
+Swing, mV pp  308.8   351.6   390.6   426.9
+Power, uW     198.50  218.99  228.43  246.02
+============= ======= ======= ======= =======
 
 Operating conditions
 --------------------
@@ -712,6 +721,5 @@ fs     0.553 (code 1)            11.6 %           0.8 %
 ====== ========================= ================ ===================
 
 The model's swing reads 3 to 12 % low, because the fitted slice currents follow the pad current in
-least squares and fall short of its peaks. The drive pins are not connected in this netlist, so
-every drive code carries the same currents. The model was not compared with the transistors at
+least squares and fall short of its peaks. The model was not compared with the transistors at
 other vctrl values or supplies, and its supply coefficients come from one run 5 % above nominal.
