@@ -244,7 +244,7 @@ ff     5.39                        4.71
 Figures of the final run
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-From `signoff run signoff/revel.toml` at commit 26727de, with pulse_core extracted from its layout (capacitance) and clock_rx, ctrl_filter and pad_bias as schematics. Each cell is the figure that its bench printed at the corner of its column; rows ending in _hot run at ss, 1.08 V, 85 C and rows ending in _tt_low at tt, 1.08 V, 85 C.
+From `signoff run signoff/revel.toml` at commit 936e8a8, with pulse_core extracted from its layout (capacitance) and clock_rx, ctrl_filter and pad_bias as schematics. Each cell is the figure that its bench printed at the corner of its column; rows ending in _hot run at ss, 1.08 V, 85 C and rows ending in _tt_low at tt, 1.08 V, 85 C.
 
 .. list-table::
    :header-rows: 1
@@ -258,81 +258,81 @@ From `signoff run signoff/revel.toml` at commit 26727de, with pulse_core extract
      - fs
    * - ch5_bracket
      - min 0 %
-     - 6.3
-     - 14.28
-     - 5.39
-     - 5.52
-     - 8.9
+     - 9.04
+     - 7.13
+     - 5.19
+     - 6.45
+     - 11.47
    * - ch9_bracket
      - min 0 %
-     - 10.17
-     - -6.45
-     - 4.71
-     - 7.45
-     - 12.81
+     - 12.6
+     - -12.96
+     - 7.49
+     - 10.89
+     - 9.93
    * - bandwidth_ch5
      - min 500 MHz
-     - 4198
-     - 4103.9
-     - 4116.8
-     - 4165.6
-     - 4158.1
+     - 4504.7
+     - 4904.4
+     - 4220.4
+     - 4439.9
+     - 4467.9
    * - bandwidth_ch9
      - min 500 MHz
-     - 5151.4
+     - 5653.8
      - no value
-     - 5086.1
-     - 5110
-     - 5138.9
+     - 5313.4
+     - 5592.5
+     - 5701.3
    * - swing_ch5
      - min 200 mV
-     - 316.8
-     - 175.7
-     - 479.2
-     - 321
-     - 308.9
+     - 336.6
+     - 253.6
+     - 575.4
+     - 341.5
+     - 326.6
    * - swing_ch9
      - min 200 mV
-     - 299.6
+     - 307.1
      - no value
-     - 473.9
-     - 303.2
-     - 293
+     - 553.1
+     - 313.2
+     - 300.4
    * - low_band_ch5
      - min 20 dB
-     - 25.17
-     - 22.91
-     - 26.88
-     - 25.05
-     - 25.38
+     - 21.69
+     - 23.32
+     - 26.19
+     - 22.15
+     - 21.76
    * - low_band_ch9
      - min 20 dB
-     - 25.5
+     - 25.69
      - no value
-     - 29.16
-     - 23.73
-     - 22.99
+     - 25.4
+     - 25.83
+     - 23.27
    * - low_band_ch5_mismatch
      - min 20 dB
-     - 22.97 to 27.56 (10 samples)
+     - 18.82 to 24.77 (10 samples)
      - -
      - -
      - -
      - -
    * - power_ch9
      - max 200 uW
-     - 190.56
+     - 197.44
      - -
      - -
      - -
      - -
    * - jitter
      - max 0.5 ps
-     - 0.254
+     - 0.2511
      - 0.262
-     - 0.2126
-     - 0.2647
-     - 0.271
+     - 0.2091
+     - 0.2565
+     - 0.2632
    * - function_tt
      - min 6
      - 6
@@ -343,126 +343,140 @@ From `signoff run signoff/revel.toml` at commit 26727de, with pulse_core extract
    * - function
      - min 6
      - 6
-     - 3
+     - 6
      - 6
      - 6
      - 6
    * - model_fc
      - max 3 %
-     - 0.594
-     - 0.408
-     - 0.355
-     - 0.614
-     - 0.553
+     - 0.747
+     - 0.525
+     - 0.671
+     - 0.823
+     - 0.551
    * - tap_mismatch
      - max 1.5 ps (stretch)
-     - sigma 1.29 (30 samples)
+     - sigma 1.508 (30 samples)
      - -
      - -
      - -
      - -
    * - low_band_ch5_stretch
      - min 30 dB (stretch)
-     - 25.17
-     - 22.91
-     - 26.88
-     - 25.05
-     - 25.38
+     - 21.69
+     - 23.32
+     - 26.19
+     - 22.15
+     - 21.76
    * - low_band_ch9_stretch
      - min 30 dB (stretch)
-     - 25.5
+     - 25.69
      - no value
-     - 29.16
-     - 23.73
-     - 22.99
+     - 25.4
+     - 25.83
+     - 23.27
    * - low_band_first_ch5
      - min 20 dB
-     - 25.19
-     - 21.38
-     - 27.54
-     - 25.46
-     - 24.62
+     - 21.69
+     - 19.49
+     - 26.19
+     - 22.26
+     - 21.36
    * - low_band_first_ch9
      - min 20 dB
-     - 28.09
+     - 26.5
      - no value
-     - 28.44
-     - 22.48
-     - 22.99
+     - 26.64
+     - 23.62
+     - 24.03
    * - low_band_first_idle_low_ch5
      - min 20 dB
-     - 23.92
-     - 21.83
-     - 27.03
-     - 24.85
-     - 24.2
+     - 20.79
+     - 20.6
+     - 25.38
+     - 21.97
+     - 20.28
    * - low_band_first_idle_low_ch9
      - min 20 dB
-     - 28.42
+     - 26.26
      - no value
-     - 30.43
-     - 24.12
-     - 22.14
+     - 27
+     - 24.89
+     - 22.75
    * - trim_error_ch5
      - max 0.1 %
-     - 0.0491
-     - 0.0375
-     - 0.0211
-     - 0.0085
-     - 0.0773
+     - 0.0566
+     - 0.0164
+     - 0.0052
+     - 0.075
+     - 0.0778
    * - trim_error_ch9
      - max 0.1 %
-     - 0.0807
+     - 0.0648
      - no value
-     - 0.0608
-     - 0.0016
-     - 0.0166
+     - 0.0879
+     - 0.0043
+     - 0.0003
    * - settle_residual_ch5
      - max 1 %
-     - 0.012
-     - 0.496
-     - 0.012
-     - 0.029
-     - 0.016
+     - 0.154
+     - 0.587
+     - 0.429
+     - 0.031
+     - 0.761
    * - settle_residual_ch9
      - max 1 %
-     - 0.418
+     - 0.235
      - no value
-     - 0.771
-     - 0.448
-     - 0.288
+     - 0.002
+     - 0.167
+     - 0.008
    * - function_working_point
      - max 3 %
-     - 2.69
-     - 6.59
-     - 0.97
-     - 0.35
-     - 1.93
+     - 2.07
+     - 13.06
+     - 0.24
+     - 3.8
+     - 0.1
    * - jitter_hot
      - max 0.5 ps
      - -
-     - 0.3257
+     - 0.3279
+     - -
+     - -
+     - -
+   * - drive0_step
+     - min 10 mV
+     - 42.8
+     - 25.8
+     - -
+     - -
+     - -
+   * - drive1_step
+     - min 18 mV
+     - 81.8
+     - 49.6
      - -
      - -
      - -
    * - ch5_bracket_hot
      - min 0 %
      - -
-     - 12.64
+     - 4.96
      - -
      - -
      - -
    * - ch9_bracket_hot
      - min 0 %
      - -
-     - -8.48
+     - -14.72
      - -
      - -
      - -
    * - swing_ch5_hot
      - min 200 mV
      - -
-     - 165.7
+     - 239.2
      - -
      - -
      - -
@@ -476,7 +490,7 @@ From `signoff run signoff/revel.toml` at commit 26727de, with pulse_core extract
    * - low_band_ch5_hot
      - min 20 dB
      - -
-     - 22.57
+     - 22.85
      - -
      - -
      - -
@@ -490,7 +504,7 @@ From `signoff run signoff/revel.toml` at commit 26727de, with pulse_core extract
    * - low_band_first_ch5_hot
      - min 20 dB
      - -
-     - 20.92
+     - 18.63
      - -
      - -
      - -
@@ -504,28 +518,32 @@ From `signoff run signoff/revel.toml` at commit 26727de, with pulse_core extract
    * - function_hot
      - min 6
      - -
-     - 3
+     - 6
      - -
      - -
      - -
    * - swing_ch5_tt_low
      - min 200 mV
-     - 217.6
+     - 222.3
      - -
      - -
      - -
      - -
    * - swing_ch9_tt_low
      - min 200 mV
-     - 192.5
+     - 194.7
      - -
      - -
      - -
      - -
 
-The run is the clean-clone ``.ci/run`` at commit 26727de (3419 s in all). Every figure in the
-table is on pulse_core as extracted from its layout, with clock_rx, ctrl_filter and pad_bias as
-schematics, and model_fc compares the model with those transistors.
+The run is the clean-clone ``.ci/run`` at commit 936e8a8 (3565 s in all), the first with the drive
+code drawn. It exited 1, because low_band_ch5_mismatch (18.82 dB in one of ten samples at tt) was
+not on the pending list; every other failure was. Every figure in the table is on pulse_core as
+extracted from its layout, with clock_rx, ctrl_filter and pad_bias as schematics, and model_fc
+compares the model with those transistors. The typical figures, tuning margins, power and jitter by
+block and the curves in the other sections of this datasheet were taken before the drive code was
+drawn (runs at 26727de and f9779b8, as each section names), and were not taken again.
 
 Power and jitter by block
 -------------------------
@@ -649,43 +667,54 @@ on one ngspice thread each, three at a time (1801 s in all).
 Rows not met
 ------------
 
-The rows below were not met at the run above and stand in ``signoff/pending``, so the IP is not
-signed off. The ss figures of the channel 9 rows are missing because no code reaches channel 9
-there on the extracted core. The sweeps of this datasheet (started at commit f9779b8) agree, with
-a channel 9 bracket of -6.45 % at ss.
+The rows below were not met at the run at 936e8a8 and stand in ``signoff/pending``, so the IP is
+not signed off. The ss figures of the channel 9 rows are missing because no code reaches channel 9
+there on the extracted core. Each reason is the pending list's own.
 
-============================= ====================================================================
-Row                           Best figure and reason
-============================= ====================================================================
-ch9_bracket                   -6.45 % at ss. Each drawn tap carries about 17.6 fF of wiring, and
-                              code 0 no longer reaches channel 9 at ss.
-ch9_bracket_hot               -8.48 % at ss, 85 C.
-bandwidth_ch9                 No figure at ss. 5086 to 5151 MHz at the other corners.
-swing_ch9                     No figure at ss. 293 to 474 mV at the other corners.
-swing_ch9_hot                 No figure at ss, 85 C.
-swing_ch9_tt_low              192.5 mV at tt, 1.08 V, 85 C. 200 mV there would need a drive code
-                              that costs more than the 200 uW of power_ch9.
-swing_ch5                     175.7 mV at ss (309 to 479 mV elsewhere). The stacks' drive at
-                              1.08 V and -20 C is short, and the drive code is not built.
-swing_ch5_hot                 165.7 mV at ss, 85 C.
-low_band_ch9                  No figure at ss. 22.99 to 29.16 dB at the other corners.
-low_band_ch9_hot              No figure at ss, 85 C.
-low_band_first_ch9            No figure at ss. 22.48 to 28.44 dB at the other corners.
-low_band_first_ch9_hot        No figure at ss, 85 C.
-low_band_first_idle_low_ch9   No figure at ss. 22.14 to 30.43 dB at the other corners.
-trim_error_ch9                No figure at ss.
-settle_residual_ch9           No figure at ss.
-function                      edges_ok 3 at ss, where the nearest code gives 166 mV bursts 6.59 %
-                              off channel 9. edges_ok 6 at the other corners.
-function_hot                  edges_ok 3 at ss, 85 C, with 158 mV bursts.
-function_working_point        6.59 % at ss (0.35 to 2.69 % elsewhere).
-stage_delay_fast              62.55 ps at ss (limit 60 ps), from the drawn tap wiring
-                              (``signoff/pulse_core.toml``).
-============================= ====================================================================
+.. list-table::
+   :header-rows: 1
 
-The drive code is listed in ``signoff/pending`` as a part not built yet, and drive1 and drive0 are
-reserved. Of the stretch rows, tap_mismatch is met (sigma 1.29 ps over 30 samples) and the 30 dB
-low-band rows are not.
+   * - Row
+     - Best figure and reason
+   * - ch9_bracket
+     - no code reaches channel 9 at ss on the extracted core: the function bench's nearest burst (code 0, vctrl 0.1 V) lies 13.06 % under it, and it lay 6.45 % under before the drive code was drawn (CI run at 26727de); each drawn tap carries about 17.6 fF of wiring, and the first inverters' fast devices, widened so that the drive code keeps the first burst's balance at sf and fs, add 1.5 to 2.1 um of gate to each tap; three attempts are in the design notes (channel 9 at ss on the drawn core); a stage 1.31 times larger still missed by 1.7 % and drew 221 uW at tt
+   * - ch9_bracket_hot
+     - no code reaches channel 9 at ss, 85 C on the extracted core; as ch9_bracket
+   * - bandwidth_ch9
+     - no figure at ss, where no code reaches channel 9 (see ch9_bracket)
+   * - swing_ch9
+     - no figure at ss, where no code reaches channel 9; 284 to 553 mV elsewhere
+   * - swing_ch9_hot
+     - no figure at ss, 85 C, where no code reaches channel 9
+   * - swing_ch9_tt_low
+     - 194.7 mV at tt, 1.08 V, 85 C on the drawn drive code at the tt code 0; 200 mV there needs a higher code, and code 1 draws 218.99 uW at 1.2 V against the 200 uW of power_ch9 (drive bench at tt); the sizing record (power and swing at ss), the two drive code builds and the three drawn builds are its attempts (design notes, drive code drawn)
+   * - low_band_first_ch5
+     - 19.49 dB at ss at drive code 3, the best code there (17.12 and 18.71 dB at codes 1 and 2), with +7.6 % net charge in the first burst; 21.40 dB at 175.7 mV before the drive code was drawn (CI run at 26727de); three drawn builds are its attempts (design notes, drive code drawn)
+   * - low_band_first_ch5_hot
+     - 18.63 dB at ss, 85 C at drive code 3 (+8.4 % net charge); 20.93 dB at 165.7 mV before the drive code was drawn; as low_band_first_ch5
+   * - low_band_ch9
+     - no figure at ss, where no code reaches channel 9
+   * - low_band_ch9_hot
+     - no figure at ss, 85 C, where no code reaches channel 9
+   * - low_band_first_ch9
+     - no figure at ss, where no code reaches channel 9
+   * - low_band_first_ch9_hot
+     - no figure at ss, 85 C, where no code reaches channel 9
+   * - low_band_first_idle_low_ch9
+     - no figure at ss, where no code reaches channel 9
+   * - trim_error_ch9
+     - no figure at ss, where no code reaches channel 9
+   * - settle_residual_ch9
+     - no figure at ss, where no code reaches channel 9
+   * - function_working_point
+     - 13.06 % at ss, where no code reaches channel 9 (see ch9_bracket); the function rows themselves are met there with 249 mV bursts at drive code 3
+   * - stage_delay_fast
+     - 64.60 ps at ss on the extracted core (limit 60 ps); the drawn tap wiring and the widened first inverters, as revel ch9_bracket
+   * - low_band_ch5_mismatch
+     - 18.82 dB at tt in sample 4 of 10 (18.82 to 24.77 dB, one sample under 20 dB) on the drawn drive code at code 0, clean-clone CI run at 936e8a8; 22.97 to 27.56 dB before the drive code was drawn (CI run at 26727de); the worst sample's cause is not found yet, and no attempt at it is recorded
+
+Of the stretch rows, tap_mismatch missed its 1.5 ps (1.508 ps over 30 samples) and the 30 dB
+low-band rows are not met.
 
 Model
 -----
