@@ -60,11 +60,14 @@ curves-fc-%: layout
 curves-burst-%: layout
 	PYTHONPATH=$(CURDIR) $(PYTHON) doc/sweep.py burst $*
 
-# supply power of each block at the settled channel 9 burst of a burst_ch9 run at tt
+# supply power of each block at the settled channel 9 burst of a burst_ch9 run at tt, with pulse_core
+# split into its delay line, tap buffers and stacks; POWER_COMMIT names the run's commit when its
+# folder lies outside a checkout
 POWER_RUN ?= build/signoff/revel/spec/burst_ch9/tt
+POWER_COMMIT ?=
 
 power:
-	PYTHONPATH=$(CURDIR) $(PYTHON) doc/power.py $(POWER_RUN)
+	PYTHONPATH=$(CURDIR) $(PYTHON) doc/power.py $(POWER_RUN) $(if $(POWER_COMMIT),--run-commit $(POWER_COMMIT))
 
 # plots from the recorded curves; needs matplotlib
 datasheet:
