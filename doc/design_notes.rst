@@ -664,3 +664,43 @@ and 20.93 dB at 175.7 and 165.7 mV. These two rows and swing_ch9_tt_low are the 
 code's misses; the three builds above are their attempts. At sf and fs code 3 costs the first
 burst's low band, so those processes hold code 0 (`benches/drive_code.txt`). power_ch9 keeps
 2.56 uW of margin at tt.
+
+Power split of pulse_core
+-------------------------
+
+``make power`` runs the settled channel 9 burst of a burst_ch9 run at tt once more with one supply
+source for each of clock_rx, pulse_core and pad_bias, and with a copy of pulse_core whose supply is
+split again into three parts, each behind its own zero-volt source. On the schematic each instance
+names its part. On the extracted core every device with a terminal on vdd is given its part's supply
+from the nets on its drain and source, or from its gate where the channel lies between the rails (a
+MOS capacitor), and a device that no rule places stops the run. A device whose bulk alone is on vdd,
+such as a pass gate, a keeper or the pad-side device of a PMOS stack, moves as well, so that its
+well junctions count with its part. The wiring capacitors to vdd stay on the core's own pin, since
+their charge nets to nearly zero over the period. The stacks' supply carries the charge that the
+PMOS stacks deliver to the pad and port, and the tap buffers' supply carries the gate charge of the
+stacks.
+
+The split at the start of the power work, at drive code 0, is measured on the core that
+``make layout`` draws at commit 693fb25. The run was ``signoff sim signoff/revel.toml burst_ch9
+--corner tt -j 1 --at vdd=1.2 --at temp=27 --out /work/runs/power/burst_ch9_tt`` at that commit
+(coarse code 1, vctrl 0.7839 V, pad offset 50 mV, power_uw 197.44), and ``make power`` at commit
+940e4c1 took its settled burst again (``doc/data/power_ch9_tt.csv``). Later design steps are judged
+against these figures.
+
+======================================================== ========= ======
+Part                                                     Measured  Budget
+======================================================== ========= ======
+clock_rx                                                 6.03 uW   6 uW
+Delay line (sci_stage x8, input replica, mirror_bias)    104.78 uW 95 uW
+Tap buffers with boost gates and drive inverters         59.77 uW
+Stacks with the charge they deliver                      26.39 uW
+Tap buffers and stacks together                          86.16 uW  85 uW
+Capacitors to vdd in pulse_core                          -0.04 uW
+pad_bias                                                 0.51 uW   1 uW
+Total                                                    197.44 uW 187 uW
+======================================================== ========= ======
+
+The total equals the bench's power_uw, and no current is left outside the blocks. The delay line is
+9.8 uW over its budget and the output path 1.2 uW over, so the IP draws 10.4 uW more than its
+budgets add up to, 7.4 uW more than the 190 uW that the plan allows, and 2.56 uW less than the
+specification's 200 uW.

@@ -269,8 +269,11 @@ Every record names the command and commit that made it, and keeps a point that g
 `make datasheet` draws the plots in `doc/figures/` from these records and prints the trim table. It
 needs matplotlib (`python3 -m pip install matplotlib`), which CI does not install.
 `make power` runs the settled channel 9 burst of a burst_ch9 run at tt again with one supply
-source per block and records the split in `doc/data/power_ch9_tt.csv` (`POWER_RUN` names the run
-folder, by default the last `signoff run`'s).
+source per block, splits pulse_core into the delay line (stages, input replica and mirror_bias),
+the tap buffers (with the boost gates and drive inverters) and the stacks (with the charge that they
+deliver to the pad), and records the split in `doc/data/power_ch9_tt.csv`. `POWER_RUN` names the
+run folder, by default the last `signoff run`'s, and `POWER_COMMIT` the run's commit when that
+folder lies outside a checkout.
 
 ## Layout of the repository
 
