@@ -704,3 +704,81 @@ The total equals the bench's power_uw, and no current is left outside the blocks
 9.8 uW over its budget and the output path 1.2 uW over, so the IP draws 10.4 uW more than its
 budgets add up to, 7.4 uW more than the 190 uW that the plan allows, and 2.56 uW less than the
 specification's 200 uW.
+
+Light tap and stage size on edited cores
+----------------------------------------
+
+Before the light tap was drawn, its sizes were chosen on edited copies of the core extracted at
+commit 693fb25. The copies kept every extracted device and capacitor and changed only what each
+line of the tables names: each tap buffer's first inverter moved behind a new input inverter and
+driver (gate wiring estimated at 1 fF on the input's output and 2 fF on the driver's), the wiring
+capacitors on t1 to t8 were scaled, and the devices of every sci_stage were scaled in width with
+their MIM units in area. The decks were the core_delay deck of ``signoff/pulse_core.toml`` (ss,
+ss at 85 C, and ff) and the burst_ch9 bench (``benches/burst.py 9 --power``) at tt, each run on the
+edited netlist with the header of a signoff run. These edited netlists and their scripts were
+made outside the project and are not kept in it. Both decks reproduced the drawn core's figures
+unedited (64.60 ps at ss, 197.44 uW at tt).
+
+Mean stage delay, code 0 at vctrl 0.1 V (fast) and code 7 at vctrl 1.1 V (slow):
+
+=================================================== ======== =========== =======
+Edited core                                         ss fast  ss 85 C     ff slow
+=================================================== ======== =========== =======
+as drawn                                            64.60    65.45       81.04
+light tap buffers only                              59.05    59.95       78.36
+light taps, tap wiring halved (8.9 fF)              52.27    53.02       75.18
+the same, stage at 0.9                              54.17    54.90       76.00
+the same, stage at 0.85                             55.38    56.09       76.51
+the same, stage at 0.8                              56.52    57.23       76.98
+stage at 0.8 with MIM units at 1.1                  56.82    57.54       94.16
+=================================================== ======== =========== =======
+
+The light tap alone takes code 0 at ss from 64.6 to 59.0 ps, and halving the tap wiring takes it to
+52.3 ps, as the review of the drawn core measured. The stage scales the slow end as much as the
+fast end, so code 7 at ff falls toward its 75 ps with the fast end at ss. The MIM units set the slow
+end almost alone, because an off unit sits in series with its switch's small drain.
+
+On channel 9 at tt the first sizes of the new inverters (input 0.7/0.8 um on even taps and
+0.4/1.1 um on odd taps, drivers 0.5/2.0 and 1.15/0.9 um) made the even taps' buffers 5 ps slower
+than before against the odd taps', so the first burst carried +16.7 % net charge (13.01 dB low
+band) at 204.28 uW (stage 0.9). The tap-to-edge delays of a pulse_core run at tt (code 1, vctrl
+0.78 V) showed the cause: the even taps' buffers took 13.3 ps longer than the odd taps', against
+8.3 ps on the drawn core, because the input inverters carried the whole delay that the shared stage
+had carried before. The driver's size hardly changes the delay (1.4 ps between 2.5 and 1.5 um),
+while the odd taps' driver NMOS moves the difference by 4.7 ps per 0.1 um and the even taps' input
+inverter by 1.9 ps between 0.8/0.7 and 0.75/0.75 um. Input inverters of 0.75/0.75 um (even) and
+0.35/1.15 um (odd) with drivers of 0.3/1.2 and 0.6/0.5 um bring the difference back to 8.25 ps.
+The split of ``make power`` on the first balanced sizing at stage 0.85 gave 91.4 uW in the delay line
+(104.8 uW as drawn) and 75.9 uW in the tap buffers (59.8 uW), so the two new inverters of each tap
+cost about 16 uW. Smaller drivers saved 2.6 uW, and the shared stage at 0.7 of its width, which
+now sees the driver's sharp edge and not the tap's, a further 4.6 uW.
+
+burst_ch9 at tt, first burst and settled, on the edited cores:
+
+======================================== ====== ======= ============ ========== ==========
+Edited core                              uW     mV pp   net, first   low first  low settled
+======================================== ====== ======= ============ ========== ==========
+as drawn, code 1                         197.44 307.1   +1.78 %      26.51 dB   25.65 dB
+first sizes, wiring halved, stage 0.9    204.28 286.4   +16.69 %     13.01 dB   25.03 dB
+balanced, large drivers, stage 0.85      199.93 316.8   -0.64 %      22.99 dB   22.68 dB
+balanced, small drivers, shared 0.7,     191.21 297.3   +0.90 %      26.21 dB   23.75 dB
+stage 0.85
+the same, stage 0.9                      196.97 297.8   +0.76 %      26.18 dB   23.47 dB
+the same, tap wiring 15.3 fF, stage 1.0  204.82 295.6   +2.47 %      26.91 dB   24.44 dB
+======================================== ====== ======= ============ ========== ==========
+
+With the tap wiring near 9 fF a stage at 0.85 keeps code 0 at 56.1 ps at ss and 85 C, within
+the 60 ps of the row and about 3.8 % of channel 9 reach at a peak of 0.93 of 1/(2 x mean stage
+delay), at 191 uW. With 15 fF of tap wiring the stage has to stay at full size and the IP draws
+205 uW, over the specification's 200 uW. The tap wiring therefore decides whether the light tap
+pays for itself.
+
+A fourth trim bit, a switched parallel section on every stage inverter, was compared on the same
+decks. Its disabled section was modelled as the inverter's own devices at 0.3 of its width with
+their drains on the tap and their gates held off, and the enabled one with its gates on the stage
+input. With the stage at 0.75 and the section enabled, code 0 at ss and 85 C gave 52.38 ps (52.38
+against 54.90 ps for the stage at 0.9); disabled, code 7 at ff gave 93.79 ps, and burst_ch9 at tt,
+on the first unbalanced buffer sizes, drew 186.73 uW against 204.28 uW for the stage at 0.9. The
+section would therefore save about 17 uW at equal reach. It is not drawn, because the balanced
+light tap at 0.85 keeps both reach and power without it, and the bit would add a pin, a gated
+section in every slice and sixteen codes to every trim search.
