@@ -12,7 +12,7 @@ def main():
     channel = arguments.channel
 
     runner = burst.Runner(centre=True)
-    table = runner.seed(range(8), fine=False)
+    table = burst.seed_near(runner, [burst.target_delay(channel)])
     for (code, vctrl), (delay, skew, _) in sorted(table.items()):
         burst.log(f"seed code {code} vctrl {vctrl}: mean stage delay {delay * 1e12:.2f} ps, skew {skew * 1e12:+.2f} ps")
     try:
@@ -33,7 +33,7 @@ def main():
         if burst.trim_error_pct(settled, channel) <= burst.TRIM_TOLERANCE * 100:
             break
         retrimmed = burst.trim(runner, channel, settled.code, settled.vctrl, settled.offset, first.rest,
-                               start=settled)
+                               start=settled, curve=burst.seed_curve(table, settled.code))
         if retrimmed is settled:
             burst.log(f"vctrl cannot bring the settled burst nearer to channel {channel}")
             break

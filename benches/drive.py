@@ -14,7 +14,7 @@ def working_point(runner, table):
     except burst.Unreached as reason:
         burst.log(f"{reason}; the burst nearest the channel is taken")
     code, vctrl = burst.nearest(table, burst.target_delay(CHANNEL))
-    found = burst.trim(runner, CHANNEL, code, vctrl)
+    found = burst.trim(runner, CHANNEL, code, vctrl, curve=burst.seed_curve(table, code))
     if found is None:
         raise ngspice.SimulationError(f"code {code} vctrl {vctrl} gave no burst")
     return found
@@ -22,7 +22,7 @@ def working_point(runner, table):
 
 def main():
     runner = burst.Runner()
-    table = runner.seed(range(8), fine=False)
+    table = burst.seed_near(runner, [burst.target_delay(CHANNEL)])
     found = working_point(runner, table)
 
     # the working point is trimmed at the process's own drive code and held for the others

@@ -6,6 +6,14 @@ import numpy
 from revel import burst, figures, ngspice, spectrum
 
 LOW, HIGH = "1k", "20G"
+NOISE_POINTS = 10  # per decade
+
+# the trip point is bracketed by a coarse sweep over the supply, then found on the fine grid
+COARSE_STEP = 0.01
+FINE_STEP = 0.0005
+
+# the slew run is held near 1 ps steps through the edge
+SLEW_FORCE = 100e9
 
 # path to the envelope centre on a rising clock edge. The centre stack conducts from the rise of e4
 # to the fall of e5; the path to e5 is the longer and is taken. Each pulse_core stage is named by
@@ -83,12 +91,14 @@ vin in 0 dc {vdd / 2:.4f} ac 1
 {circuit}
 .control
 set num_threads=1
-dc vin 0 {vdd:.4f} 0.0005
+dc vin 0 {vdd:.4f} {COARSE_STEP}
+meas dc coarse when v({output})={vdd / 2:.5f}
+let low = floor(coarse / {FINE_STEP}) * {FINE_STEP} - {COARSE_STEP}
+let high = low + {2 * COARSE_STEP + FINE_STEP}
+dc vin $&low $&high {FINE_STEP}
 meas dc trip when v({output})={vdd / 2:.5f}
 alter vin dc=$&trip
-noise v({output}) vin dec 20 {LOW} {HIGH}
-print trip
-setplot noise2
+noise v({output}) vin dec {NOISE_POINTS} {LOW} {HIGH}
 print onoise_total
 .endc
 """
@@ -130,7 +140,7 @@ rcontrol control_source vctrl 10k
 rpad pad 0 1meg
 .control
 set num_threads=1
-noise v(vctrl) vcontrol dec 20 {LOW} {HIGH}
+noise v(vctrl) vcontrol dec {NOISE_POINTS} {LOW} {HIGH}
 setplot noise2
 print onoise_total
 .endc
@@ -149,8 +159,9 @@ def slews(runner, code, vctrl):
     body = f"""
 {burst.parameters(code, vctrl)}
 .include {ngspice.ROOT / 'benches' / 'fixture.spice'}
+{burst.fine_steps(burst.EDGE - 0.25e-9, frequency=SLEW_FORCE)}
 .options method=gear reltol=1e-4
-.tran 1p {burst.EDGE + 1.5e-9:.6g} 0 1p
+.tran 1p {burst.EDGE + 1.5e-9:.6g} 0 {burst.QUIET_STEP:.6g}
 .control
 set num_threads=1
 run
@@ -199,7 +210,7 @@ def channel_jitter(runner, channel, table):
 
 def main():
     runner = burst.Runner()
-    table = runner.seed(range(8))
+    table = burst.seed_near(runner, [burst.target_delay(channel) for channel in sorted(burst.CHANNELS_MHZ)])
     results = [channel_jitter(runner, channel, table) for channel in sorted(burst.CHANNELS_MHZ)]
     print(f"jitter_ps = {spectrum.worse(results[0], results[1], higher_is_worse=True) * 1e12:.4f}")
     return 0

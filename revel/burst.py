@@ -1,3 +1,4 @@
+import math
 import os
 import sys
 from dataclasses import dataclass, field
@@ -47,6 +48,20 @@ IDLE_DELAY = IDLE_EDGE - 150e-12 - CLOCK_LOW
 QUIET_STEP = 50e-12
 FORCE_FREQUENCY = 50e9
 
+# the forced steps of a burst end this long after its edge, once the port only decays. A burst
+# whose t8 crosses later than BURST_TAIL before that end is run again with them to the end.
+FORCE_SPAN = 1.5e-9
+BURST_TAIL = 0.35e-9
+
+# seed runs end once t8 has crossed at the slowest code and corner
+SEED_STOP = EDGE + 2e-9
+
+# seeding near a target: the middle of a code's delay range against its delay at the middle
+# point, and the margin on a range scaled from a seeded code's
+MIDDLE_CONTROL = 0.6
+REACH = 1.1
+RANGE_MARGIN = 0.05
+
 SEARCH_RUNS = 8
 TRIM_TOLERANCE = 1e-3
 RETRIM_ROUNDS = 2
@@ -89,11 +104,19 @@ def parameters(code, vctrl, period=16.026e-9, low=CLOCK_LOW, drive=None, delay=C
             f"clock_period={period:.6g}")
 
 
-def fine_steps(start):
-    """Netlist lines that hold ngspice's time step near 2 ps from start on."""
-    return (f"vforce force 0 sin(0 1 {FORCE_FREQUENCY:.6g} {start:.6g})\n"
-            "rforce force forced 1k\n"
-            "cforce forced 0 1f")
+def fine_steps(start, stop=None, frequency=FORCE_FREQUENCY):
+    """Netlist lines that hold ngspice's time step near a tenth of the forcing period (2 ps at
+    50 GHz) from start on, or from start to a whole number of periods past stop."""
+    lines = [f"vforce force 0 sin(0 1 {frequency:.12g} {start:.12g})"]
+    if stop is None:
+        lines.append("rforce force forced 1k")
+    else:
+        # a second sine a whole number of periods later cancels the first, so the step can grow again
+        periods = math.ceil((stop - start) * frequency)
+        lines.append(f"vrelease released force sin(0 -1 {frequency:.12g} {start + periods / frequency:.12g})")
+        lines.append("rforce released forced 1k")
+    lines.append("cforce forced 0 1f")
+    return "\n".join(lines)
 
 
 def crossing(time, volts, level, rising, after):
@@ -172,10 +195,12 @@ class Runner:
         else:
             edge, stop = EDGE, STOP
             clock = parameters(code, vctrl, drive=drive)
-        body = f"""
+        release = edge + FORCE_SPAN
+        while True:
+            body = f"""
 {clock}
 .include {ngspice.ROOT / 'benches' / 'fixture.spice'}
-{fine_steps(edge - 0.25e-9)}
+{fine_steps(edge - 0.25e-9, release)}
 {initial}
 .options method=gear reltol=1e-4
 .tran 1p {stop:.6g} 0 {QUIET_STEP:.6g}
@@ -185,12 +210,18 @@ run
 wrdata {name}.txt {' '.join(probes)}
 .endc
 """
-        ngspice.run(ngspice.deck(f"revel burst {name}", body, self.header, self.netlist), self.folder, name)
-        time, vectors = ngspice.read_columns(self.folder / f"{name}.txt", len(probes))
+            ngspice.run(ngspice.deck(f"revel burst {name}", body, self.header, self.netlist), self.folder, name)
+            time, vectors = ngspice.read_columns(self.folder / f"{name}.txt", len(probes))
+            moments, rises, falls = stage_delays(time, vectors[3:12], self.vdd / 2, edge)
+            if release is None or moments[-1] + BURST_TAIL <= release:
+                break
+            log(f"{name}: t8 crosses {(moments[-1] - edge) * 1e12:.0f} ps after the edge, too late for the "
+                f"forced steps; run again with them held longer")
+            release = moments[-1] + 2 * BURST_TAIL
+            if release >= stop:
+                release = None
         port, pad, current = vectors[:3]
-        taps = vectors[3:12]
         figures = spectrum.measure(time, port, edge) if spectral else None
-        _, rises, falls = stage_delays(time, taps, self.vdd / 2, edge)
         flow = port / 50
         inside = time >= edge - 0.2e-9
         charge = numpy.trapezoid(flow[inside], time[inside])
@@ -225,9 +256,17 @@ wrdata {name}.txt {' '.join(probes)}
             for bit, value in enumerate(bits(code)):
                 lines.append(f"alter vtrim{bit} dc={value * self.vdd:.4f}")
             lines.append(f"alter vcontrol dc={vctrl:.4f}")
-            lines.append(f"tran 1p {STOP:.6g} 0 {QUIET_STEP:.6g}")
+            lines.append(f"tran 1p {SEED_STOP:.6g} 0 {QUIET_STEP:.6g}")
             lines.append(f"wrdata {name}_{index}.txt " + " ".join(f"v({node})" for node in tap_nodes("")))
             lines.append("destroy all")
+        for release in (EDGE + FORCE_SPAN, None) if fine else (None,):
+            table = self._seed_runs(name, runs, lines, fine, release)
+            late = [key for key, (_, _, moments) in table.items() if moments[-1] + BURST_TAIL > (release or SEED_STOP)]
+            if release is None or not late:
+                return table
+            log(f"{name}: t8 crosses too late for the forced steps at code and vctrl {late}; run again with them to the end")
+
+    def _seed_runs(self, name, runs, lines, fine, release):
         body = f"""
 {parameters(0, 0.1)}
 {STIMULUS}vdrive0 drive0 0 {{vdd*drive_bit0}}
@@ -237,7 +276,7 @@ xclock clk t0 vdd 0 clock_rx
 xfilter vctrl 0 ctrl_filter
 xcore t0 vctrl trim0 trim1 trim2 drive0 drive1 pad vdd 0 pulse_core
 vpad pad 0 {{vdd/2}}
-{fine_steps(EDGE - 0.25e-9) if fine else ""}
+{fine_steps(EDGE - 0.25e-9, release) if fine else ""}
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
@@ -350,13 +389,43 @@ def candidates(table, target, controls=(0.1, 0.6, 1.1)):
     return [(code, start) for _, code, start in sorted(found)]
 
 
+def seed_near(runner, targets, fine=False, ends=(0.1, 1.1)):
+    """Seed table of the codes whose vctrl range may hold one of the target delays. Every code is
+    seeded at the middle point and the code nearest each target at the ends. Another code is seeded
+    at the ends too where its range, scaled from the nearest seeded code's, comes within
+    RANGE_MARGIN of a target's candidate window. Only codes seeded at every point are returned."""
+    table = runner.seed(range(8), controls=(MIDDLE_CONTROL,), fine=fine)
+    middle = {code: table[code, MIDDLE_CONTROL][0] for code in range(8)}
+    near = sorted({min(middle, key=lambda code: abs(math.log(middle[code] * REACH / target))) for target in targets})
+    table.update(runner.seed(near, controls=ends, fine=fine))
+
+    # each unseeded code takes the end ratios of the nearest seeded code
+    ratios = {code: [table[code, vctrl][0] / middle[code] for vctrl in ends] for code in near}
+    more = []
+    for code in sorted(set(range(8)) - set(near)):
+        low, high = ratios[min(near, key=lambda seeded: abs(seeded - code))]
+        shortest = middle[code] * min(low, high) * 0.97 * (1 - RANGE_MARGIN)
+        longest = middle[code] * max(low, high) * 1.03 * (1 + RANGE_MARGIN)
+        if any(shortest <= target <= longest for target in targets):
+            more.append(code)
+    if more:
+        table.update(runner.seed(more, controls=ends, fine=fine))
+    seeded = set(near) | set(more)
+    return {key: value for key, value in table.items() if key[0] in seeded}
+
+
+def seed_curve(table, code):
+    """(vctrl, mean stage delay) of one code's seeds, in vctrl order."""
+    return sorted((vctrl, value[0]) for (seeded, vctrl), value in table.items() if seeded == code)
+
+
 def search(runner, channel, table, tolerance=TRIM_TOLERANCE):
     """The working code and vctrl: among codes that bracket the channel, the best balanced one,
     with vctrl moved by secant steps until the spectral peak is within tolerance of the channel.
     Where no code gets there, the burst nearest the channel is returned, and its trim error shows it."""
     tried, found = [], []
     for code, start in candidates(table, target_delay(channel))[:3]:
-        burst = trim(runner, channel, code, start, tolerance=tolerance)
+        burst = trim(runner, channel, code, start, tolerance=tolerance, curve=seed_curve(table, code))
         if burst is None:
             tried.append(code)
             continue
@@ -373,10 +442,11 @@ def nearest_burst(bursts, channel):
     return min(bursts, key=lambda burst: trim_error_pct(burst, channel))
 
 
-def trim(runner, channel, code, vctrl, offset=0.0, rest=None, tolerance=TRIM_TOLERANCE, start=None):
+def trim(runner, channel, code, vctrl, offset=0.0, rest=None, tolerance=TRIM_TOLERANCE, start=None, curve=None):
     """Secant steps of vctrl at one code and pad offset until the peak is on the channel. Returns the
     burst nearest the channel, which misses the tolerance when vctrl runs out of range or steps, or
-    None when no run gave a burst. A start burst already run at this code and offset is the first point."""
+    None when no run gave a burst. A start burst already run at this code and offset is the first point.
+    With the code's seed curve the first step follows it, scaled to the first burst."""
     goal = CHANNELS_MHZ[channel]
     points = []
     if start is not None:
@@ -393,7 +463,7 @@ def trim(runner, channel, code, vctrl, offset=0.0, rest=None, tolerance=TRIM_TOL
         points.append((vctrl, burst.figures.fc_mhz, burst))
         if abs(burst.figures.fc_mhz / goal - 1) <= tolerance:
             break
-        vctrl = next_control(points, goal)
+        vctrl = next_control(points, goal, curve)
         if vctrl is None:
             break
     if not points:
@@ -401,9 +471,23 @@ def trim(runner, channel, code, vctrl, offset=0.0, rest=None, tolerance=TRIM_TOL
     return nearest_burst([point[2] for point in points], channel)
 
 
-def next_control(points, goal):
-    """Secant step on fc(vctrl); from one point, a step of 0.1 V toward the goal (fc falls as vctrl rises)."""
-    if len(points) == 1:
+def curve_control(curve, vctrl, fc, goal):
+    """vctrl at which a burst at fc from vctrl reaches the goal, along a seed curve of (vctrl, delay):
+    a parabola through three seeds (a line through two), scaled so that it passes through the burst."""
+    controls, delays = (numpy.array(values) for values in zip(*curve))
+    shape = numpy.polyfit(controls, delays, min(len(curve) - 1, 2))
+    grid = numpy.linspace(CONTROL_RANGE[0], CONTROL_RANGE[1], 2001)
+    wanted = numpy.polyval(shape, vctrl) * fc / goal
+    return float(grid[numpy.argmin(numpy.abs(numpy.polyval(shape, grid) - wanted))])
+
+
+def next_control(points, goal, curve=None):
+    """Secant step on fc(vctrl); from one point, a step along the seed curve, or without one 0.1 V toward
+    the goal (fc falls as vctrl rises)."""
+    if len(points) == 1 and curve is not None and len(curve) > 1:
+        vctrl, fc, _ = points[0]
+        step = max(min(curve_control(curve, vctrl, fc, goal) - vctrl, 0.3), -0.3)
+    elif len(points) == 1:
         vctrl, fc, _ = points[0]
         step = 0.1 if fc > goal else -0.1
     else:

@@ -259,3 +259,88 @@ def test_code_range_leaves_out_an_end_without_a_burst():
     assert burst.code_range([float("nan"), 8100.0]) == (8100.0, 8100.0)
     low, high = burst.code_range([float("nan"), float("nan")])
     assert low != low and high != high
+
+
+def test_fine_steps_release_a_whole_number_of_periods_after_stop():
+    lines = burst.fine_steps(7.913e-9, 9.663e-9).splitlines()
+    start = float(lines[0].split()[-1].rstrip(")"))
+    release = float(lines[1].split()[-1].rstrip(")"))
+    periods = (release - start) * burst.FORCE_FREQUENCY
+    assert start == pytest.approx(7.913e-9)
+    assert periods == pytest.approx(round(periods), abs=1e-6)
+    assert 9.663e-9 <= release < 9.663e-9 + 1 / burst.FORCE_FREQUENCY
+    assert "sin(0 -1 " in lines[1]
+    assert "released" not in burst.fine_steps(7.913e-9)
+
+
+def seed_delay(code, vctrl):
+    """Mean stage delay of a code, convex in vctrl as the seeds are: 44 ps at code 0, 10 ps a code."""
+    return (44e-12 + 10e-12 * code) * (1 + 0.25 * (vctrl - 0.6) + 0.32 * (vctrl - 0.6) ** 2)
+
+
+class SeedRunner:
+    """Stands in for seed runs of clock_rx and pulse_core, with a skew that grows with code."""
+
+    def __init__(self):
+        self.runs = []
+
+    def seed(self, codes, controls=(0.1, 0.6, 1.1), fine=True):
+        table = {}
+        for code in codes:
+            for vctrl in controls:
+                self.runs.append((code, vctrl))
+                table[code, vctrl] = (seed_delay(code, vctrl), (code - 2.5) * 1e-12, [])
+        return table
+
+
+@pytest.mark.parametrize("channels", [[5], [9], [5, 9]])
+def test_seed_near_gives_the_candidates_of_a_full_table(channels):
+    targets = [burst.target_delay(channel) for channel in channels]
+    full = SeedRunner().seed(range(8))
+    runner = SeedRunner()
+    near = burst.seed_near(runner, targets)
+    assert len(runner.runs) < 24
+    for target in targets:
+        assert burst.candidates(near, target) == burst.candidates(full, target)
+        assert burst.candidates(near, target)
+
+
+def test_seed_near_keeps_the_nearest_code_of_a_target_out_of_reach():
+    target = 30e-12
+    full = SeedRunner().seed(range(8))
+    near = burst.seed_near(SeedRunner(), [target])
+    assert burst.candidates(near, target) == []
+    assert burst.nearest(near, target) == burst.nearest(full, target) == (0, 0.1)
+
+
+def test_curve_control_scales_the_seed_curve_to_the_burst():
+    curve = [(0.1, 52e-12), (0.6, 62e-12), (1.1, 72e-12)]
+    # at 0.5 V the curve gives 60 ps; a burst 10 % under the goal needs 54 ps, found at 0.2 V
+    assert burst.curve_control(curve, 0.5, 0.9 * 7987.2, 7987.2) == pytest.approx(0.2, abs=1e-3)
+    assert burst.curve_control(curve, 0.5, 7987.2, 7987.2) == pytest.approx(0.5, abs=1e-3)
+    assert burst.curve_control(curve, 0.5, 2 * 7987.2, 7987.2) == pytest.approx(burst.CONTROL_RANGE[1])
+
+
+class DelayRunner(TuneRunner):
+    """Stands in for whole-IP runs: fc is a fixed share of the seeds' half-period."""
+
+    def __init__(self, gain):
+        super().__init__(0.0, 0.0)
+        self.gain = gain
+
+    def burst(self, code, vctrl, offset=0.0, rest=None):
+        self.controls.append(vctrl)
+        fc = self.gain / (2 * seed_delay(code, vctrl)) / 1e6
+        return burst.Burst(code, vctrl, offset, spectrum.Figures(fc, 1000.0, 30.0, 300.0), numpy.zeros(4),
+                           numpy.zeros(4), 0.0, 1e-13, 0.6, 0.0, 0.0)
+
+
+def test_trim_along_the_seed_curve_lands_in_one_step():
+    table = SeedRunner().seed([2])
+    runner = DelayRunner(0.91)
+    found = burst.trim(runner, 5, 2, 1.0, curve=burst.seed_curve(table, 2))
+    assert len(runner.controls) == 2
+    assert burst.trim_error_pct(found, 5) <= burst.TRIM_TOLERANCE * 100
+    plain = DelayRunner(0.91)
+    burst.trim(plain, 5, 2, 1.0)
+    assert len(plain.controls) > 2
