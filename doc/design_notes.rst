@@ -664,3 +664,72 @@ and 20.93 dB at 175.7 and 165.7 mV. These two rows and swing_ch9_tt_low are the 
 code's misses; the three builds above are their attempts. At sf and fs code 3 costs the first
 burst's low band, so those processes hold code 0 (`benches/drive_code.txt`). power_ch9 keeps
 2.56 uW of margin at tt.
+
+Cost of the jitter bench
+------------------------
+
+The jitter bench took 1174 s of CPU at tt, the largest share of any bench. Most of it went to
+seeding every code at three vctrl points with fine steps, and to a DC sweep of the whole
+extracted core in 0.5 mV steps over the supply for each stage's trip point. The method itself
+is unchanged: each stage's noise with its input at the trip point, integrated from 1 kHz to
+20 GHz and divided by that crossing's slew, the terms summed in power and the vctrl term added
+in amplitude. These parts of the run were changed:
+
+=========================== ======================================= =======================================
+Part                        Before                                  After
+=========================== ======================================= =======================================
+Working point seeds         24 runs with fine steps, 587 s          16 runs without fine steps, 115 s
+Trip point, 20 stage decks  2401 points each, 321 s with the noise  10 mV steps, then 0.5 mV steps over
+                                                                    20 mV, 102 s with the noise
+Noise points                20 a decade                             10 a decade
+Slew runs, 2                1 ps maximum step throughout, 159 s     50 ps maximum step, a 100 GHz forcing
+                                                                    sine from 0.25 ns before the edge, 61 s
+Sensitivity seeds, 2 decks  fine steps to 3.05 ns after the edge,   fine steps to 1.5 ns, runs end 2 ns
+                            100 s                                   after the edge, 71 s
+=========================== ======================================= =======================================
+
+The times of the parts are wall times from the run folders on a shared machine, and the CPU
+times are the user times of the whole runs. The seeds take every code at vctrl 0.6 V, then
+the code nearest each channel and any code whose range, scaled from that code's, comes within
+5 % of the candidate window at 0.1 and 1.1 V (`burst.seed_near`), so the candidates and the
+chosen codes stay those of the full table. The fine sweep lies on the grid of the old one, and
+stage 3 on channel 5 gave the same trip point (601.1393 mV) both ways. At 10 points a decade
+that stage's integrated noise moved by -0.03 %, and at 5 points it would move by -0.35 %. The
+slews of the new slew run lie within 0.7 % of the old one's.
+
+The figures at tt, in fs unless marked:
+
+====================== ======== ======== ======== ========
+Term                   ch5      ch5      ch9      ch9
+                       before   after    before   after
+====================== ======== ======== ======== ========
+clock_input            68.54    68.69    68.56    68.93
+clock_output           77.36    76.75    76.52    76.37
+stage1                 70.10    70.13    63.50    63.52
+stage2                 90.89    91.53    73.99    73.87
+stage3                 87.71    87.64    74.11    73.81
+stage4                 92.83    92.47    74.83    74.25
+stage5                 89.65    89.68    75.12    74.87
+buffer5_first          101.43   101.04   93.87    93.15
+buffer5_second         45.66    45.82    44.60    44.56
+vctrl                  4.99     4.99     4.70     4.69
+code, vctrl (V)        2, 1.013 2, 1.007 1, 0.896 1, 0.890
+channel jitter (ps)    0.2511   0.2509   0.2229   0.2222
+====================== ======== ======== ======== ========
+
+jitter_ps moved from 0.2511 to 0.2509 ps (-0.08 %), and no term moved by more than 0.8 %.
+The working points keep their codes, and vctrl moves by 6 mV, the shift of seeds without
+fine steps. The CPU time fell from 1174.5 s to 356.7 s. Before:
+`signoff sim -j 1 signoff/revel.toml jitter --corner tt --samples 0 --at temp=27` at commit
+693fb25. After: the same with `--at vdd=1.2` at commit 405b765. Both runs took pulse_core
+extracted from the `make layout` build of their commit, and their CPU times are from
+`/usr/bin/time -v`. Without `--samples 0` and `--at`, `signoff sim` at one corner also runs that
+corner's samples and crossings at once.
+
+The burst runs of every bench now end their forced steps 1.5 ns after the edge. A burst whose
+t8 crosses later than 0.35 ns before that end is run again with the forced steps held 0.7 ns
+past t8. The trim's first step follows the code's seed curve, a parabola through its three
+seeds scaled to the first burst, in place of a fixed 0.1 V step. On channel 5 at tt the search
+then needs two bursts in place of three. The trimmed fc is 6487.1 MHz against 6493.3 MHz before,
+both inside the 0.1 % tolerance, with a bandwidth of 4499.8 against 4504.7 MHz, a low band of
+21.67 against 21.69 dB and 336.6 mV both times (signoff sim, burst_ch5, tt, the same two commits).
