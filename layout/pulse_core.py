@@ -552,9 +552,13 @@ def tap_buffer(x0, tap):
     G = lambda column, track: x0 + gap(column, track)
     kind = BUFFER_KINDS[tap]
 
-    # input inverter on the tap
-    input_n, input_p = inverter(INPUT[kind], X["input"])
-    via(input_n.gates[0], TRACK["tap"], "m1", "m5")
+    # input inverter on the tap, its gate bars joined to the stage's so that one riser serves both
+    input_n = lower(INPUT[kind]["n"], X["input"])
+    input_p = upper(INPUT[kind]["p"], X["input"])
+    input_n.to_rail(VSS_RAIL[1])
+    input_p.to_rail(VDD_RAIL[0])
+    input_n.gate_to(x0 + STAGE_GATE_X)
+    input_p.gate_to(x0 + STAGE_GATE_X)
     sense_x = G("second", 1)
     output_riser(input_n, input_p, sense_x)
 
