@@ -267,8 +267,10 @@ COLUMNS = [max(width(spec) for spec in devices) for devices in COLUMN_DEVICES.va
 GAPS = [1.0, 1.0, 2.0, 1.0, 1.0, 2.0, 1.0, 1.0, 1.0, 1.0]
 column_x = [sum(COLUMNS[:i]) + sum(GAPS[:i]) for i in range(len(COLUMNS))]
 PITCH = round(column_x[-1] + COLUMNS[-1] + GAPS[-1] + 0.05, 1)
-TALLEST_N = max(finger(spec) for devices in COLUMN_DEVICES.values() for spec in devices if spec[0] == "nmos")
-TALLEST_P = max(finger(spec) for devices in COLUMN_DEVICES.values() for spec in devices if spec[0] == "pmos")
+# mirror_bias shares the slices' rows
+ROW_DEVICES = [spec for devices in COLUMN_DEVICES.values() for spec in devices] + list(BIAS.values())
+TALLEST_N = max(finger(spec) for spec in ROW_DEVICES if spec[0] == "nmos")
+TALLEST_P = max(finger(spec) for spec in ROW_DEVICES if spec[0] == "pmos")
 
 
 def gap(column, track):
@@ -290,8 +292,11 @@ Y_CAP = STEP_Y[-1] + 0.5
 TAP_X = gap("inverter", 0)
 TAP_WIDTH = 0.2
 
-# the top plates hang from one strap at the foot of the plates, fed at the tap riser
-STRAP = (Y_CAP + 0.6, Y_CAP + 2.24)
+# the top plates hang from one strap at the foot of the plates, fed at the tap riser; the kit's
+# cell draws its top metal over the plate's vias only, so the strap is fitted to that metal
+TRIM_CELLS = [pcell("cmim", w="%gu" % w, l="%gu" % l) for w, l in TRIM_CAPS]
+PLATES = [extent(cell, "tm1").bbox().to_dtype(layout.dbu) for cell in TRIM_CELLS]
+STRAP = (Y_CAP + 0.6 + max(plate.bottom for plate in PLATES), Y_CAP + 0.6 + max(plate.bottom for plate in PLATES) + 1.64)
 LAND_Y = sum(STRAP) / 2
 footprints = [w + 1.2 for w, l in TRIM_CAPS]
 CAP_X = [TAP_X + 0.61]
@@ -459,9 +464,7 @@ def stage_slice(x0, tap, kind="stage"):
             via(contact_x, Y_CAP + 0.3, "m4", "m5")
         if not place:
             continue
-        w, l = TRIM_CAPS[bit]
-        cap = pcell("cmim", w="%gu" % w, l="%gu" % l)
-        top.insert(pya.DCellInstArray(cap.cell_index(), pya.DTrans(pya.DVector(snap(x0 + CAP_X[bit] + 0.6), snap(Y_CAP + 0.6)))))
+        top.insert(pya.DCellInstArray(TRIM_CELLS[bit].cell_index(), pya.DTrans(pya.DVector(snap(x0 + CAP_X[bit] + 0.6), snap(Y_CAP + 0.6)))))
     return outputs
 
 
@@ -492,10 +495,12 @@ def tap_route(x0, drains, keeper_y, keepers, place):
     hwire("m5", riser, riser - TAP_X + PITCH + STAGE_GATE_X, TRACK["tap"], TAP_WIDTH)
 
     # top plates
-    plates = [(x0 + CAP_X[bit] + 0.86, x0 + CAP_X[bit] + 0.34 + TRIM_CAPS[bit][0]) for bit in range(3)]
-    box("tm1", riser - 0.82, STRAP[0], plates[0][0] + 0.5, STRAP[1])
+    plates = [(x0 + CAP_X[bit] + 0.6 + PLATES[bit].left, x0 + CAP_X[bit] + 0.6 + PLATES[bit].right) for bit in range(3)]
+    # without the plates the strap pieces end at their edges, as the gaps would be too narrow
+    overlap = 0.5 if place else 0.0
+    box("tm1", riser - 0.82, STRAP[0], plates[0][0] + overlap, STRAP[1])
     for bit in (0, 1):
-        box("tm1", plates[bit][1] - 0.5, STRAP[0], plates[bit + 1][0] + 0.5, STRAP[1])
+        box("tm1", plates[bit][1] - overlap, STRAP[0], plates[bit + 1][0] + overlap, STRAP[1])
     box("topvia1", riser - 0.21, LAND_Y - 0.21, riser + 0.21, LAND_Y + 0.21)
     box("m5", riser - 0.31, LAND_Y - 0.31, riser + 0.31, LAND_Y + 0.31)
     via(riser, LAND_Y, "m3", "m5")
@@ -764,12 +769,12 @@ STAGE_GATE_X = lower(STAGE["mn"], column_x[COLUMN["inverter"]], place=False).gat
 
 # delay line: the dummy slice ahead of t0, one slice per stage, the input replica last
 stage_slice(-PITCH, None, "dummy")
-label("m3", "t0", TAP_X - PITCH, N_GATES)
+label("m3", "t0", TAP_X - PITCH, TRACK["tap"])
 boost_outputs = []
 for k in range(SLICES):
     boost_outputs.append(stage_slice(k * PITCH, k, "replica" if k + 1 == SLICES else "stage"))
     if k + 1 < SLICES:
-        label("m3", "t%d" % (k + 1), k * PITCH + TAP_X, N_GATES, port=False)
+        label("m3", "t%d" % (k + 1), k * PITCH + TAP_X, TRACK["tap"], port=False)
 
 # stacks between the edges of their taps
 drops = {(k, bit): [] for k in range(SLICES) for bit in (0, 1)}
