@@ -664,3 +664,98 @@ and 20.93 dB at 175.7 and 165.7 mV. These two rows and swing_ch9_tt_low are the 
 code's misses; the three builds above are their attempts. At sf and fs code 3 costs the first
 burst's low band, so those processes hold code 0 (`benches/drive_code.txt`). power_ch9 keeps
 2.56 uW of margin at tt.
+
+Light tap, drawn
+----------------
+
+Each slice now holds, from left to right, the tap buffer's driver, shared stage and base second
+gate, its input inverter, the stage inverter, the pass gate under the mirror pass gate, the two
+MOS capacitors and the three trim switches under their keepers, with the trim capacitors above the
+supply rail. The input inverter sits next to the stage inverter and its gate bars are joined to
+the stage's, so the tap reaches both through the stage's gate riser. The stage output leaves on
+one metal3 riser beside the stage inverter that takes the drains of both inverter devices and of
+both pass gates, runs on to a landing beside the first plate and feeds the three top plates
+through one top-metal strap at the foot of the plates. The keepers' sources hang from a metal2
+strap at the mirror pass gate's drain. The run to the next slice's stage and input inverter is
+metal5 of 0.2 um in the track region, where no other metal5 runs, so it crosses the slice's
+buses and risers but runs beside none of them. The pitch is 28.0 um (26.1 um before) because
+the buffer has two more columns. The boost gate row, the drive inverters, the stacks and
+mirror_bias keep their places relative to the slices.
+
+A dummy slice ahead of t0 draws the whole wiring of a slice without transistors or capacitors,
+so that t0 carries its own riser, straps and run. The wiring of the dummy's other nets (its
+cnode, mirror_node and bottom-plate risers) is left floating, and LVS accepts it. The input
+replica stays at the row's right end, on t8. The slice is built from the size tables alone: the
+rows, the columns, the strap and the plate positions follow STAGE, TRIM_CAPS and the buffer
+tables, and DRC and LVS pass with STAGE (all but the minimum keepers) and both sides of every
+trim capacitor scaled by 0.8 and by 1.2 in the script and in netlist/sci_stage.spice together.
+
+Extracted tap wiring, each the sum of every capacitor on the net in the extracted netlist of
+`signoff sim signoff/pulse_core.toml core_delay --corner ss` (before: commit b669131, whose
+layout script is that of 693fb25; after: commit 417ddf5, whose layout script is that of
+4ef1207):
+
+===== ============ ======================================================================
+Tap   Before fF    After fF, main neighbours after
+===== ============ ======================================================================
+t0    7.31         7.88: vss 3.69, vdd 2.25, t1 0.30, vctrl 0.24, sense 0.20
+t1    17.75        15.33: vss 5.49, vdd 3.55, mirror_node 1.11, bottom plates 0.81 to 0.86
+t2    17.81        15.31: as t1
+t3    17.81        15.31: as t1
+t4    17.78        15.31: as t1
+t5    17.82        15.31: as t1
+t6    17.80        15.31: as t1
+t7    17.79        15.31: as t1
+t8    17.80        15.29: as t1, vss 5.58
+===== ============ ======================================================================
+
+Before, each of t1 to t8 carried 5.6 to 5.9 fF to vss, 3.5 to 3.6 fF to vdd, 1.75 fF to
+mirror_node, 0.87 to 1.03 fF to each bottom plate, 0.91 fF to cnode and 0.58 to 0.81 fF to the
+buffer's middle node. After, the rest of each tap's 15.3 fF is 0.56 fF to cnode, 0.30 to 0.34 fF
+to each neighbouring tap, 0.32 fF to vctrl, 0.27 fF to vmirror and 0.20 fF to the buffer's
+sense node. The tap carries no node of the buffer beyond its input inverter.
+
+The 9 fF of the plan is not reached. The dummy slice shows the wiring alone at 7.9 fF, and
+drawing it without parts of the route gave their share: the keeper strap 1.0 fF and the riser
+above the PMOS drains with the top-metal strap 1.2 fF. A lone metal5 wire of 0.2 um extracts at
+44 aF/um, which puts the 26 um run near 1.2 fF. The
+devices add about 7.4 fF that no route change removes. The kit's MIM cell draws its top metal
+with edges over its own bottom plate, which gives 0.81 to 0.86 fF to each bottom plate, and the
+drain of every two-finger device on the tap is the middle stripe between its two source
+stripes, which gives most of the 1.11 fF to mirror_node and 0.56 fF to cnode and a share of
+the supplies. Reaching 9 fF needs a new floorplan: the trim plates over the device rows so that
+the riser ends at the PMOS drains, the driver, shared stage and second gate in a row of their
+own so that the pitch and the run shrink, and the keepers beside the mirror pass gate.
+
+Mean stage delay on the extracted core, each from `signoff sim signoff/pulse_core.toml
+core_delay` at the corner named, at commit 417ddf5 unless named:
+
+====================== =============== ============================== ==========
+Figure                 Corner          Run                            Value ps
+====================== =============== ============================== ==========
+delay_fast_ps          ss              before, commit b669131          64.60
+delay_fast_ps          ss              after                           57.07
+delay_fast_ps          ss, 85 C        after, ``--at temp=85``         57.89
+delay_slow_ps          ff              after                           77.23
+====================== =============== ============================== ==========
+
+Code 0 at vctrl 0.1 V meets the specification's 60 ps at ss and at ss 85 C, but not the design
+target of 55 ps, and code 7 at vctrl 1.1 V keeps 2.23 ps over its 75 ps at ff. Failures met on the way:
+
+* DRC V2.b at every tap riser: the drains of the PMOS inverter device and of the mirror pass gate
+  sit 0.355 um apart, and each had its own via2. Straps closer than 0.5 um now share one via.
+* DRC TM1.a and TM1.b with the stage scaled by 0.8: the kit's MIM cell draws its top metal over
+  its via array only, flush with the plate at 3.72 um but 0.23 to 0.46 um inside it at other
+  sizes, so the strap left 0.23 um tongues of top metal. The strap is now fitted to the top metal
+  that the cell draws, and in the dummy slice its pieces end at the plate edges.
+* DRC M3.b with the stage scaled by 0.8: the 0.3 um label box of each tap widened the 0.2 um
+  riser into notches. The labels now sit on the via pads.
+* DRC M1.b, M1.e and M2.b in mirror_bias with the stage scaled by 0.8: the row heights followed
+  the slice's devices only, and mirror_bias's 4 um PMOS fingers outgrew the smaller row. The rows
+  now also fit mirror_bias.
+* The first LVS of the 0.8 build, with those DRC faults in it, did not finish within ten minutes
+  in Magic's extraction and was stopped; after the fixes it took 2 s. The cause was not isolated.
+
+The planted faults follow the new buffer and script. The faults check of `signoff run
+signoff/pulse_core.toml --only faults` at commit 417ddf5 catches t0_route_short by LVS (t0 lacks
+the gates of xstage1 and xbuffer0) and trim2_two_units by stage_delay_slow at ff (63.50 ps).
