@@ -665,8 +665,8 @@ code's misses; the three builds above are their attempts. At sf and fs code 3 co
 burst's low band, so those processes hold code 0 (`benches/drive_code.txt`). power_ch9 keeps
 2.56 uW of margin at tt.
 
-Cost of the jitter bench
-------------------------
+Cost of the benches
+-------------------
 
 The jitter bench took 1174 s of CPU at tt, the largest share of any bench. Most of it went to
 seeding every code at three vctrl points with fine steps, and to a DC sweep of the whole
@@ -733,3 +733,71 @@ seeds scaled to the first burst, in place of a fixed 0.1 V step. On channel 5 at
 then needs two bursts in place of three. The trimmed fc is 6487.1 MHz against 6493.3 MHz before,
 both inside the 0.1 % tolerance, with a bandwidth of 4499.8 against 4504.7 MHz, a low band of
 21.67 against 21.69 dB and 336.6 mV both times (signoff sim, burst_ch5, tt, the same two commits).
+
+Each whole-IP burst now ends its own forced steps 0.35 ns after t8 rises, where it used to hold
+them to 1.5 ns after the edge and run again when t8 came later. A copy of t8, taken through a
+controlled source so that the tap carries no load, charges an rc of 0.505 ns (a 0.35 ns delay to
+vdd/2), and the forcing sine fades out as that rc crosses vdd/2 (`burst.tap_steps`). A burst
+whose steps grow before 0.9 of that tail past t8 is an error (`burst.forced_until`). No burst is
+run twice any more, and a fast code saves the most. Every bench that runs bursts through
+`burst.Runner` gains: burst_ch5, burst_ch9, drive, tuning and the model bench's eight bursts.
+
+The same burst deck (code 2 at vctrl 0.865 V, tt, from `signoff sim`, burst_ch5, tt, at commit
+405b765) run both ways at once on one machine:
+
+====================== ========== ==========
+Figure                 1.5 ns     t8 + 0.35 ns
+====================== ========== ==========
+Forced steps end       1.532 ns   1.053 ns
+Time points            1288       1036
+User CPU               20.38 s    16.16 s
+fc (MHz)               6487.049   6487.010
+bw10 (MHz)             4499.82    4499.83
+vpp (mV)               336.65     336.61
+low band (dB)          21.670     21.657
+charge from the edge   -14.80 fC  -14.89 fC
+====================== ========== ==========
+
+t8 crosses 649 ps after the edge. The peak moves by -0.0006 %, and the charge by 0.014 % of the
+burst's absolute charge, against the 0.1 % trim and 1 % settle tolerances.
+
+The bench figures before and after, each from `signoff sim -j 1 signoff/revel.toml burst_ch5
+--samples 0` at the corner given (tt at 1.2 V and 27 C, ss at 1.08 V and -20 C). Before is
+commit 405b765 (tt from the first pass's run, ss run again from an export of 6022008, whose
+code is the same), after is the commit that carries this section:
+
+========================== ========= ========= ========= =========
+Figure                     tt        tt        ss        ss
+                           before    after     before    after
+========================== ========= ========= ========= =========
+code, vctrl (V)            2, 0.865  2, 0.865  0, 0.7135 0, 0.7135
+fc_mhz                     6487.05   6487.01   6495.13   6495.10
+trim_error_pct             0.0393    0.0399    0.0852    0.0848
+bw10_mhz                   4499.8    4499.8    4909.4    4910.7
+vpp_mv                     336.6     336.6     253.5     253.4
+low_band_db                21.67     21.66     23.37     23.38
+low_band_first_db          21.67     21.66     19.49     19.48
+low_band_first_idle_low_db 20.77     20.77     20.60     20.60
+settle_residual_pct        0.150     0.164     0.669     0.635
+bursts                     3         3         6         6
+========================== ========= ========= ========= =========
+
+Every search took the same path, with the same number of bursts at the same code and vctrl,
+and the settled offset at ss moved from 111.02 to 111.21 mV. The user CPU of whole bench runs on
+the shared machine varies by a quarter with its load: the unchanged first seed deck took 49 s of
+wall time in the first pass's tt run and 57 s in this one, and 66 and 81 s in the two ss runs. The whole-bench times (tt 141 s before and 186 s after, ss 235 s and 246 s)
+therefore do not show the change.
+
+burst_ch9 at tt (first pass's run before, this commit after) kept code 1 and its seven bursts:
+fc_mhz 7983.72 and 7983.37, trim_error_pct 0.0435 and 0.0479, vpp_mv 307.2 and 307.1,
+low_band_db 25.68 and 25.64, low_band_first_db 26.52 and 26.50, settle_residual_pct 0.235 and
+0.255, power_uw 197.42 and 197.43. The tuning bench at tt moved no fc by more than 0.9 MHz, and
+ch5_bracket_pct stayed at 9.04 with ch9_bracket_pct at 12.59 and 12.60. Their user CPU (178.6 and
+213.6 s for burst_ch9, 341.7 and 402.2 s for tuning) was taken under the heavier load too.
+
+Even decks run in pairs, both at once, do not settle the saving. The ss burst of the table above
+(burst 9, code 0 at vctrl 0.7135 V, offset 111 mV) took 20.18, 20.97 and 22.38 s of user CPU
+before and 21.10, 20.43 and 15.16 s after, in three pairs, with 1279 and 1065 time points. With
+the tt pair, the time points fall by 17 to 20 %, and the user CPU by 16 % on average over the
+four pairs.
+

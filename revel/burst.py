@@ -48,10 +48,13 @@ IDLE_DELAY = IDLE_EDGE - 150e-12 - CLOCK_LOW
 QUIET_STEP = 50e-12
 FORCE_FREQUENCY = 50e9
 
-# the forced steps of a burst end this long after its edge, once the port only decays. A burst
-# whose t8 crosses later than BURST_TAIL before that end is run again with them to the end.
+# the forced steps of a seed run end this long after its edge. A seed whose t8 crosses later than
+# BURST_TAIL before that end is run again with them to the end. A whole-IP burst ends its own
+# forced steps BURST_TAIL after t8 rises, once the port only decays.
 FORCE_SPAN = 1.5e-9
 BURST_TAIL = 0.35e-9
+# a step longer than this ends a stretch of forced steps
+FORCED_STEP = 5e-12
 
 # seed runs end once t8 has crossed at the slowest code and corner
 SEED_STOP = EDGE + 2e-9
@@ -117,6 +120,29 @@ def fine_steps(start, stop=None, frequency=FORCE_FREQUENCY):
         lines.append("rforce released forced 1k")
     lines.append("cforce forced 0 1f")
     return "\n".join(lines)
+
+
+def tap_steps(start, tap, tail=BURST_TAIL, frequency=FORCE_FREQUENCY):
+    """Netlist lines that hold ngspice's time step near 2 ps from start until tail after the
+    tap's next rising crossing of vdd/2. The tap reaches an rc of time constant tail / ln 2
+    through a controlled source, so it carries no load, and the rc's crossing of vdd/2 fades
+    the forcing sine out over a few of its periods."""
+    return "\n".join([
+        f"vforce force 0 sin(0 1 {frequency:.12g} {start:.12g})",
+        f"blate late 0 v=v({tap})",
+        "rlate late lated 1k",
+        f"clate lated 0 {tail / math.log(2) / 1e3:.6g}",
+        "bgate released 0 v=v(force)*0.5*(1-tanh((v(lated)-{vdd/2})/0.02))",
+        "rforce released forced 1k",
+        "cforce forced 0 1f",
+    ])
+
+
+def forced_until(time, start, step=FORCED_STEP):
+    """End of the stretch of short steps that holds start: the first sample after start that
+    follows a step longer than step."""
+    long = numpy.flatnonzero((numpy.diff(time) > step) & (time[1:] > start))
+    return time[long[0] + 1] if len(long) else time[-1]
 
 
 def crossing(time, volts, level, rising, after):
@@ -195,12 +221,10 @@ class Runner:
         else:
             edge, stop = EDGE, STOP
             clock = parameters(code, vctrl, drive=drive)
-        release = edge + FORCE_SPAN
-        while True:
-            body = f"""
+        body = f"""
 {clock}
 .include {ngspice.ROOT / 'benches' / 'fixture.spice'}
-{fine_steps(edge - 0.25e-9, release)}
+{tap_steps(edge - 0.25e-9, tap_nodes('xdut.')[-1])}
 {initial}
 .options method=gear reltol=1e-4
 .tran 1p {stop:.6g} 0 {QUIET_STEP:.6g}
@@ -210,16 +234,13 @@ run
 wrdata {name}.txt {' '.join(probes)}
 .endc
 """
-            ngspice.run(ngspice.deck(f"revel burst {name}", body, self.header, self.netlist), self.folder, name)
-            time, vectors = ngspice.read_columns(self.folder / f"{name}.txt", len(probes))
-            moments, rises, falls = stage_delays(time, vectors[3:12], self.vdd / 2, edge)
-            if release is None or moments[-1] + BURST_TAIL <= release:
-                break
-            log(f"{name}: t8 crosses {(moments[-1] - edge) * 1e12:.0f} ps after the edge, too late for the "
-                f"forced steps; run again with them held longer")
-            release = moments[-1] + 2 * BURST_TAIL
-            if release >= stop:
-                release = None
+        ngspice.run(ngspice.deck(f"revel burst {name}", body, self.header, self.netlist), self.folder, name)
+        time, vectors = ngspice.read_columns(self.folder / f"{name}.txt", len(probes))
+        moments, rises, falls = stage_delays(time, vectors[3:12], self.vdd / 2, edge)
+        held = forced_until(time, edge)
+        if held < moments[-1] + 0.9 * BURST_TAIL:
+            raise ngspice.SimulationError(f"{name}: the forced steps ended {(held - moments[-1]) * 1e12:.0f} ps "
+                                          f"after t8, short of {BURST_TAIL * 1e12:.0f} ps")
         port, pad, current = vectors[:3]
         figures = spectrum.measure(time, port, edge) if spectral else None
         flow = port / 50

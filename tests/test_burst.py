@@ -273,6 +273,25 @@ def test_fine_steps_release_a_whole_number_of_periods_after_stop():
     assert "released" not in burst.fine_steps(7.913e-9)
 
 
+def test_tap_steps_fade_the_forcing_a_tail_after_the_tap():
+    lines = burst.tap_steps(7.913e-9, "xdut.xcore.t8", tail=0.35e-9).splitlines()
+    assert lines[0] == "vforce force 0 sin(0 1 50000000000 7.913e-09)"
+    assert "v(xdut.xcore.t8)" in lines[1]
+    resistance = float(lines[2].split()[-1].rstrip("k")) * 1e3
+    capacitance = float(lines[3].split()[-1])
+    # an rc charged by a step crosses half of it after rc ln 2
+    assert resistance * capacitance * numpy.log(2) == pytest.approx(0.35e-9, rel=1e-4)
+    assert lines[-1] == "cforce forced 0 1f"
+
+
+def test_forced_until_finds_the_first_long_step_after_start():
+    time = numpy.concatenate([numpy.arange(0, 1e-9, 50e-12), numpy.arange(1e-9, 2e-9, 2e-12),
+                              numpy.arange(2e-9, 3e-9, 50e-12)])
+    assert burst.forced_until(time, 1.1e-9) == pytest.approx(2.05e-9)
+    assert burst.forced_until(time[:-20], 1.1e-9) == pytest.approx(time[-21])
+    assert burst.forced_until(time, 0.2e-9) == pytest.approx(0.25e-9)
+
+
 def seed_delay(code, vctrl):
     """Mean stage delay of a code, convex in vctrl as the seeds are: 44 ps at code 0, 10 ps a code."""
     return (44e-12 + 10e-12 * code) * (1 + 0.25 * (vctrl - 0.6) + 0.32 * (vctrl - 0.6) ** 2)
