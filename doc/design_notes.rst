@@ -721,9 +721,9 @@ unedited (64.60 ps at ss, 197.44 uW at tt).
 
 Mean stage delay, code 0 at vctrl 0.1 V (fast) and code 7 at vctrl 1.1 V (slow):
 
-=================================================== ======== =========== 
+=================================================== ======== =========== =======
 Edited core                                         ss fast  ss 85 C     ff slow
-=================================================== ======== =========== 
+=================================================== ======== =========== =======
 as drawn                                            64.60    65.45       81.04
 light tap buffers only                              59.05    59.95       78.36
 light taps, tap wiring halved (8.9 fF)              52.27    53.02       75.18
@@ -783,8 +783,8 @@ section would therefore save about 17 uW at equal reach. It is not drawn, becaus
 light tap at 0.85 keeps both reach and power without it, and the bit would add a pin, a gated
 section in every slice and sixteen codes to every trim search.
 =======
-Cost of the jitter bench
-------------------------
+Cost of the benches
+-------------------
 
 The jitter bench took 1174 s of CPU at tt, the largest share of any bench. Most of it went to
 seeding every code at three vctrl points with fine steps, and to a DC sweep of the whole
@@ -851,98 +851,71 @@ seeds scaled to the first burst, in place of a fixed 0.1 V step. On channel 5 at
 then needs two bursts in place of three. The trimmed fc is 6487.1 MHz against 6493.3 MHz before,
 both inside the 0.1 % tolerance, with a bandwidth of 4499.8 against 4504.7 MHz, a low band of
 21.67 against 21.69 dB and 336.6 mV both times (signoff sim, burst_ch5, tt, the same two commits).
-=======
-Light tap, drawn
-----------------
 
-Each slice now holds, from left to right, the tap buffer's driver, shared stage and base second
-gate, its input inverter, the stage inverter, the pass gate under the mirror pass gate, the two
-MOS capacitors and the three trim switches under their keepers, with the trim capacitors above the
-supply rail. The input inverter sits next to the stage inverter and its gate bars are joined to
-the stage's, so the tap reaches both through the stage's gate riser. The stage output leaves on
-one metal3 riser beside the stage inverter that takes the drains of both inverter devices and of
-both pass gates, runs on to a landing beside the first plate and feeds the three top plates
-through one top-metal strap at the foot of the plates. The keepers' sources hang from a metal2
-strap at the mirror pass gate's drain. The run to the next slice's stage and input inverter is
-metal5 of 0.2 um in the track region, where no other metal5 runs, so it crosses the slice's
-buses and risers but runs beside none of them. The pitch is 28.0 um (26.1 um before) because
-the buffer has two more columns. The boost gate row, the drive inverters, the stacks and
-mirror_bias keep their places relative to the slices.
+Each whole-IP burst now ends its own forced steps 0.35 ns after t8 rises, where it used to hold
+them to 1.5 ns after the edge and run again when t8 came later. A copy of t8, taken through a
+controlled source so that the tap carries no load, charges an rc of 0.505 ns (a 0.35 ns delay to
+vdd/2), and the forcing sine fades out as that rc crosses vdd/2 (`burst.tap_steps`). A burst
+whose steps grow before 0.9 of that tail past t8 is an error (`burst.forced_until`). No burst is
+run twice any more, and a fast code saves the most. Every bench that runs bursts through
+`burst.Runner` gains: burst_ch5, burst_ch9, drive, tuning and the model bench's eight bursts.
 
-A dummy slice ahead of t0 draws the whole wiring of a slice without transistors or capacitors,
-so that t0 carries its own riser, straps and run. The wiring of the dummy's other nets (its
-cnode, mirror_node and bottom-plate risers) is left floating, and LVS accepts it. The input
-replica stays at the row's right end, on t8. The slice is built from the size tables alone: the
-rows, the columns, the strap and the plate positions follow STAGE, TRIM_CAPS and the buffer
-tables, and DRC and LVS pass with STAGE (all but the minimum keepers) and both sides of every
-trim capacitor scaled by 0.8 and by 1.2 in the script and in netlist/sci_stage.spice together.
+The same burst deck (code 2 at vctrl 0.865 V, tt, from `signoff sim`, burst_ch5, tt, at commit
+405b765) run both ways at once on one machine:
 
-Extracted tap wiring, each the sum of every capacitor on the net in the extracted netlist of
-`signoff sim signoff/pulse_core.toml core_delay --corner ss` (before: commit b669131, whose
-layout script is that of 693fb25; after: commit 417ddf5, whose layout script is that of
-4ef1207):
+====================== ========== ==========
+Figure                 1.5 ns     t8 + 0.35 ns
+====================== ========== ==========
+Forced steps end       1.532 ns   1.053 ns
+Time points            1288       1036
+User CPU               20.38 s    16.16 s
+fc (MHz)               6487.049   6487.010
+bw10 (MHz)             4499.82    4499.83
+vpp (mV)               336.65     336.61
+low band (dB)          21.670     21.657
+charge from the edge   -14.80 fC  -14.89 fC
+====================== ========== ==========
 
-===== ============ ======================================================================
-Tap   Before fF    After fF, main neighbours after
-===== ============ ======================================================================
-t0    7.31         7.88: vss 3.69, vdd 2.25, t1 0.30, vctrl 0.24, sense 0.20
-t1    17.75        15.33: vss 5.49, vdd 3.55, mirror_node 1.11, bottom plates 0.81 to 0.86
-t2    17.81        15.31: as t1
-t3    17.81        15.31: as t1
-t4    17.78        15.31: as t1
-t5    17.82        15.31: as t1
-t6    17.80        15.31: as t1
-t7    17.79        15.31: as t1
-t8    17.80        15.29: as t1, vss 5.58
-===== ============ ======================================================================
+t8 crosses 649 ps after the edge. The peak moves by -0.0006 %, and the charge by 0.014 % of the
+burst's absolute charge, against the 0.1 % trim and 1 % settle tolerances.
 
-Before, each of t1 to t8 carried 5.6 to 5.9 fF to vss, 3.5 to 3.6 fF to vdd, 1.75 fF to
-mirror_node, 0.87 to 1.03 fF to each bottom plate, 0.91 fF to cnode and 0.58 to 0.81 fF to the
-buffer's middle node. After, the rest of each tap's 15.3 fF is 0.56 fF to cnode, 0.30 to 0.34 fF
-to each neighbouring tap, 0.32 fF to vctrl, 0.27 fF to vmirror and 0.20 fF to the buffer's
-sense node. The tap carries no node of the buffer beyond its input inverter.
+The bench figures before and after, each from `signoff sim -j 1 signoff/revel.toml burst_ch5
+--samples 0` at the corner given (tt at 1.2 V and 27 C, ss at 1.08 V and -20 C). Before is
+commit 405b765 (tt from the first pass's run, ss run again from an export of 6022008, whose
+code is the same), after is the commit that carries this section:
 
-The 9 fF of the plan is not reached. The dummy slice shows the wiring alone at 7.9 fF, and
-drawing it without parts of the route gave their share: the keeper strap 1.0 fF and the riser
-above the PMOS drains with the top-metal strap 1.2 fF. A lone metal5 wire of 0.2 um extracts at
-44 aF/um, which puts the 26 um run near 1.2 fF. The
-devices add about 7.4 fF that no route change removes. The kit's MIM cell draws its top metal
-with edges over its own bottom plate, which gives 0.81 to 0.86 fF to each bottom plate, and the
-drain of every two-finger device on the tap is the middle stripe between its two source
-stripes, which gives most of the 1.11 fF to mirror_node and 0.56 fF to cnode and a share of
-the supplies. Reaching 9 fF needs a new floorplan: the trim plates over the device rows so that
-the riser ends at the PMOS drains, the driver, shared stage and second gate in a row of their
-own so that the pitch and the run shrink, and the keepers beside the mirror pass gate.
+========================== ========= ========= ========= =========
+Figure                     tt        tt        ss        ss
+                           before    after     before    after
+========================== ========= ========= ========= =========
+code, vctrl (V)            2, 0.865  2, 0.865  0, 0.7135 0, 0.7135
+fc_mhz                     6487.05   6487.01   6495.13   6495.10
+trim_error_pct             0.0393    0.0399    0.0852    0.0848
+bw10_mhz                   4499.8    4499.8    4909.4    4910.7
+vpp_mv                     336.6     336.6     253.5     253.4
+low_band_db                21.67     21.66     23.37     23.38
+low_band_first_db          21.67     21.66     19.49     19.48
+low_band_first_idle_low_db 20.77     20.77     20.60     20.60
+settle_residual_pct        0.150     0.164     0.669     0.635
+bursts                     3         3         6         6
+========================== ========= ========= ========= =========
 
-Mean stage delay on the extracted core, each from `signoff sim signoff/pulse_core.toml
-core_delay` at the corner named, at commit 417ddf5 unless named:
+Every search took the same path, with the same number of bursts at the same code and vctrl,
+and the settled offset at ss moved from 111.02 to 111.21 mV. The user CPU of whole bench runs on
+the shared machine varies by a quarter with its load: the unchanged first seed deck took 49 s of
+wall time in the first pass's tt run and 57 s in this one, and 66 and 81 s in the two ss runs. The whole-bench times (tt 141 s before and 186 s after, ss 235 s and 246 s)
+therefore do not show the change.
 
-====================== =============== ============================== ==========
-Figure                 Corner          Run                            Value ps
-====================== =============== ============================== ==========
-delay_fast_ps          ss              before, commit b669131          64.60
-delay_fast_ps          ss              after                           57.07
-delay_fast_ps          ss, 85 C        after, ``--at temp=85``         57.89
-delay_slow_ps          ff              after                           77.23
-====================== =============== ============================== ==========
+burst_ch9 at tt (first pass's run before, this commit after) kept code 1 and its seven bursts:
+fc_mhz 7983.72 and 7983.37, trim_error_pct 0.0435 and 0.0479, vpp_mv 307.2 and 307.1,
+low_band_db 25.68 and 25.64, low_band_first_db 26.52 and 26.50, settle_residual_pct 0.235 and
+0.255, power_uw 197.42 and 197.43. The tuning bench at tt moved no fc by more than 0.9 MHz, and
+ch5_bracket_pct stayed at 9.04 with ch9_bracket_pct at 12.59 and 12.60. Their user CPU (178.6 and
+213.6 s for burst_ch9, 341.7 and 402.2 s for tuning) was taken under the heavier load too.
 
-Code 0 at vctrl 0.1 V meets the specification's 60 ps at ss and at ss 85 C, but not the design
-target of 55 ps, and code 7 at vctrl 1.1 V keeps 2.23 ps over its 75 ps at ff. Failures met on the way:
+Even decks run in pairs, both at once, do not settle the saving. The ss burst of the table above
+(burst 9, code 0 at vctrl 0.7135 V, offset 111 mV) took 20.18, 20.97 and 22.38 s of user CPU
+before and 21.10, 20.43 and 15.16 s after, in three pairs, with 1279 and 1065 time points. With
+the tt pair, the time points fall by 17 to 20 %, and the user CPU by 16 % on average over the
+four pairs.
 
-* DRC V2.b at every tap riser: the drains of the PMOS inverter device and of the mirror pass gate
-  sit 0.355 um apart, and each had its own via2. Straps closer than 0.5 um now share one via.
-* DRC TM1.a and TM1.b with the stage scaled by 0.8: the kit's MIM cell draws its top metal over
-  its via array only, flush with the plate at 3.72 um but 0.23 to 0.46 um inside it at other
-  sizes, so the strap left 0.23 um tongues of top metal. The strap is now fitted to the top metal
-  that the cell draws, and in the dummy slice its pieces end at the plate edges.
-* DRC M3.b with the stage scaled by 0.8: the 0.3 um label box of each tap widened the 0.2 um
-  riser into notches. The labels now sit on the via pads.
-* DRC M1.b, M1.e and M2.b in mirror_bias with the stage scaled by 0.8: the row heights followed
-  the slice's devices only, and mirror_bias's 4 um PMOS fingers outgrew the smaller row. The rows
-  now also fit mirror_bias.
-* The first LVS of the 0.8 build, with those DRC faults in it, did not finish within ten minutes
-  in Magic's extraction and was stopped; after the fixes it took 2 s. The cause was not isolated.
-
-The planted faults follow the new buffer and script. The faults check of `signoff run
-signoff/pulse_core.toml --only faults` at commit 417ddf5 catches t0_route_short by LVS (t0 lacks
-the gates of xstage1 and xbuffer0) and trim2_two_units by stage_delay_slow at ff (63.50 ps).
