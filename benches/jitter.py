@@ -6,7 +6,7 @@ import numpy
 from revel import burst, figures, ngspice, spectrum
 
 LOW, HIGH = "1k", "20G"
-NOISE_POINTS = 10  # per decade
+NOISE_POINTS = 5  # per decade
 
 # the trip point is bracketed by a coarse sweep over the supply, then found on the fine grid
 COARSE_STEP = 0.01

@@ -1,6 +1,6 @@
 import sys
 
-from revel import burst, ngspice, spectrum
+from revel import burst, figures, ngspice, spectrum
 
 
 def main():
@@ -10,8 +10,12 @@ def main():
         ends = []
         for vctrl in burst.CONTROL_RANGE:
             try:
-                fc = runner.burst(code, vctrl).figures.fc_mhz
+                result = runner.burst(code, vctrl)
+                fc = result.figures.fc_mhz
                 print(f"fc_code{code}_v{int(round(vctrl * 10)):02d}_mhz = {fc:.1f}")
+                if code == 0 and vctrl == burst.CONTROL_RANGE[0]:
+                    # how far the taper, the pad network and the stack edges pull the peak below the taps' rate
+                    print(f"peak_ratio_code0 = {figures.peak_ratio(fc, result.rises, result.falls):.4f}")
             except spectrum.NoBurst as reason:
                 # that end of the code's range is unknown, and the code reaches only its other end
                 burst.log(f"code {code} vctrl {vctrl}: no burst ({reason})")

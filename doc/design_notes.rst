@@ -776,13 +776,134 @@ pays for itself.
 A fourth trim bit, a switched parallel section on every stage inverter, was compared on the same
 decks. Its disabled section was modelled as the inverter's own devices at 0.3 of its width with
 their drains on the tap and their gates held off, and the enabled one with its gates on the stage
-input. With the stage at 0.75 and the section enabled, code 0 at ss and 85 C gave 52.38 ps (52.38
-against 54.90 ps for the stage at 0.9); disabled, code 7 at ff gave 93.79 ps, and burst_ch9 at tt,
+input. With the stage at 0.75 and the section enabled, code 0 at ss and 85 C gave 52.38 ps (54.90 ps for
+the stage at 0.9 without it); disabled, code 7 at ff gave 93.79 ps, and burst_ch9 at tt,
 on the first unbalanced buffer sizes, drew 186.73 uW against 204.28 uW for the stage at 0.9. The
-section would therefore save about 17 uW at equal reach. It is not drawn, because the balanced
-light tap at 0.85 keeps both reach and power without it, and the bit would add a pin, a gated
-section in every slice and sixteen codes to every trim search.
+section would therefore save about 17 uW at equal reach. This comparison used the first,
+unbalanced buffer sizes, and it must be repeated on the balanced light tap and the drawn tap
+wiring before the bit is drawn. The bit adds a pin, a gated section in every slice and sixteen
+codes to every trim search and to the model, and it is not drawn yet.
 =======
+Light tap, drawn and not kept
+-----------------------------
+
+The light tap was drawn with the first buffer sizes of the edited cores (commits fc6a5c9 to
+1f3cb57), and the netlist and layout script at this commit are again those of 693fb25, because
+the drawn tap wiring of 15.3 fF leaves no stage size that keeps both channel 9's reach at ss and
+the power at tt (below). The commits stay in the history as the start of the next floorplan.
+
+Each slice held, from left to right, the tap buffer's driver, shared stage and base second
+gate, its input inverter, the stage inverter, the pass gate under the mirror pass gate, the two
+MOS capacitors and the three trim switches under their keepers, with the trim capacitors above the
+supply rail. The input inverter sits next to the stage inverter and its gate bars are joined to
+the stage's, so the tap reaches both through the stage's gate riser. The stage output leaves on
+one metal3 riser beside the stage inverter that takes the drains of both inverter devices and of
+both pass gates, runs on to a landing beside the first plate and feeds the three top plates
+through one top-metal strap at the foot of the plates. The keepers' sources hang from a metal2
+strap at the mirror pass gate's drain. The run to the next slice's stage and input inverter is
+metal5 of 0.2 um in the track region, where no other metal5 runs, so it crosses the slice's
+buses and risers but runs beside none of them. The pitch was 28.0 um (26.1 um before) because
+the buffer has two more columns. The boost gate row, the drive inverters, the stacks and
+mirror_bias keep their places relative to the slices.
+
+A dummy slice ahead of t0 draws the whole wiring of a slice without transistors or capacitors,
+so that t0 carries its own riser, straps and run. The wiring of the dummy's other nets (its
+cnode, mirror_node and bottom-plate risers) is left floating, and LVS accepts it. The input
+replica stays at the row's right end, on t8. The slice is built from the size tables alone: the
+rows, the columns, the strap and the plate positions follow STAGE, TRIM_CAPS and the buffer
+tables, and DRC and LVS pass with STAGE (all but the minimum keepers) and both sides of every
+trim capacitor scaled by 0.8 and by 1.2 in the script and in netlist/sci_stage.spice together.
+
+Extracted tap wiring, each the sum of every capacitor on the net in the extracted netlist of
+`signoff sim signoff/pulse_core.toml core_delay --corner ss` (before: commit b669131, whose
+layout script is that of 693fb25; after: commit 417ddf5, whose layout script is that of
+4ef1207):
+
+===== ============ ======================================================================
+Tap   Before fF    After fF, main neighbours after
+===== ============ ======================================================================
+t0    7.31         7.88: vss 3.69, vdd 2.25, t1 0.30, vctrl 0.24, sense 0.20
+t1    17.75        15.33: vss 5.49, vdd 3.55, mirror_node 1.11, bottom plates 0.81 to 0.86
+t2    17.81        15.31: as t1
+t3    17.81        15.31: as t1
+t4    17.78        15.31: as t1
+t5    17.82        15.31: as t1
+t6    17.80        15.31: as t1
+t7    17.79        15.31: as t1
+t8    17.80        15.29: as t1, vss 5.58
+===== ============ ======================================================================
+
+Before, each of t1 to t8 carried 5.6 to 5.9 fF to vss, 3.5 to 3.6 fF to vdd, 1.75 fF to
+mirror_node, 0.87 to 1.03 fF to each bottom plate, 0.91 fF to cnode and 0.58 to 0.81 fF to the
+buffer's middle node. After, the rest of each tap's 15.3 fF is 0.56 fF to cnode, 0.30 to 0.34 fF
+to each neighbouring tap, 0.32 fF to vctrl, 0.27 fF to vmirror and 0.20 fF to the buffer's
+sense node. The tap carries no node of the buffer beyond its input inverter.
+
+The 9 fF of the plan is not reached. The dummy slice shows the wiring alone at 7.9 fF, and
+drawing it without parts of the route gave their share: the keeper strap 1.0 fF and the riser
+above the PMOS drains with the top-metal strap 1.2 fF. A lone metal5 wire of 0.2 um extracts at
+44 aF/um, which puts the 26 um run near 1.2 fF. The
+devices add about 7.4 fF that no route change removes. The kit's MIM cell draws its top metal
+with edges over its own bottom plate, which gives 0.81 to 0.86 fF to each bottom plate, and the
+drain of every two-finger device on the tap is the middle stripe between its two source
+stripes, which gives most of the 1.11 fF to mirror_node and 0.56 fF to cnode and a share of
+the supplies. Reaching 9 fF needs a new floorplan: the trim plates over the device rows so that
+the riser ends at the PMOS drains, the driver, shared stage and second gate in a row of their
+own so that the pitch and the run shrink, and the keepers beside the mirror pass gate.
+
+Mean stage delay on the extracted core, each from `signoff sim signoff/pulse_core.toml
+core_delay` at the corner named, at commit 417ddf5 unless named:
+
+====================== =============== ============================== ==========
+Figure                 Corner          Run                            Value ps
+====================== =============== ============================== ==========
+delay_fast_ps          ss              before, commit b669131          64.60
+delay_fast_ps          ss              after                           57.07
+delay_fast_ps          ss, 85 C        after, ``--at temp=85``         57.89
+delay_slow_ps          ff              after                           77.23
+====================== =============== ============================== ==========
+
+Code 0 at vctrl 0.1 V meets the specification's 60 ps at ss and at ss 85 C, but not the design
+target of 55 ps, and code 7 at vctrl 1.1 V keeps 2.23 ps over its 75 ps at ff. Failures met on the way:
+
+* DRC V2.b at every tap riser: the drains of the PMOS inverter device and of the mirror pass gate
+  sit 0.355 um apart, and each had its own via2. Straps closer than 0.5 um now share one via.
+* DRC TM1.a and TM1.b with the stage scaled by 0.8: the kit's MIM cell draws its top metal over
+  its via array only, flush with the plate at 3.72 um but 0.23 to 0.46 um inside it at other
+  sizes, so the strap left 0.23 um tongues of top metal. The strap is now fitted to the top metal
+  that the cell draws, and in the dummy slice its pieces end at the plate edges.
+* DRC M3.b with the stage scaled by 0.8: the 0.3 um label box of each tap widened the 0.2 um
+  riser into notches. The labels now sit on the via pads.
+* DRC M1.b, M1.e and M2.b in mirror_bias with the stage scaled by 0.8: the row heights followed
+  the slice's devices only, and mirror_bias's 4 um PMOS fingers outgrew the smaller row. The rows
+  now also fit mirror_bias.
+* The first LVS of the 0.8 build, with those DRC faults in it, did not finish within ten minutes
+  in Magic's extraction and was stopped; after the fixes it took 2 s. The cause was not isolated.
+
+The planted faults were rebased onto that buffer and script. The faults check of `signoff run
+signoff/pulse_core.toml --only faults` at commit 417ddf5 catches t0_route_short by LVS (t0 lacks
+the gates of xstage1 and xbuffer0) and trim2_two_units by stage_delay_slow at ff (63.50 ps).
+
+With 15.3 fF on every tap, the edited cores of the previous section (tap wiring scaled by 0.86 to
+match, the balanced input inverters of 0.75/0.75 and 0.35/1.15 um) give channel 9 at tt and code 0
+at vctrl 0.1 V at ss:
+
+==================================================== ====== ====== ======= ======== ======== =======
+Stage and buffer                                     ss ps  85 C   uW      mV pp    low set  net 1st
+==================================================== ====== ====== ======= ======== ======== =======
+stage 1.0, drivers 0.3/1.2 and 0.6/0.5, shared 0.7   57.26  58.11  204.82  295.6    24.44    +2.47 %
+stage 0.95, drivers 0.25/1.0 and 0.5/0.4, shared 0.5 58.43  59.28  193.91  275.3    20.34    -2.38 %
+==================================================== ====== ====== ======= ======== ======== =======
+
+At full size the stage meets the 60 ps rows at ss and ss 85 C, but at a peak of 0.93 of
+1/(2 x mean stage delay) channel 9 is reached by about 0.5 % at 85 C, and the IP draws 204.82 uW,
+over the specification's 200 uW. At 0.95, with the shared stage at half its width to save power,
+the reach is lost at 85 C (about -1.8 %), the swing falls to 275.3 mV and the settled low band to
+20.34 dB, because the slower middle node leaves 28.1 fC after the falling clock edge against
+16.8 fC as drawn. These two and the drawn core above are the attempts at channel 9's reach in this
+build, and the rows stay open (``signoff/pending``). The light tap pays for itself only with about
+9 fF of tap wiring, where a stage at 0.85 gives 56.1 ps at ss and 85 C and 191.21 uW.
+
 Cost of the benches
 -------------------
 
@@ -812,7 +933,11 @@ the code nearest each channel and any code whose range, scaled from that code's,
 5 % of the candidate window at 0.1 and 1.1 V (`burst.seed_near`), so the candidates and the
 chosen codes stay those of the full table. The fine sweep lies on the grid of the old one, and
 stage 3 on channel 5 gave the same trip point (601.1393 mV) both ways. At 10 points a decade
-that stage's integrated noise moved by -0.03 %, and at 5 points it would move by -0.35 %. The
+that stage's integrated noise moved by -0.03 %, and at 5 points by -0.35 %. The bench now takes 5
+points a decade: jitter_ps at tt came to 0.2501 ps against 0.2509 ps at 10 points and 0.2511 ps at
+20, the largest term (buffer5_first on channel 5) to 100.78 fs against 101.04 fs, in 320 s of CPU
+against 357 s (``signoff sim -j 1 signoff/revel.toml jitter --corner tt --samples 0 --at temp=27
+--at vdd=1.2``, at commit 19af47a with this one change). The
 slews of the new slew run lie within 0.7 % of the old one's.
 
 The figures at tt, in fs unless marked:

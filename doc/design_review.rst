@@ -266,6 +266,108 @@ Review of the revised plan
        configuration holds one short row on pulse_core alone.
      - ``.ci/run`` prints the wall time of each signoff run.
 
+Review of the drawn core
+------------------------
+
+The drawn core with its drive code was read again as a whole, and runs were made outside the
+project: single bursts at ss and tt, burst_ch9 at sf and fs at 1.08 V and 85 C, a twelve-period
+run at tt, and edited copies of the extracted core's core_delay deck at ss. A finding marked open
+is not covered yet, and its rows stand in ``signoff/pending`` where it has any.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 35 30 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DC1
+     - serious
+     - Channel 9 is out of reach at ss: code 0 at vctrl 0.1 V gives 66.4 ps of mean stage delay
+       and 6954 to 7055 MHz, where about 58 ps is needed. Each tap carries about 30 fF that does
+       not scale with the stage (17.6 fF of wiring and 6.5 to 7.1 um of buffer input).
+     - A light tap (one minimum input inverter of the buffer and at most 9 fF of wiring on each
+       tap), then the smallest stage that keeps code 0 at 55 ps at ss and ss 85 C.
+     - Open. Rows ch9_bracket, ch9_bracket_hot and every channel 9 row at ss, and pulse_core's
+       stage_delay_fast, are pending. The light tap was drawn at 15.3 fF per tap (57.07 ps at
+       ss) and not kept, because no stage size then gives both reach and the 200 uW at tt (design
+       notes, light tap on edited cores and light tap drawn and not kept). Left for a floorplan
+       that brings each tap near 9 fF, or a fourth trim bit.
+   * - DC2
+     - serious
+     - A tt die at 1.08 V and 85 C swings 194.7 mV at its code 0, and code 1 draws 218.99 uW at
+       1.2 V; its first-burst low band there (17.01 dB) is judged by no row.
+     - A larger base part paid for by the smaller stage, and rows on the low-band figures at tt,
+       1.08 V and 85 C.
+     - Open, after DC1. swing_ch9_tt_low is pending.
+   * - DC3
+     - serious
+     - sf and fs at 1.08 V and 85 C were never run on the drawn core (194.3 and 191.6 mV, first
+       bursts at 16.98 and 18.04 dB); the drive code table's reasons trace to no record; the sf,
+       1.08 V, -20 C operating point stops with a singular matrix.
+     - Swing and low-band rows at sf and fs at 1.08 V and 85 C, a table rebuilt from drawn-core
+       runs, and the failing crossing listed until mended.
+     - Open.
+   * - DC4
+     - serious
+     - No tester can apply the drive code rule, since sf, tt and fs swing within 4 % of each
+       other at code 0.
+     - One rule at one stated condition (lowest code that reaches 215 mV at 1.08 V and 85 C),
+       printed by the drive bench next to the table's code and held by a row.
+     - Open.
+   * - DC5
+     - serious
+     - The first burst's balance holds only near nominal: +9 to +10.5 % net charge at sf and fs at
+       1.08 V and 85 C, and one of ten mismatch samples at 18.82 dB.
+     - Pulse edges that each pass one NMOS-driven and one PMOS-driven stage, stacks whose
+       currents track, and mismatch rows on the first burst.
+     - Open. low_band_ch5_mismatch is pending.
+   * - DC6
+     - major
+     - model_fc compares the model with the transistors only at vctrl 0.6 V, where the model is
+       fitted.
+     - A row at each channel's trimmed working point.
+     - Open.
+   * - DC7
+     - major
+     - No bench changes the trim code with the clock running.
+     - A whole-IP transient that steps the trim code at both clk levels, and a stated rule.
+     - Open.
+   * - DC8
+     - major
+     - CI took 3565 to 4351 s of wall time and about 25,000 s of single-threaded simulation, too
+       long for a 2-core machine inside 120 minutes.
+     - Cheaper runs with every row, corner, sample and fault kept, and the simulations' CPU time
+       printed by ``.ci/run``.
+     - ``.ci/run`` prints each configuration's wall and CPU time. Seeds near the channels
+       without fine steps, shorter forced steps, cheaper trip-point sweeps and fewer noise
+       points (design notes, cost of the benches). Open while the CPU time that ``.ci/run``
+       prints is over 10,000 s (README, results).
+   * - DC9
+     - minor
+     - t0 carries 7.1 fF of wiring against 17.6 fF on t1 to t8, so the first stages run 4 to 6 ps
+       fast.
+     - A dummy slice without devices ahead of t0.
+     - Open. It was drawn with the light tap (t0 at 7.88 fF, a dummy slice's own wiring) and
+       goes with it.
+   * - DC10
+     - minor
+     - burst_ch9's power_uw starts from the operating point and reads 4.7 % above a steady run;
+       pulse_core's split is not measured.
+     - Power in steady operation, and the split of pulse_core between the delay line, the tap
+       buffers and the stacks.
+     - The split is measured by ``make power`` (``doc/data/power_ch9_tt.csv``; design notes,
+       power split of pulse_core). Steady-operation power is open.
+   * - DC11
+     - major
+     - vmirror walks for about twelve periods in steady operation (362.5 to 346.9 mV), moving fc
+       by -0.5 % over twelve bursts.
+     - A vmirror that settles in a few periods, or benches that start from its steady value,
+       shown by a recorded multi-period run.
+     - Open.
+
 Departures from the plan
 ------------------------
 

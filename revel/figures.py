@@ -60,3 +60,13 @@ def worst_error_pct(values, goal):
     if not all(math.isfinite(error) for error in errors):
         return float("inf")
     return max(errors)
+
+
+def peak_ratio(fc_mhz, rises, falls):
+    """Spectral peak over 1/(2 x mean stage delay), from a burst's rise and fall delays in seconds."""
+    delays = numpy.concatenate([numpy.asarray(rises, dtype=float), numpy.asarray(falls, dtype=float)])
+    if delays.size == 0 or not numpy.all(numpy.isfinite(delays)) or numpy.any(delays <= 0):
+        raise SpectrumError("stage delays must be finite and positive")
+    if not math.isfinite(fc_mhz) or fc_mhz <= 0:
+        raise SpectrumError(f"no spectral peak to compare ({fc_mhz} MHz)")
+    return fc_mhz * 1e6 * 2 * float(delays.mean())

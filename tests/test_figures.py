@@ -95,3 +95,16 @@ def test_read_columns_refuses_a_broken_file(tmp_path, text):
 def test_read_columns_missing_file(tmp_path):
     with pytest.raises(ngspice.SimulationError, match="not written"):
         ngspice.read_columns(tmp_path / "missing.txt", 1)
+
+
+def test_peak_ratio_of_a_known_burst():
+    # 58 ps mean stage delay and a peak at 8000 MHz: 8e9 x 2 x 58e-12
+    assert figures.peak_ratio(8000.0, [60e-12, 56e-12], [58e-12, 58e-12]) == pytest.approx(0.928)
+    assert figures.peak_ratio(8000.0, [56e-12, 60e-12], [58e-12]) == pytest.approx(0.928)
+
+
+@pytest.mark.parametrize("fc, rises, falls", [(8000.0, [], []), (0.0, [58e-12], [58e-12]),
+                                              (float("nan"), [58e-12], [58e-12]), (8000.0, [float("nan")], [58e-12])])
+def test_peak_ratio_refuses_a_missing_figure(fc, rises, falls):
+    with pytest.raises(spectrum.SpectrumError):
+        figures.peak_ratio(fc, rises, falls)

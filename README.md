@@ -37,15 +37,11 @@ The pad is AC-coupled, so between bursts pad_bias holds it near mid-supply, and 
 it settles at the offset where the net charge of a whole clock period is zero.
 
 pulse_core is drawn by `layout/pulse_core.py` from the PDK's device PCells: nine stage slices in
-one orientation behind a dummy slice that carries the wiring of a slice without devices, so that
-t0 sees what every tap sees, and the input replica on t8 at the right end. Each slice holds its tap
-buffer (driver, shared stage and base second gate, then the input inverter beside the stage
-inverter), the stage's tuning branches and trim switches, and the trim capacitors above the supply
-rail; each tap leaves on one riser to the top plates and runs on narrow metal5 to the next slice.
-Under the slices a row of boost gates is fed from each buffer's shared stage, with the drive
-inverters at its left end, and under that the stacks run along the pad bus in taper order, each
-stack's base and boost parts in fixed slots of its span, the boost routes on metal5 in one shape
-per tap. Every row of `signoff/revel.toml` simulates its extracted netlist (capacitance only).
+one orientation, each with its tap buffer; under them a row of boost gates fed from each buffer's
+first inverter, with the drive inverters at its left end; and under that the stacks along the pad
+bus in taper order, each stack's base and boost parts in fixed slots of its span, the boost routes
+on metal5 in one shape per tap. Every row of `signoff/revel.toml` simulates its extracted netlist
+(capacitance only).
 
 ![pulse_core layout](doc/pulse_core_layout.png)
 
