@@ -1,6 +1,8 @@
 import math
 import sys
 
+import numpy
+
 from revel import burst, figures, ngspice, spectrum
 
 CHANNEL = 9
@@ -72,13 +74,22 @@ def seeds(runner):
     return {key: value for key, value in table.items() if key[0] in near}
 
 
+def seed_gain(table, code, vctrl, fc_mhz):
+    """Spectral peak over 1/(2 x seeded mean stage delay) of a run at one code and vctrl, with the
+    delay interpolated along that code's seeds."""
+    controls, delays = zip(*burst.seed_curve(table, code))
+    return fc_mhz * 1e6 * 2 * float(numpy.interp(vctrl, controls, delays))
+
+
 def main():
     runner = burst.Runner()
     table = seeds(runner)
     goal = burst.CHANNELS_MHZ[CHANNEL]
 
     # the working point comes from the seeds; a whole-IP run that misses the channel by more than the
-    # tolerance corrects the seeds' delay-to-frequency gain and picks again
+    # tolerance measures the seeds' delay-to-frequency gain at its own point and picks again. The
+    # gain is taken afresh each round, because a run pinned at the end of its code's range would
+    # otherwise compound its error into the next pick.
     gain = burst.SEED_GAIN
     for _ in range(ROUNDS):
         target = burst.target_delay(CHANNEL, gain)
@@ -90,7 +101,7 @@ def main():
         error = figures.worst_error_pct(found, goal)
         if error <= TOLERANCE_PCT or found[-1] != found[-1]:
             break
-        gain *= found[-1] / goal
+        gain = seed_gain(table, code, vctrl, found[-1])
 
     bursts = [figures.swing_mv(time, port, rise, WINDOW) for rise in RISES]
     quiet = [figures.swing_mv(time, port, fall, WINDOW) for fall in FALLS]

@@ -549,19 +549,23 @@ Power and jitter by block
 -------------------------
 
 The supply power of each block on channel 9 at tt comes from ``make power``, which runs the settled
-burst of the run above once more with one supply source per block (``doc/data/power_ch9_tt.csv``,
-code 1, vctrl 0.876 V, pad offset 50 mV). pulse_core holds the delay line, the tap buffers and the
-stacks behind one supply pin, so this run does not split it further. ctrl_filter draws no supply
-current.
+burst of a burst_ch9 run once more with one supply source per block, and with pulse_core's devices
+split onto three supplies by the nets on their terminals (``doc/data/power_ch9_tt.csv``). The
+burst_ch9 run is ``signoff sim signoff/revel.toml burst_ch9 --corner tt`` on the core drawn at
+commit 693fb25, which this design still is (code 1, vctrl 0.7839 V, pad offset 50 mV, drive code
+0), and its power_uw was 197.44 uW. ctrl_filter draws no supply current.
 
-========== ========
-Block      Power
-========== ========
-clock_rx   5.78 uW
-pulse_core 184.27 uW
-pad_bias   0.51 uW
-Total      190.56 uW
-========== ========
+====================================================== =========
+Block                                                  Power
+====================================================== =========
+clock_rx                                               6.03 uW
+pulse_core delay line (stages, replica, mirror_bias)   104.78 uW
+pulse_core tap buffers, boost gates, drive inverters   59.77 uW
+pulse_core stacks, with the charge they deliver        26.39 uW
+pulse_core capacitors to vdd                           -0.04 uW
+pad_bias                                               0.51 uW
+Total                                                  197.44 uW
+====================================================== =========
 
 The jitter bench sums the noise of each stage along the path in power (run above, tt). Each term is
 the RMS timing noise of one crossing in fs, and vctrl's term is added in amplitude.

@@ -783,7 +783,26 @@ section would therefore save about 17 uW at equal reach. This comparison used th
 unbalanced buffer sizes, and it must be repeated on the balanced light tap and the drawn tap
 wiring before the bit is drawn. The bit adds a pin, a gated section in every slice and sixteen
 codes to every trim search and to the model, and it is not drawn yet.
-=======
+
+The comparison was then repeated with the balanced light tap and 15.3 fF on every tap, the wiring
+that the drawn light tap gave. A section of 0.3 gave 57.47 ps at ss and 85 C when enabled, no
+better than the full stage, so the section was taken at 0.5 of the inverter on a stage at 0.75:
+
+============================================= ======== ======== ======== ======= ======= =======
+Light tap at 15.3 fF, stage 0.75              ss fast  85 C     ff slow  uW      mV pp   low set
+============================================= ======== ======== ======== ======= ======= =======
+section of 0.5 enabled                        53.00    53.47    56.36
+section of 0.5 disabled                       66.82    67.71    81.60    180.31  299.6   24.29
+============================================= ======== ======== ======== ======= ======= =======
+
+burst_ch9 at tt took code 1 at vctrl 0.6794 V with the section disabled, with a first-burst net
+charge of -0.78 % and a first-burst low band of 25.48 dB. Enabled at ss the section gives about
+6 % of channel 9 reach at 85 C, and disabled at tt it saves 17 uW against the drawn core's
+197.44 uW, with the swing near the drawn core's. The section was modelled without its switches: an
+enabled section is as strong as the same width added to the inverter, and a disabled one loads
+the tap with its drains only, so a drawn section with series switches or gated inputs will give
+less. It is the lever that the light tap at its drawn wiring leaves, and it needs its own pin.
+
 Light tap, drawn and not kept
 -----------------------------
 

@@ -1,7 +1,11 @@
+import importlib.util
+
 import numpy
 import pytest
 
 from revel import burst, ngspice, spectrum
+
+ROOT = ngspice.ROOT
 
 
 def ramp_taps(delay_rise, delay_fall, level=1.2):
@@ -363,3 +367,14 @@ def test_trim_along_the_seed_curve_lands_in_one_step():
     plain = DelayRunner(0.91)
     burst.trim(plain, 5, 2, 1.0)
     assert len(plain.controls) > 2
+
+
+def test_function_bench_takes_its_gain_at_its_own_point():
+    spec = importlib.util.spec_from_file_location("function_bench", ROOT / "benches" / "function.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    table = {(1, 0.1): (50e-12, 0.0, []), (1, 0.6): (52e-12, 0.0, []), (1, 1.1): (60e-12, 0.0, []),
+             (2, 0.6): (70e-12, 0.0, [])}
+    # 51 ps halfway between the first two seeds, and a peak at 8000 MHz: 8e9 x 2 x 51e-12
+    assert bench.seed_gain(table, 1, 0.35, 8000.0) == pytest.approx(0.816)
+    assert bench.seed_gain(table, 1, 0.85, 8000.0) == pytest.approx(8e9 * 2 * 56e-12)

@@ -258,7 +258,9 @@ make test
 `signoff run signoff/pulse_core.toml` checks the drawn core (DRC, LVS, extraction and its stage
 delay rows), as CI does (`.ci/run`). The project needs the `signoff` tool for this. Only a run
 whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is listed
-in `signoff/pending`. `make layout-png` renders `doc/pulse_core_layout.png` from the GDS.
+in `signoff/pending`. `.ci/run` prints each configuration's wall time and the CPU time of its
+simulations, and their sum, which must stay under 10,000 s so that a 2-core machine finishes well
+inside CI's 120 minutes. `make layout-png` renders `doc/pulse_core_layout.png` from the GDS.
 
 The datasheet, `doc/datasheet.rst`, takes its typical curves from runs too long for CI. The fc sweeps
 are recorded in `doc/data/`, and the burst and spectrum records, which are waveforms, in
