@@ -17,15 +17,16 @@ ROUNDS = 3
 # middle of a code's delay range against its delay at vctrl 0.6 V
 REACH = 1.1
 
-# a damped 50 GHz sine after each clock edge holds the step near 2 ps through the burst or the
-# residue, and lets it grow again in the quiet part of each phase
+# a damped 50 GHz sine from just before each rising clock edge holds the step near 2 ps through the
+# burst, and lets it grow again in the quiet part of each phase. The falling edges' residue is left
+# to ngspice's own step control.
 FORCE_DAMPING = 2.5e9
 
 
 def force_lines():
     lines = []
-    for index, edge in enumerate(sorted(RISES + FALLS)):
-        lines.append(f"vforce{index} force{index} 0 sin(0 1 {burst.FORCE_FREQUENCY:.6g} {edge - 0.25e-9:.6g} {FORCE_DAMPING:.6g})")
+    for index, edge in enumerate(RISES):
+        lines.append(f"vforce{index} force{index} 0 sin(0 1 {burst.FORCE_FREQUENCY:.6g} {edge - burst.FORCE_LEAD:.6g} {FORCE_DAMPING:.6g})")
         lines.append(f"rforce{index} force{index} forced{index} 1k")
         lines.append(f"cforce{index} forced{index} 0 1f")
     return "\n".join(lines)
@@ -38,7 +39,7 @@ def periods(runner, code, vctrl):
 {burst.parameters(code, vctrl, delay=DELAY)}
 .include {ngspice.ROOT / 'benches' / 'fixture.spice'}
 {force_lines()}
-.options method=gear reltol=1e-4
+.options {burst.TRAN_OPTIONS}
 .tran 1p {STOP:.6g} 0 {burst.QUIET_STEP:.6g}
 .control
 set num_threads=1

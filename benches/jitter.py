@@ -12,7 +12,7 @@ NOISE_POINTS = 5  # per decade
 COARSE_STEP = 0.01
 FINE_STEP = 0.0005
 
-# the slew run is held near 1 ps steps through the edge
+# the slew run is held near 1 ps steps through the edge, until t8 has risen
 SLEW_FORCE = 100e9
 
 # path to the envelope centre on a rising clock edge. The centre stack conducts from the rise of e4
@@ -159,8 +159,8 @@ def slews(runner, code, vctrl):
     body = f"""
 {burst.parameters(code, vctrl)}
 .include {ngspice.ROOT / 'benches' / 'fixture.spice'}
-{burst.fine_steps(burst.EDGE - 0.25e-9, frequency=SLEW_FORCE)}
-.options method=gear reltol=1e-4
+{burst.tap_steps(burst.EDGE - burst.FORCE_LEAD, burst.tap_nodes('xdut.')[-1], frequency=SLEW_FORCE)}
+.options {burst.TRAN_OPTIONS}
 .tran 1p {burst.EDGE + 1.5e-9:.6g} 0 {burst.QUIET_STEP:.6g}
 .control
 set num_threads=1
@@ -170,12 +170,14 @@ wrdata {run}.txt {' '.join(probes)}
 """
     ngspice.run(ngspice.deck(f"revel slew {run}", body, runner.header, runner.netlist), runner.folder, run)
     time, vectors = ngspice.read_columns(runner.folder / f"{run}.txt", len(probes))
-    found = []
+    found, moments = [], []
     for rising, volts in zip(edges, vectors):
         moment = burst.crossing(time, volts, runner.vdd / 2, rising, burst.EDGE - 0.3e-9)
         index = numpy.searchsorted(time, moment)
         slope = (volts[index] - volts[index - 1]) / (time[index] - time[index - 1])
         found.append(abs(slope))
+        moments.append(moment)
+    burst.check_forced(run, time, burst.EDGE, max(moments))
     return found
 
 

@@ -75,7 +75,7 @@ lbond pad bond 0.5n
 rbond bond coupled 1.25
 ccouple coupled port 100p
 rport port 0 50
-.options method=gear reltol=1e-4
+.options {burst.TRAN_OPTIONS}
 .control
 set num_threads=1
 {chr(10).join(lines)}

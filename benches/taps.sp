@@ -7,14 +7,19 @@ revel tap delay t4 to t5
 .param vctrl=0.6 trim_bit0=0 trim_bit1=0 trim_bit2=1 drive_bit0=0 drive_bit1=0
 .param clock_delay=0.1n clock_low=7.913n clock_period=16.026n
 
-* 50 ps steps through the low phase; from the measured edge on, a 50 ghz sine on an isolated rc
-* holds the step near 2 ps, as the 2 ps maximum step did over the whole run
-vforce force 0 sin(0 1 50g 7.913n)
-rforce force forced 1k
+* 200 ps steps through the low phase. From 60 ps before the measured edge, a 50 ghz sine on an
+* isolated rc holds the step near 2 ps, as the 2 ps maximum step did over the whole run, until an
+* rc on a copy of t5 crosses vdd/2 0.1 ns after t5 falls.
+vforce force 0 sin(0 1 50g 8.103n)
+blate late 0 v={vdd}-v(xdut.xcore.t5)
+rlate late lated 1k
+clate lated 0 0.1443p
+bgate released 0 v=v(force)*0.5*(1-tanh((v(lated)-{vdd/2})/0.02))
+rforce released forced 1k
 cforce forced 0 1f
 
-.options method=gear reltol=1e-4
-.tran 1p 9n 0 50p
+.options method=gear reltol=1e-4 noopiter
+.tran 1p 9n 0 200p
 
 .control
 set num_threads=1

@@ -42,16 +42,18 @@ IDLE_EDGE = 0.3e-9
 IDLE_STOP = IDLE_EDGE + 3.05e-9
 IDLE_DELAY = IDLE_EDGE - 150e-12 - CLOCK_LOW
 
-# ngspice may take 50 ps steps through the quiet low phase. From the burst window on, a 50 GHz sine
-# on an isolated rc holds the step near 2 ps, as a 2 ps maximum step does over the whole run, at
-# half its run time.
-QUIET_STEP = 50e-12
+# ngspice may take 200 ps steps through the quiet low phase. From just before the clock's rising
+# ramp, which starts 50 ps before the edge, a 50 GHz sine on an isolated rc holds the step near
+# 2 ps, as a 2 ps maximum step does over the whole run, at half its run time.
+QUIET_STEP = 200e-12
 FORCE_FREQUENCY = 50e9
+FORCE_LEAD = 60e-12
 
-# the forced steps of a seed run end this long after its edge. A seed whose t8 crosses later than
-# BURST_TAIL before that end is run again with them to the end. A whole-IP burst ends its own
-# forced steps BURST_TAIL after t8 rises, once the port only decays.
-FORCE_SPAN = 1.5e-9
+# the direct operating point never converges on the extracted core and falls back to gmin stepping,
+# so noopiter goes there at once
+TRAN_OPTIONS = "method=gear reltol=1e-4 noopiter"
+
+# a run ends its own forced steps BURST_TAIL after t8 rises, once the port only decays
 BURST_TAIL = 0.35e-9
 # a step longer than this ends a stretch of forced steps
 FORCED_STEP = 5e-12
@@ -145,6 +147,14 @@ def forced_until(time, start, step=FORCED_STEP):
     return time[long[0] + 1] if len(long) else time[-1]
 
 
+def check_forced(name, time, edge, last, tail=BURST_TAIL):
+    """A run whose forced steps end before 0.9 of the tail past the last tap's crossing is an error."""
+    held = forced_until(time, edge)
+    if held < last + 0.9 * tail:
+        raise ngspice.SimulationError(f"{name}: the forced steps ended {(held - last) * 1e12:.0f} ps "
+                                      f"after the last tap, short of {tail * 1e12:.0f} ps")
+
+
 def crossing(time, volts, level, rising, after):
     """Time of the first crossing of level in the given direction after a time, linearly interpolated."""
     above = volts > level
@@ -224,9 +234,9 @@ class Runner:
         body = f"""
 {clock}
 .include {ngspice.ROOT / 'benches' / 'fixture.spice'}
-{tap_steps(edge - 0.25e-9, tap_nodes('xdut.')[-1])}
+{tap_steps(edge - FORCE_LEAD, tap_nodes('xdut.')[-1])}
 {initial}
-.options method=gear reltol=1e-4
+.options {TRAN_OPTIONS}
 .tran 1p {stop:.6g} 0 {QUIET_STEP:.6g}
 .control
 set num_threads=1
@@ -237,10 +247,7 @@ wrdata {name}.txt {' '.join(probes)}
         ngspice.run(ngspice.deck(f"revel burst {name}", body, self.header, self.netlist), self.folder, name)
         time, vectors = ngspice.read_columns(self.folder / f"{name}.txt", len(probes))
         moments, rises, falls = stage_delays(time, vectors[3:12], self.vdd / 2, edge)
-        held = forced_until(time, edge)
-        if held < moments[-1] + 0.9 * BURST_TAIL:
-            raise ngspice.SimulationError(f"{name}: the forced steps ended {(held - moments[-1]) * 1e12:.0f} ps "
-                                          f"after t8, short of {BURST_TAIL * 1e12:.0f} ps")
+        check_forced(name, time, edge, moments[-1])
         port, pad, current = vectors[:3]
         figures = spectrum.measure(time, port, edge) if spectral else None
         flow = port / 50
@@ -265,8 +272,9 @@ wrdata {name}.txt {' '.join(probes)}
 
     def seed(self, codes, controls=(0.1, 0.6, 1.1), fine=True):
         """Mean stage delay, rise-fall skew and tap crossing times of clock_rx and pulse_core alone,
-        per code and vctrl. Without fine steps a run takes a quarter of the time, and the mean delay
-        moves by about 0.05 % and the skew by about 0.2 ps, which suits a search's starting point."""
+        per code and vctrl. Fine steps end BURST_TAIL after t8 rises, as in a burst. Without them a
+        run takes a quarter of the time, and the mean delay moves by about 0.05 % and the skew by
+        about 0.2 ps, which suits a search's starting point."""
         name = self.name("seed")
         runs = []
         for code in codes:
@@ -280,14 +288,6 @@ wrdata {name}.txt {' '.join(probes)}
             lines.append(f"tran 1p {SEED_STOP:.6g} 0 {QUIET_STEP:.6g}")
             lines.append(f"wrdata {name}_{index}.txt " + " ".join(f"v({node})" for node in tap_nodes("")))
             lines.append("destroy all")
-        for release in (EDGE + FORCE_SPAN, None) if fine else (None,):
-            table = self._seed_runs(name, runs, lines, fine, release)
-            late = [key for key, (_, _, moments) in table.items() if moments[-1] + BURST_TAIL > (release or SEED_STOP)]
-            if release is None or not late:
-                return table
-            log(f"{name}: t8 crosses too late for the forced steps at code and vctrl {late}; run again with them to the end")
-
-    def _seed_runs(self, name, runs, lines, fine, release):
         body = f"""
 {parameters(0, 0.1)}
 {STIMULUS}vdrive0 drive0 0 {{vdd*drive_bit0}}
@@ -297,8 +297,8 @@ xclock clk t0 vdd 0 clock_rx
 xfilter vctrl 0 ctrl_filter
 xcore t0 vctrl trim0 trim1 trim2 drive0 drive1 pad vdd 0 pulse_core
 vpad pad 0 {{vdd/2}}
-{fine_steps(EDGE - 0.25e-9, release) if fine else ""}
-.options method=gear reltol=1e-4
+{tap_steps(EDGE - FORCE_LEAD, tap_nodes('')[-1]) if fine else ""}
+.options {TRAN_OPTIONS}
 .control
 set num_threads=1
 {chr(10).join(lines)}
@@ -309,6 +309,8 @@ set num_threads=1
         for index, (code, vctrl) in enumerate(runs):
             time, taps = ngspice.read_columns(self.folder / f"{name}_{index}.txt", len(TAPS))
             moments, rises, falls = stage_delays(time, taps, self.vdd / 2, EDGE)
+            if fine:
+                check_forced(f"{name}_{index}", time, EDGE, moments[-1])
             table[code, vctrl] = (numpy.concatenate([rises, falls]).mean(), rises.mean() - falls.mean(), moments)
         return table
 
@@ -482,7 +484,7 @@ def trim(runner, channel, code, vctrl, offset=0.0, rest=None, tolerance=TRIM_TOL
                 log(f"code {code} vctrl {vctrl:.4f}: no burst ({reason})")
                 break
         points.append((vctrl, burst.figures.fc_mhz, burst))
-        if abs(burst.figures.fc_mhz / goal - 1) <= tolerance:
+        if abs(burst.figures.fc_mhz / goal - 1) <= tolerance or out_of_reach(vctrl, burst.figures.fc_mhz, goal):
             break
         vctrl = next_control(points, goal, curve)
         if vctrl is None:
@@ -490,6 +492,12 @@ def trim(runner, channel, code, vctrl, offset=0.0, rest=None, tolerance=TRIM_TOL
     if not points:
         return None
     return nearest_burst([point[2] for point in points], channel)
+
+
+def out_of_reach(vctrl, fc, goal):
+    """True for a burst at an end of the vctrl range whose peak lies beyond the goal on the side
+    that vctrl cannot reach: fc falls as vctrl rises, and barely moves below 0.5 V."""
+    return (vctrl <= CONTROL_RANGE[0] and fc < goal) or (vctrl >= CONTROL_RANGE[1] and fc > goal)
 
 
 def curve_control(curve, vctrl, fc, goal):

@@ -243,6 +243,41 @@ def test_trim_out_of_range_returns_the_nearest_burst():
     assert burst.trim_error_pct(found, 9) == pytest.approx((8890.0 / 7987.2 - 1) * 100)
 
 
+def test_out_of_reach_only_beyond_an_end_of_the_range():
+    low, high = burst.CONTROL_RANGE
+    assert burst.out_of_reach(low, 7500.0, 7987.2)
+    assert burst.out_of_reach(high, 8500.0, 7987.2)
+    assert not burst.out_of_reach(low, 8500.0, 7987.2)
+    assert not burst.out_of_reach(high, 7500.0, 7987.2)
+    assert not burst.out_of_reach(0.6, 7500.0, 7987.2)
+    assert not burst.out_of_reach(0.6, 8500.0, 7987.2)
+
+
+@pytest.mark.parametrize("start, top", [(0.1, 7600.0), (1.1, 9100.0)])
+def test_trim_stops_at_an_end_whose_peak_lies_beyond_the_goal(start, top):
+    runner = TuneRunner(top, 100.0)
+    found = burst.trim(runner, 9, 2, start)
+    assert runner.controls == [start]
+    assert found.vctrl == start
+
+
+def test_trim_leaves_an_end_whose_peak_lies_short_of_the_goal():
+    runner = TuneRunner(8100.0, 100.0)
+    found = burst.trim(runner, 9, 2, 0.1)
+    assert len(runner.controls) > 1
+    assert burst.trim_error_pct(found, 9) <= burst.TRIM_TOLERANCE * 100
+
+
+def test_check_forced_refuses_steps_that_grow_before_the_tail():
+    time = numpy.concatenate([numpy.arange(0, 1e-9, 50e-12), numpy.arange(1e-9, 2e-9, 2e-12),
+                              numpy.arange(2e-9, 3e-9, 50e-12)])
+    burst.check_forced("run", time, 1.1e-9, 1.6e-9, tail=0.35e-9)
+    with pytest.raises(ngspice.SimulationError):
+        burst.check_forced("run", time, 1.1e-9, 1.8e-9, tail=0.35e-9)
+    with pytest.raises(ngspice.SimulationError):
+        burst.check_forced("run", time, 1.1e-9, 1.98e-9, tail=0.1e-9)
+
+
 def test_nearest_burst_in_either_order():
     runner = TuneRunner(9000.0, 1000.0)
     near, far = runner.burst(1, 1.0), runner.burst(2, 0.5)
@@ -378,3 +413,13 @@ def test_function_bench_takes_its_gain_at_its_own_point():
     # 51 ps halfway between the first two seeds, and a peak at 8000 MHz: 8e9 x 2 x 51e-12
     assert bench.seed_gain(table, 1, 0.35, 8000.0) == pytest.approx(0.816)
     assert bench.seed_gain(table, 1, 0.85, 8000.0) == pytest.approx(8e9 * 2 * 56e-12)
+
+
+def test_function_bench_forces_the_rising_edges_only():
+    spec = importlib.util.spec_from_file_location("function_bench", ROOT / "benches" / "function.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    sources = [line for line in bench.force_lines().splitlines() if line.startswith("vforce")]
+    starts = [float(line.split()[-2]) for line in sources]
+    assert starts == pytest.approx([edge - burst.FORCE_LEAD for edge in bench.RISES])
+    assert all(not (start - 0.3e-9 < fall < start + 1e-9) for fall in bench.FALLS for start in starts)
