@@ -17,7 +17,7 @@ ROUNDS = 3
 # middle of a code's delay range against its delay at vctrl 0.6 V
 REACH = 1.1
 
-# a damped 50 GHz sine from just before each rising clock edge holds the step near 2 ps through the
+# a damped sine from just before each rising clock edge holds the step near 2.5 ps through the
 # burst, and lets it grow again in the quiet part of each phase. The falling edges' residue is left
 # to ngspice's own step control.
 FORCE_DAMPING = 2.5e9

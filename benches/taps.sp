@@ -7,10 +7,10 @@ revel tap delay t4 to t5
 .param vctrl=0.6 trim_bit0=0 trim_bit1=0 trim_bit2=1 drive_bit0=0 drive_bit1=0
 .param clock_delay=0.1n clock_low=7.913n clock_period=16.026n
 
-* 200 ps steps through the low phase. From 60 ps before the measured edge, a 50 ghz sine on an
-* isolated rc holds the step near 2 ps, as the 2 ps maximum step did over the whole run, until an
-* rc on a copy of t5 crosses vdd/2 0.1 ns after t5 falls.
-vforce force 0 sin(0 1 50g 8.103n)
+* 200 ps steps through the low phase. From 60 ps before the measured edge, a 40 ghz sine on an
+* isolated rc holds the step near 2.5 ps, as in the burst runs, until an rc on a copy of t5
+* crosses vdd/2 0.1 ns after t5 falls.
+vforce force 0 sin(0 1 40g 8.103n)
 blate late 0 v={vdd}-v(xdut.xcore.t5)
 rlate late lated 1k
 clate lated 0 0.1443p

@@ -43,10 +43,10 @@ IDLE_STOP = IDLE_EDGE + 3.05e-9
 IDLE_DELAY = IDLE_EDGE - 150e-12 - CLOCK_LOW
 
 # ngspice may take 200 ps steps through the quiet low phase. From just before the clock's rising
-# ramp, which starts 50 ps before the edge, a 50 GHz sine on an isolated rc holds the step near
-# 2 ps, as a 2 ps maximum step does over the whole run, at half its run time.
+# ramp, which starts 50 ps before the edge, a 40 GHz sine on an isolated rc holds the step near
+# 2.5 ps. Against 2 ps steps that moves the peak by -0.02 % and saves a tenth of a burst's run time.
 QUIET_STEP = 200e-12
-FORCE_FREQUENCY = 50e9
+FORCE_FREQUENCY = 40e9
 FORCE_LEAD = 60e-12
 
 # the direct operating point never converges on the extracted core and falls back to gmin stepping,
@@ -110,14 +110,14 @@ def parameters(code, vctrl, period=16.026e-9, low=CLOCK_LOW, drive=None, delay=C
 
 
 def fine_steps(start, stop=None, frequency=FORCE_FREQUENCY):
-    """Netlist lines that hold ngspice's time step near a tenth of the forcing period (2 ps at
-    50 GHz) from start on, or from start to a whole number of periods past stop."""
+    """Netlist lines that hold ngspice's time step near a tenth of the forcing period (2.5 ps at
+    40 GHz) from start on, or from start to a whole number of periods past stop."""
     lines = [f"vforce force 0 sin(0 1 {frequency:.12g} {start:.12g})"]
     if stop is None:
         lines.append("rforce force forced 1k")
     else:
         # a second sine a whole number of periods later cancels the first, so the step can grow again
-        periods = math.ceil((stop - start) * frequency)
+        periods = math.ceil(round((stop - start) * frequency, 6))
         lines.append(f"vrelease released force sin(0 -1 {frequency:.12g} {start + periods / frequency:.12g})")
         lines.append("rforce released forced 1k")
     lines.append("cforce forced 0 1f")
@@ -125,10 +125,10 @@ def fine_steps(start, stop=None, frequency=FORCE_FREQUENCY):
 
 
 def tap_steps(start, tap, tail=BURST_TAIL, frequency=FORCE_FREQUENCY):
-    """Netlist lines that hold ngspice's time step near 2 ps from start until tail after the
-    tap's next rising crossing of vdd/2. The tap reaches an rc of time constant tail / ln 2
-    through a controlled source, so it carries no load, and the rc's crossing of vdd/2 fades
-    the forcing sine out over a few of its periods."""
+    """Netlist lines that hold ngspice's time step near a tenth of the forcing period from start
+    until tail after the tap's next rising crossing of vdd/2. The tap reaches an rc of time
+    constant tail / ln 2 through a controlled source, so it carries no load, and the rc's
+    crossing of vdd/2 fades the forcing sine out over a few of its periods."""
     return "\n".join([
         f"vforce force 0 sin(0 1 {frequency:.12g} {start:.12g})",
         f"blate late 0 v=v({tap})",

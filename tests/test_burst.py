@@ -314,7 +314,7 @@ def test_fine_steps_release_a_whole_number_of_periods_after_stop():
 
 def test_tap_steps_fade_the_forcing_a_tail_after_the_tap():
     lines = burst.tap_steps(7.913e-9, "xdut.xcore.t8", tail=0.35e-9).splitlines()
-    assert lines[0] == "vforce force 0 sin(0 1 50000000000 7.913e-09)"
+    assert lines[0] == f"vforce force 0 sin(0 1 {burst.FORCE_FREQUENCY:.12g} 7.913e-09)"
     assert "v(xdut.xcore.t8)" in lines[1]
     resistance = float(lines[2].split()[-1].rstrip("k")) * 1e3
     capacitance = float(lines[3].split()[-1])
