@@ -1063,3 +1063,187 @@ before and 21.10, 20.43 and 15.16 s after, in three pairs, with 1279 and 1065 ti
 the tt pair, the time points fall by 17 to 20 %, and the user CPU by 16 % on average over the
 four pairs.
 
+
+The clean-clone `.ci/run` at 3ce7d3a took 12,186 s of CPU for `signoff run signoff/revel.toml`
+and 694 s for `signoff/pulse_core.toml`, 12,880 s in all. CI's simulations must stay under
+10,000 s. The table gives each bench's runs in one sign-off run of `signoff/revel.toml` (corners,
+crossings, samples and the runs of its faults) and the user CPU of one run at tt, from
+``/usr/bin/time -v signoff sim -j 1 --out DIR signoff/revel.toml BENCH --corner tt --samples 0
+--at temp=27 --at vdd=1.2`` at commit e13b26b (taps from ``--samples 2``, per sample). The machine
+was shared with other work, so the sum is larger than CI's figure, but the shares hold.
+
+========== ========================================= ======= ======= ==========================================
+Bench      Runs in one sign-off run                  One run Total   Largest part of a run
+========== ========================================= ======= ======= ==========================================
+burst_ch5  17: five corners, two crossings, ten      195 s   3,315 s 14 seed transients, 129 of 192 s of
+           samples                                                   deck time
+model      5                                         624 s   3,120 s 36 block runs in one deck, 442 s
+jitter     6: five corners, ss at 85 C               405 s   2,430 s 5 seed decks 188 s, 20 noise decks 142 s
+tuning     6: five corners, ss at 85 C               366 s   2,196 s 16 bursts
+burst_ch9  7: five corners, two crossings            228 s   1,596 s 7 bursts 132 s, 3 seed decks 95 s
+function   8: five corners, ss at 85 C, two faults   186 s   1,488 s 2 three-period runs 102 s, 10 seed
+           at tt                                                     transients 84 s
+drive      4: tt and ss, and its fault at both       229 s   916 s   8 bursts 145 s
+taps       30 samples                                17.5 s  525 s   one run
+Total                                                        15,586 s
+========== ========================================= ======= ======= ==========================================
+
+Every transient of these benches starts with the clock high, lets it fall, holds a whole low
+phase and measures the next rising edge. The burst deck that ended channel 5's search at tt (code
+2 at vctrl 0.865 V) held 1036 time points: 220 through the falling edge, 118 through the quiet
+low phase at the 50 ps cap, 112 of forced steps before the rising edge, 550 through the burst and
+36 in the decay. ngspice spent 4730 Newton iterations on it, 472 of them on the operating point,
+and 2.0 s of CPU of each deck went to reading and expanding the extracted core before any
+analysis. A seed transient held 407 points, 118 of them in the low phase. These parts of every
+run were changed, each in the run's own deck and for every bench that uses it:
+
+=============================== ======================================= =======================================
+Part                            Before                                  After
+=============================== ======================================= =======================================
+Step cap in the low phase       50 ps                                   200 ps
+Forced steps start              0.25 ns before the edge                 60 ps before the edge, 10 ps ahead of
+                                                                        the clock's ramp
+Forcing sine                    50 GHz, steps near 2 ps                 40 GHz, steps near 2.5 ps
+Operating point                 direct Newton iteration, which fails    ``noopiter``: gmin stepping at once
+                                on these decks, then gmin stepping
+Fine seeds (jitter sensitivity) forced to 1.5 ns after the edge, run    forced until 0.35 ns after t8 rises,
+                                again when t8 came later                as in a burst
+Slew runs (jitter)              forced to the end of the run            forced until 0.35 ns after t8 rises
+taps                            forced from 7.913 ns to the end         forced from 8.103 ns until 0.1 ns
+                                                                        after t5 falls
+function, falling edges         damped sine from 0.25 ns before         ngspice's own step control
+function, rising edges          damped sine from 0.25 ns before         damped sine from 60 ps before
+Trim at a range end             steps along the seed curve until        stops when the peak lies beyond the
+                                vctrl gives nothing                     channel on the side that vctrl cannot
+                                                                        reach (``burst.out_of_reach``)
+=============================== ======================================= =======================================
+
+Each change on that burst deck, run alone with ``ngspice -b`` in the run folder of the burst_ch5
+run at tt of commit e13b26b, one change added per row. The net charge is that of the whole run,
+against 677 fC of absolute charge in the window. The user CPU is the mean of two runs, taken in
+turn with the deck of the first row in one slot of the shared machine (a third pair overlapped
+the start of a sign-off run and is left out):
+
+================================== ====== ========== ========== ========= ======== ======== ===========
+Deck                               Points Iterations fc (MHz)   bw10      vpp (mV) low band net charge
+                                                                (MHz)              (dB)     (fC)
+================================== ====== ========== ========== ========= ======== ======== ===========
+as run, 18.38 s                    1036   4730       6487.010   4499.83   336.608  21.657   -1.110
+200 ps cap in the low phase        891    4447       6486.805   4499.67   336.555  21.651   -1.044
+forced from 60 ps before the edge  840    4273       6487.262   4499.66   336.649  21.661   -0.957
+noopiter                           840    4175       6487.091   4499.99   336.653  21.666   -0.989
+40 GHz forcing, 13.78 s            735    3696       6485.744   4498.28   336.471  21.638   -0.947
+================================== ====== ========== ========== ========= ======== ======== ===========
+
+The peak moved by -0.020 % in all, the bandwidth by -0.035 %, the swing by -0.04 % and the run's
+net charge by 0.02 % of the absolute charge, against the 0.1 % trim and 1 % settle tolerances.
+The forcing frequency was chosen from the same deck with the other changes in it: 33 GHz moved the
+peak by -0.042 % (3509 iterations), 25 GHz by -0.10 % (3130), and no forcing by -0.41 % (2620),
+so 40 GHz is the lowest that keeps the peak well inside the trim tolerance. The largest step in
+its forced stretch was 3.9 ps, under the 5 ps that `burst.forced_until` takes as the end of
+forcing. Ending the forced steps 0.25 or 0.2 ns after t8 in place of 0.35 ns saved 4.5 and 7 %
+of the iterations and moved the peak by 0.002 and 0.004 %. The 0.35 ns tail was kept, since the
+shorter ones were tried at tt only. KLU in place of the default sparse
+solver gave the same iterations at the same time, because the device models take the time, not
+the matrix.
+
+The seed deck of the same run (code 2 at vctrl 0.1 and 1.1 V) went from 3597 to 2910 iterations
+and from 14.97 to 12.00 s of user CPU (the same pairs) with the 200 ps cap and ``noopiter``. The mean stage
+delay at 0.1 V moved from 60.5857 to 60.5893 ps and the skew not at all. A 500 ps cap moved the
+skew by 0.07 ps, because the slow nodes of the low phase then settle less exactly, so 200 ps was
+kept. The operating point with ``noopiter`` gave the same seeds to 0.0002 ps.
+
+The stop at a range end saves the second burst at a code whose fast end is short of the channel.
+Channel 9 at tt tries code 2 first (its seeded range reaches the channel within the 3 % that
+`burst.candidates` allows), and its burst at vctrl 0.1 V peaks at 7487 MHz. The search used to
+step to 0.206 V along the seed curve (7485 MHz) before moving to code 1. The result of the search
+is the same, with one burst fewer in every burst_ch9 and drive run at tt.
+
+The bench figures at tt before (the runs of the first table, commit e13b26b) and after (the tt
+runs of ``signoff run -j 3 signoff/revel.toml`` at commit 675c0bf), with the time points of
+all of the bench's decks in that run:
+
+================================== ============ ============
+Figure at tt                       Before       After
+================================== ============ ============
+burst_ch5 fc_mhz, trim_error_pct   6487.01,     6488.44,
+                                   0.0399       0.0178
+burst_ch5 code, vctrl              2, 0.8650    2, 0.8640
+burst_ch5 bw10_mhz                 4499.8       4500.3
+burst_ch5 vpp_mv                   336.6        336.2
+burst_ch5 low_band_db              21.66        21.64
+burst_ch5 low_band_first_db        21.66        21.64
+burst_ch5 low_band_first_idle_low  20.77        20.78
+burst_ch5 settle_residual_pct      0.164        0.139
+burst_ch5 time points              8628         6261
+burst_ch9 fc_mhz, trim_error_pct   7983.37,     7983.32,
+                                   0.0479       0.0485
+burst_ch9 code, vctrl              1, 0.7837    1, 0.7829
+burst_ch9 vpp_mv                   307.1        306.8
+burst_ch9 low_band_db              25.64        25.75
+burst_ch9 low_band_first_db        26.50        26.40
+burst_ch9 settle_residual_pct      0.255        0.189
+burst_ch9 power_uw                 197.43       197.39
+burst_ch9 bursts, time points      8, 11578     7, 7480
+tuning fc_code0_v01_mhz            10726.0      10719.2
+tuning fc_code2_v01_mhz            7487.3       7485.0
+tuning fc_code7_v11_mhz            3523.7       3523.7
+tuning ch5_bracket_pct             9.04         9.05
+tuning ch9_bracket_pct             12.60        12.56
+tuning time points                 17911        12876
+jitter jitter_ps                   0.2501       0.2499
+jitter time points (transients)    15482        9976
+function rise vpp_mv, 3 bursts     305.3, 305.3 304.9, 305.3
+                                   304.9        304.8
+function fall vpp_mv, 3 edges      7.18, 7.30,  7.19, 7.32,
+                                   7.32         7.30
+function code, vctrl, fc_error_pct 1, 0.7507,   1, 0.7501,
+                                   1.28         1.26
+function time points of a run      3079, 3161   1818, 1814
+model fc_error_pct                 0.744        0.716
+model vpp_error_pct                8.88         8.54
+model time points                  31239        24366
+taps tap_delay_ps, samples 1 and 2 86.4896,     86.4973,
+                                   87.7694      87.7694
+taps time points of a sample       915, 930     597, 601
+================================== ============ ============
+
+The largest move of a peak is at code 0 and vctrl 0.1 V in the tuning bench, -0.063 %, where the
+burst is fastest (10.7 GHz) and 2.5 ps steps give the fewest samples a period. Every other fc
+moved by less than 0.04 %, and each burst bench still lands inside its trim tolerance. The settled
+low band of channel 9 moved by +0.11 dB and its first burst by -0.10 dB, and every other figure
+by less. The function bench's falling edges, now without forcing, give their residue within
+0.02 mV of the forced runs.
+
+These were looked at and not changed:
+
+* Seeds taken lazily. `burst.candidates` ranks every seeded code whose range may hold the channel
+  by its skew, and `burst.seed_near` needs every code's delay at vctrl 0.6 V to find the nearest
+  code and the codes within its margin. A table with fewer codes could change the code that a
+  search takes, so the code sets stay as they are.
+* Mismatch samples and crossings starting from the nominal run's working point. A sample runs
+  as a process of its own with its mismatch in every deck, benches share no results, and a
+  working point read from a committed table would choose the code outside the seeds. Each sample
+  and crossing still seeds and searches for itself.
+* Shorter or fewer block runs of the model bench. Only 226 of the 18,098 time points of the 36
+  block runs at tt lay more than 2 ns after the edge, where a shorter run would end, and the 36
+  runs already share one deck. Each of them feeds the fit or the parameter file.
+* Batching the bursts whose points are known in advance (the tuning bench's 16, the model bench's
+  8, the drive bench's 3) into one deck each. That saves the 2.0 s that every deck spends reading
+  the extracted core, about 260 s in one sign-off run, and is left for later.
+
+The whole sign-off run, ``signoff run -j 3 --out DIR signoff/revel.toml`` at commit 675c0bf
+with the shell's ``times`` around it as ``.ci/run`` counts, took 11,950 s of CPU (11,877 s user
+and 73 s system) in 4161 s of wall time. It ended SIGNOFF OPEN, with every failing row on
+``signoff/pending`` and the three faults caught. The machine was shared with other work at a load
+near its eight threads, where one deck's CPU varied by a fifth from run to run, so this total
+does not compare with the 12,186 s of the clean-clone CI run at 3ce7d3a, and no run of the
+earlier commit was made under the same load. From the time points above (27 % fewer over the
+benches, weighted by their CPU) and the iterations and CPU of the paired decks, the cuts save
+about a fifth of the CPU. The estimate for CI is about 9,600 s for ``signoff/revel.toml`` and
+10,300 s with the 694 s of ``signoff/pulse_core.toml``, which is not yet under 10,000 s.
+
+The largest parts left are fixed costs of each deck. Reading and expanding the extracted core
+takes 2.0 s in each of the 594 decks of a sign-off run (about 1,200 s), and each transient's
+operating point about 0.4 s. One ngspice session kept open for each `burst.Runner`, fed one burst
+at a time, would pay the first once per bench run.

@@ -49,8 +49,8 @@ QUIET_STEP = 200e-12
 FORCE_FREQUENCY = 40e9
 FORCE_LEAD = 60e-12
 
-# the direct operating point never converges on the extracted core and falls back to gmin stepping,
-# so noopiter goes there at once
+# the direct operating point fails on the extracted core and falls back to gmin stepping, so
+# noopiter goes there at once
 TRAN_OPTIONS = "method=gear reltol=1e-4 noopiter"
 
 # a run ends its own forced steps BURST_TAIL after t8 rises, once the port only decays
@@ -273,7 +273,7 @@ wrdata {name}.txt {' '.join(probes)}
     def seed(self, codes, controls=(0.1, 0.6, 1.1), fine=True):
         """Mean stage delay, rise-fall skew and tap crossing times of clock_rx and pulse_core alone,
         per code and vctrl. Fine steps end BURST_TAIL after t8 rises, as in a burst. Without them a
-        run takes a quarter of the time, and the mean delay moves by about 0.05 % and the skew by
+        run takes under half the time, and the mean delay moves by about 0.05 % and the skew by
         about 0.2 ps, which suits a search's starting point."""
         name = self.name("seed")
         runs = []
