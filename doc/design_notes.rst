@@ -1070,23 +1070,24 @@ and 694 s for `signoff/pulse_core.toml`, 12,880 s in all. CI's simulations must 
 crossings, samples and the runs of its faults) and the user CPU of one run at tt, from
 ``/usr/bin/time -v signoff sim -j 1 --out DIR signoff/revel.toml BENCH --corner tt --samples 0
 --at temp=27 --at vdd=1.2`` at commit e13b26b (taps from ``--samples 2``, per sample). The machine
-was shared with other work, so the sum is larger than CI's figure, but the shares hold.
+was shared with other work, so the sum is larger than CI's figure, and the table is read for
+its shares.
 
-========== ========================================= ======= ======= ==========================================
-Bench      Runs in one sign-off run                  One run Total   Largest part of a run
-========== ========================================= ======= ======= ==========================================
-burst_ch5  17: five corners, two crossings, ten      195 s   3,315 s 14 seed transients, 129 of 192 s of
-           samples                                                   deck time
-model      5                                         624 s   3,120 s 36 block runs in one deck, 442 s
-jitter     6: five corners, ss at 85 C               405 s   2,430 s 5 seed decks 188 s, 20 noise decks 142 s
-tuning     6: five corners, ss at 85 C               366 s   2,196 s 16 bursts
-burst_ch9  7: five corners, two crossings            228 s   1,596 s 7 bursts 132 s, 3 seed decks 95 s
-function   8: five corners, ss at 85 C, two faults   186 s   1,488 s 2 three-period runs 102 s, 10 seed
-           at tt                                                     transients 84 s
-drive      4: tt and ss, and its fault at both       229 s   916 s   8 bursts 145 s
-taps       30 samples                                17.5 s  525 s   one run
+========== ========================================= ======= ======== ==========================================
+Bench      Runs in one sign-off run                  One run Total    Largest part of a run
+========== ========================================= ======= ======== ==========================================
+burst_ch5  17: five corners, two crossings, ten      195 s   3,315 s  14 seed transients, 129 of 192 s of
+           samples                                                    deck time
+model      5                                         624 s   3,120 s  36 block runs in one deck, 442 s
+jitter     6: five corners, ss at 85 C               405 s   2,430 s  5 seed decks 188 s, 20 noise decks 142 s
+tuning     6: five corners, ss at 85 C               366 s   2,196 s  16 bursts
+burst_ch9  7: five corners, two crossings            228 s   1,596 s  7 bursts 132 s, 3 seed decks 95 s
+function   8: five corners, ss at 85 C, two faults   186 s   1,488 s  2 three-period runs 102 s, 10 seed
+           at tt                                                      transients 84 s
+drive      4: tt and ss, and its fault at both       229 s   916 s    8 bursts 145 s
+taps       30 samples                                17.5 s  525 s    one run
 Total                                                        15,586 s
-========== ========================================= ======= ======= ==========================================
+========== ========================================= ======= ======== ==========================================
 
 Every transient of these benches starts with the clock high, lets it fall, holds a whole low
 phase and measures the next rising edge. The burst deck that ended channel 5's search at tt (code
@@ -1137,8 +1138,9 @@ noopiter                           840    4175       6487.091   4499.99   336.65
 
 The peak moved by -0.020 % in all, the bandwidth by -0.035 %, the swing by -0.04 % and the run's
 net charge by 0.02 % of the absolute charge, against the 0.1 % trim and 1 % settle tolerances.
-The forcing frequency was chosen from the same deck with the other changes in it: 33 GHz moved the
-peak by -0.042 % (3509 iterations), 25 GHz by -0.10 % (3130), and no forcing by -0.41 % (2620),
+The forcing frequency was chosen from the same deck with the low-phase cap and the later start in
+it, before ``noopiter``: against 50 GHz, 40 GHz moved the peak by -0.021 % (3822 iterations), 33
+GHz by -0.042 % (3509), 25 GHz by -0.10 % (3130), and no forcing by -0.41 % (2620),
 so 40 GHz is the lowest that keeps the peak well inside the trim tolerance. The largest step in
 its forced stretch was 3.9 ps, under the 5 ps that `burst.forced_until` takes as the end of
 forcing. Ending the forced steps 0.25 or 0.2 ns after t8 in place of 0.35 ns saved 4.5 and 7 %
