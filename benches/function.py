@@ -75,6 +75,14 @@ def seeds(runner):
     return {key: value for key, value in table.items() if key[0] in near}
 
 
+def pick(table, target):
+    """Code and vctrl for a target delay. A code whose start is pinned at an end of vctrl comes
+    within the seeds' slack of the channel only, so a start inside the range goes first."""
+    choices = burst.candidates(table, target)
+    inside = [choice for choice in choices if burst.CONTROL_RANGE[0] < choice[1] < burst.CONTROL_RANGE[1]]
+    return (inside or choices or [burst.nearest(table, target)])[0]
+
+
 def seed_gain(table, code, vctrl, fc_mhz):
     """Spectral peak over 1/(2 x seeded mean stage delay) of a run at one code and vctrl, with the
     delay interpolated along that code's seeds."""
@@ -94,8 +102,7 @@ def main():
     gain = burst.SEED_GAIN
     for _ in range(ROUNDS):
         target = burst.target_delay(CHANNEL, gain)
-        choices = burst.candidates(table, target)
-        code, vctrl = choices[0] if choices else burst.nearest(table, target)
+        code, vctrl = pick(table, target)
         time, port = periods(runner, code, vctrl)
         found = centres(time, port)
         burst.log(f"code {code} vctrl {vctrl:.4f}: bursts at {', '.join(f'{fc:.1f}' for fc in found)} MHz")

@@ -415,6 +415,19 @@ def test_function_bench_takes_its_gain_at_its_own_point():
     assert bench.seed_gain(table, 1, 0.85, 8000.0) == pytest.approx(8e9 * 2 * 56e-12)
 
 
+def test_function_bench_picks_a_start_inside_the_vctrl_range_first():
+    spec = importlib.util.spec_from_file_location("function_bench", ROOT / "benches" / "function.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    # 60 ps lies 1 % under code 2's fastest seed, inside the 3 % slack, and inside code 1's range;
+    # code 2 is the better balanced, but its start is pinned at 0.1 V
+    table = {(1, 0.1): (55e-12, 2e-12, []), (1, 0.6): (57e-12, 2e-12, []), (1, 1.1): (68e-12, 2e-12, []),
+             (2, 0.1): (60.6e-12, 0.0, []), (2, 0.6): (63e-12, 0.0, []), (2, 1.1): (75e-12, 0.0, [])}
+    assert [code for code, _ in burst.candidates(table, 60e-12)] == [2, 1]
+    code, vctrl = bench.pick(table, 60e-12)
+    assert code == 1 and 0.6 < vctrl < 1.1
+
+
 def test_function_bench_forces_the_rising_edges_only():
     spec = importlib.util.spec_from_file_location("function_bench", ROOT / "benches" / "function.py")
     bench = importlib.util.module_from_spec(spec)
