@@ -63,13 +63,17 @@ def centres(time, port):
 
 
 def seeds(runner):
-    """Seed table of the codes near channel 9. Every code is seeded at vctrl 0.6 V first, and only the
-    two nearest are seeded at the ends of the range, because the delay barely moves below 0.6 V and
-    grows by about a quarter up to 1.1 V."""
+    """Seed table of the codes near channel 9. The codes without the section are seeded at vctrl
+    0.6 V first, and those with it too when the nearest code's range falls short of the channel.
+    Only the two nearest codes are seeded at the ends of the range, because the delay barely moves
+    below 0.6 V and grows by about a quarter up to 1.1 V."""
     target = burst.target_delay(CHANNEL)
-    table = runner.seed(range(8), controls=(0.6,), fine=False)
-    reach = sorted(range(8), key=lambda code: abs(math.log(table[code, 0.6][0] * REACH / target)))
-    near = sorted(reach[:2])
+    distance = lambda code: abs(math.log(table[code, 0.6][0] * REACH / target))
+    table = runner.seed(burst.BASE_CODES, controls=(0.6,), fine=False)
+    if min(value[0] for value in table.values()) * (1 + burst.RANGE_MARGIN) > target:
+        burst.log("channel 9 lies near or beyond the fastest code without the section; the codes with it are seeded too")
+        table.update(runner.seed(burst.SECTION_CODES, controls=(0.6,), fine=False))
+    near = sorted(sorted({code for code, _ in table}, key=distance)[:2])
     table.update(runner.seed(near, controls=(0.1, 1.1), fine=False))
     return {key: value for key, value in table.items() if key[0] in near}
 
@@ -93,8 +97,10 @@ def main():
     gain = burst.SEED_GAIN
     for _ in range(ROUNDS):
         target = burst.target_delay(CHANNEL, gain)
+        # a code whose start is pinned at an end of vctrl only comes within the seeds' slack of the channel
         choices = burst.candidates(table, target)
-        code, vctrl = choices[0] if choices else burst.nearest(table, target)
+        inside = [choice for choice in choices if burst.CONTROL_RANGE[0] < choice[1] < burst.CONTROL_RANGE[1]]
+        code, vctrl = (inside or choices or [burst.nearest(table, target)])[0]
         time, port = periods(runner, code, vctrl)
         found = centres(time, port)
         burst.log(f"code {code} vctrl {vctrl:.4f}: bursts at {', '.join(f'{fc:.1f}' for fc in found)} MHz")

@@ -24,7 +24,7 @@ CORE_PATH = [(f"stage{index}", f"t{index - 1}", f"t{index}", index % 2 == 0) for
     ("buffer5_second", "xbuffer5.mid", "e5", False),
 ]
 
-CORE_PINS = "vctrl trim0 trim1 trim2 drive0 drive1 pad vdd 0"
+CORE_PINS = "vctrl trim0 trim1 trim2 trim3 drive0 drive1 pad vdd 0"
 
 
 def core(text):
@@ -136,7 +136,7 @@ vsupply vdd 0 {{vdd}}
 vclock clk 0 {{vdd}}
 {trims}vcontrol control_source 0 dc {vctrl:.4f} ac 1
 rcontrol control_source vctrl 10k
-{drive_sources(runner.vdd)}xdut clk vctrl trim0 trim1 trim2 drive0 drive1 pad vdd 0 revel
+{drive_sources(runner.vdd)}xdut clk vctrl trim0 trim1 trim2 trim3 drive0 drive1 pad vdd 0 revel
 rpad pad 0 1meg
 .control
 set num_threads=1

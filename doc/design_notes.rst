@@ -136,6 +136,21 @@ bursts. On one design state the tuning bench took a burst whose spectrum peaked 
 code 0, vctrl 0.1 V) as a frequency of 0 Hz, which widened code 0's range and printed an overlap
 of 200 %. A code with such a burst is now taken to reach only its other end.
 
+Working point of the function bench
+-----------------------------------
+
+function_working_point gave 3.80 % at sf in the CI run at 3ce7d3a. The bench picks its code and
+vctrl from the seeds, runs three periods, and after a miss corrects the seeds' delay-to-frequency
+gain and picks again. The gain was corrected by the ratio of each run's peak to the goal, so a run
+pinned at the end of its code's range compounded its miss into the next pick, and a code whose
+start lay at vctrl 0.1 V came within the seeds' 3 % slack of the channel only. The gain is now
+taken afresh at each run's own point (fc x 2 x the seeded delay there), and a code whose start
+lies inside the vctrl range comes before one pinned at an end. At sf the bench then ran code 2
+at 0.3091 V (7645.0 MHz) and code 1 at 0.8609 V, which gave 0.94 % with six edges handled
+(``signoff sim -j 1 signoff/revel.toml function --corner sf --samples 0 --at temp=27 --at vdd=1.2``
+on commit e13b26b with the pick inside the range). At tt, on e13b26b alone, the bench gave
+1.28 % at code 1, 0.7507 V, from its first pick.
+
 Delay line power
 ----------------
 

@@ -21,6 +21,7 @@ rcontrol control_source vctrl 10k
 vtrim0 trim0 0 0
 vtrim1 trim1 0 0
 vtrim2 trim2 0 0
+vtrim3 trim3 0 0
 """
 
 
@@ -73,6 +74,13 @@ SETTLE_TOLERANCE = 1.0  # % of the burst's absolute charge
 RAIL_MARGIN = 0.02
 SEED_GAIN = 0.96
 
+# trim3 enables a parallel section on every stage inverter: codes 8 to 15 are codes 0 to 7 with
+# it. It costs supply current, so a search takes it only for a channel that the codes without it
+# cannot bracket.
+TRIM_BITS = 4
+BASE_CODES = range(8)
+SECTION_CODES = range(8, 16)
+
 
 def log(message):
     print(message, file=sys.stderr)
@@ -83,7 +91,11 @@ def supply():
 
 
 def bits(code):
-    return [(code >> bit) & 1 for bit in range(3)]
+    return [(code >> bit) & 1 for bit in range(TRIM_BITS)]
+
+
+def sectioned(code):
+    return code >= SECTION_CODES[0]
 
 
 def drive_code(process=None):
@@ -295,7 +307,7 @@ vdrive1 drive1 0 {{vdd*drive_bit1}}
 vsupply vdd 0 {{vdd}}
 xclock clk t0 vdd 0 clock_rx
 xfilter vctrl 0 ctrl_filter
-xcore t0 vctrl trim0 trim1 trim2 drive0 drive1 pad vdd 0 pulse_core
+xcore t0 vctrl trim0 trim1 trim2 trim3 drive0 drive1 pad vdd 0 pulse_core
 vpad pad 0 {{vdd/2}}
 {fine_steps(EDGE - 0.25e-9, release) if fine else ""}
 .options method=gear reltol=1e-4
@@ -322,10 +334,11 @@ vcontrol vctrl 0 {{vctrl}}
 vtrim0 trim0 0 0
 vtrim1 trim1 0 0
 vtrim2 trim2 0 0
+vtrim3 trim3 0 0
 vdrive0 drive0 0 {{vdd*drive_bit0}}
 vdrive1 drive1 0 {{vdd*drive_bit1}}
 vsupply vdd 0 {{vdd}}
-xdut clk vctrl trim0 trim1 trim2 drive0 drive1 pad vdd 0 revel
+xdut clk vctrl trim0 trim1 trim2 trim3 drive0 drive1 pad vdd 0 revel
 vpad pad 0 {rest:.6f}
 .control
 set num_threads=1
@@ -394,7 +407,8 @@ def nearest(table, target, controls=(0.1, 0.6, 1.1)):
 
 
 def candidates(table, target, controls=(0.1, 0.6, 1.1)):
-    """Codes whose seeded delay range holds the target, best balanced first, each with a first vctrl."""
+    """Codes whose seeded delay range holds the target, each with a first vctrl: codes without the
+    section first, then the best balanced."""
     found = []
     codes = sorted({code for code, _ in table})
     for code in codes:
@@ -406,24 +420,37 @@ def candidates(table, target, controls=(0.1, 0.6, 1.1)):
         order = numpy.argsort(delays)
         start = float(numpy.interp(target, numpy.array(delays)[order], numpy.array(controls)[order]))
         skew = float(numpy.interp(start, controls, skews))
-        found.append((abs(skew), code, min(max(start, CONTROL_RANGE[0]), CONTROL_RANGE[1])))
-    return [(code, start) for _, code, start in sorted(found)]
+        found.append((sectioned(code), abs(skew), code, min(max(start, CONTROL_RANGE[0]), CONTROL_RANGE[1])))
+    return [(code, start) for _, _, code, start in sorted(found)]
 
 
 def seed_near(runner, targets, fine=False, ends=(0.1, 1.1)):
-    """Seed table of the codes whose vctrl range may hold one of the target delays. Every code is
-    seeded at the middle point and the code nearest each target at the ends. Another code is seeded
-    at the ends too where its range, scaled from the nearest seeded code's, comes within
-    RANGE_MARGIN of a target's candidate window. Only codes seeded at every point are returned."""
-    table = runner.seed(range(8), controls=(MIDDLE_CONTROL,), fine=fine)
-    middle = {code: table[code, MIDDLE_CONTROL][0] for code in range(8)}
+    """Seed table of the codes whose vctrl range may hold one of the target delays. The codes without
+    the section are seeded first, and the codes with it only when a target lies within RANGE_MARGIN
+    of the fastest end of the others or beyond it. Only codes seeded at every point are returned."""
+    table = seed_set(runner, targets, BASE_CODES, fine, ends)
+    fastest = min(value[0] for value in table.values())
+    if any(target < fastest * 0.97 * (1 + RANGE_MARGIN) for target in targets):
+        log(f"a target lies near or beyond the fastest code without the section ({fastest * 1e12:.2f} ps); "
+            "the codes with it are seeded too")
+        table.update(seed_set(runner, targets, SECTION_CODES, fine, ends))
+    return table
+
+
+def seed_set(runner, targets, codes, fine=False, ends=(0.1, 1.1)):
+    """seed_near within one set of codes. Every code is seeded at the middle point and the code
+    nearest each target at the ends. Another code is seeded at the ends too where its range, scaled
+    from the nearest seeded code's, comes within RANGE_MARGIN of a target's candidate window."""
+    codes = list(codes)
+    table = runner.seed(codes, controls=(MIDDLE_CONTROL,), fine=fine)
+    middle = {code: table[code, MIDDLE_CONTROL][0] for code in codes}
     near = sorted({min(middle, key=lambda code: abs(math.log(middle[code] * REACH / target))) for target in targets})
     table.update(runner.seed(near, controls=ends, fine=fine))
 
     # each unseeded code takes the end ratios of the nearest seeded code
     ratios = {code: [table[code, vctrl][0] / middle[code] for vctrl in ends] for code in near}
     more = []
-    for code in sorted(set(range(8)) - set(near)):
+    for code in sorted(set(codes) - set(near)):
         low, high = ratios[min(near, key=lambda seeded: abs(seeded - code))]
         shortest = middle[code] * min(low, high) * 0.97 * (1 - RANGE_MARGIN)
         longest = middle[code] * max(low, high) * 1.03 * (1 + RANGE_MARGIN)

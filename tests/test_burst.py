@@ -297,8 +297,10 @@ def test_forced_until_finds_the_first_long_step_after_start():
 
 
 def seed_delay(code, vctrl):
-    """Mean stage delay of a code, convex in vctrl as the seeds are: 44 ps at code 0, 10 ps a code."""
-    return (44e-12 + 10e-12 * code) * (1 + 0.25 * (vctrl - 0.6) + 0.32 * (vctrl - 0.6) ** 2)
+    """Mean stage delay of a code, convex in vctrl as the seeds are: 44 ps at code 0, 10 ps a code,
+    and 0.8 of that with the section."""
+    section = 0.8 if burst.sectioned(code) else 1.0
+    return section * (44e-12 + 10e-12 * (code % 8)) * (1 + 0.25 * (vctrl - 0.6) + 0.32 * (vctrl - 0.6) ** 2)
 
 
 class SeedRunner:
@@ -323,17 +325,39 @@ def test_seed_near_gives_the_candidates_of_a_full_table(channels):
     runner = SeedRunner()
     near = burst.seed_near(runner, targets)
     assert len(runner.runs) < 24
+    assert all(code < 8 for code, _ in runner.runs)
     for target in targets:
         assert burst.candidates(near, target) == burst.candidates(full, target)
         assert burst.candidates(near, target)
 
 
 def test_seed_near_keeps_the_nearest_code_of_a_target_out_of_reach():
-    target = 30e-12
-    full = SeedRunner().seed(range(8))
+    target = 25e-12
+    full = SeedRunner().seed(range(16))
     near = burst.seed_near(SeedRunner(), [target])
     assert burst.candidates(near, target) == []
-    assert burst.nearest(near, target) == burst.nearest(full, target) == (0, 0.1)
+    assert burst.nearest(near, target) == burst.nearest(full, target) == (8, 0.1)
+
+
+def test_seed_near_seeds_the_section_only_beyond_the_codes_without_it():
+    runner = SeedRunner()
+    burst.seed_near(runner, [60e-12])
+    assert all(code < 8 for code, _ in runner.runs)
+
+    # 40 ps lies under code 0's 42 ps at 0.1 V and inside code 8's range
+    runner = SeedRunner()
+    near = burst.seed_near(runner, [40e-12])
+    assert any(code >= 8 for code, _ in runner.runs)
+    assert [code for code, _ in burst.candidates(near, 40e-12)][0] == 8
+
+
+def test_candidates_take_codes_without_the_section_first():
+    table = SeedRunner().seed(range(16))
+    # 50 ps lies inside codes 0, 9 and 10; code 9 is made the better balanced, and still comes after 0
+    for vctrl in (0.1, 0.6, 1.1):
+        delay, _, moments = table[9, vctrl]
+        table[9, vctrl] = (delay, 0.0, moments)
+    assert [code for code, _ in burst.candidates(table, 50e-12)] == [0, 9, 10]
 
 
 def test_curve_control_scales_the_seed_curve_to_the_burst():
