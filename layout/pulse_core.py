@@ -3,26 +3,39 @@ import pya
 
 # device sizes, as in netlist/ (w, l in um)
 STAGE = {
-    "mn": ("nmos", 5.4, 0.13, 2),
-    "mp": ("pmos", 9.42, 0.13, 2),
-    "pass": ("nmos", 2.24, 0.13, 2),
-    "moscap": ("pmos", 3.0, 1.0, 2),
-    "mirror": ("pmos", 8.0, 0.13, 2),
-    "mirrorcap": ("nmos", 3.0, 1.0, 2),
-    "s0": ("nmos", 1.0, 0.13, 1),
-    "s1": ("nmos", 2.0, 0.13, 2),
-    "s2": ("nmos", 4.0, 0.13, 4),
+    "mn": ("nmos", 4.05, 0.13, 2),
+    "mp": ("pmos", 7.06, 0.13, 2),
+    "sn": ("nmos", 2.5, 0.13, 2),
+    "sp": ("pmos", 4.4, 0.13, 2),
+    "swn": ("nmos", 3.6, 0.13, 4),
+    "swp": ("pmos", 8.0, 0.13, 4),
+    "pass": ("nmos", 1.68, 0.13, 2),
+    "moscap": ("pmos", 2.24, 1.0, 2),
+    "mirror": ("pmos", 6.0, 0.13, 2),
+    "mirrorcap": ("nmos", 2.24, 1.0, 2),
+    "s0": ("nmos", 0.75, 0.13, 1),
+    "s1": ("nmos", 1.5, 0.13, 2),
+    "s2": ("nmos", 3.0, 0.13, 4),
     "k0": ("pmos", 0.15, 0.13, 1),
     "k1": ("pmos", 0.15, 0.13, 1),
     "k2": ("pmos", 0.15, 0.13, 1),
 }
-TRIM_CAPS = [(3.72, 3.72), (3.72, 7.45), (7.45, 7.45)]
+TRIM_CAPS = [(3.22, 3.22), (3.22, 6.45), (6.45, 6.45)]
 
-# tap buffers, one per tap: the shared first inverter, the base second gate, and one boost gate
-# per drive bit (NOR2 "up" gates on the even taps, NAND2 "down" gates on the odd ones)
-FIRST = {
-    "up": {"n": ("nmos", 4.0, 0.13, 2), "p": ("pmos", 2.5, 0.13, 1)},
-    "down": {"n": ("nmos", 1.1, 0.13, 1), "p": ("pmos", 6.0, 0.13, 2)},
+# tap buffers, one per tap: a minimum input inverter on the tap, its driver, the shared stage,
+# the base second gate, and one boost gate per drive bit (NOR2 "up" gates on the even taps, NAND2
+# "down" gates on the odd ones)
+INPUT = {
+    "up": {"n": ("nmos", 0.75, 0.13, 1), "p": ("pmos", 0.75, 0.13, 1)},
+    "down": {"n": ("nmos", 0.35, 0.13, 1), "p": ("pmos", 1.15, 0.13, 1)},
+}
+DRIVER = {
+    "up": {"n": ("nmos", 0.3, 0.13, 1), "p": ("pmos", 1.2, 0.13, 1)},
+    "down": {"n": ("nmos", 0.6, 0.13, 1), "p": ("pmos", 0.5, 0.13, 1)},
+}
+SHARED = {
+    "up": {"n": ("nmos", 2.8, 0.13, 2), "p": ("pmos", 1.75, 0.13, 1)},
+    "down": {"n": ("nmos", 0.77, 0.13, 1), "p": ("pmos", 4.2, 0.13, 2)},
 }
 SECOND = {
     "up": {"n": ("nmos", 1.8, 0.13, 1), "p": ("pmos", 14.56, 0.13, 5)},
@@ -32,7 +45,7 @@ SECOND = {
     "up_t2": {"n": ("nmos", 0.7, 0.13, 1), "p": ("pmos", 5.7, 0.13, 2)},
     "up_t6": {"n": ("nmos", 1.19, 0.13, 1), "p": ("pmos", 9.6, 0.13, 4)},
 }
-BUFFER_KINDS = ["up", "down", "up", "down", "up", "down", "up", "down", "up"]  # first inverters
+BUFFER_KINDS = ["up", "down", "up", "down", "up", "down", "up", "down", "up"]  # input, driver and shared stage
 SECOND_KINDS = ["end", "light", "up_t2", "down", "up", "down", "up_t6", "light", "end"]
 
 
@@ -85,13 +98,12 @@ BIAS = {
 }
 BIAS_RESISTOR = (0.5, 18.5, 15)
 
-TARGET = os.environ.get("LAYOUT_CELL", "pulse_core")
-OUTPUT = os.environ.get("LAYOUT_GDS", "build/%s.gds" % TARGET)
+OUTPUT = os.environ.get("LAYOUT_GDS", "build/pulse_core.gds")
 
 layout = pya.Layout()
 layout.dbu = 0.001
 layout.technology_name = "sg13g2"
-top = layout.create_cell(TARGET)
+top = layout.create_cell("pulse_core")
 
 LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0),
@@ -164,13 +176,12 @@ def extent(cell, name):
 class Mos:
     """A placed transistor. Its outer side faces the rail and carries the even stripes on a
     metal1 bar; the odd stripes join on a metal2 strap; the gates join on a poly bar on the
-    inner side with a metal1 bar over its contacts."""
+    inner side with a metal1 bar over its contacts. Unplaced, it only gives its geometry."""
 
-    def __init__(self, spec, x, y, flip=False, tie=False):
+    def __init__(self, spec, x, y, flip=False, tie=False, place=True):
         kind, w, l, ng = spec
         cell = pcell(kind, w="%gu" % w, l="%gu" % l, ng=ng)
         transform = pya.DTrans(pya.DTrans.M0 if flip else pya.DTrans.R0, pya.DVector(x, y))
-        top.insert(pya.DCellInstArray(cell.cell_index(), transform))
         self.sign = -1 if flip else 1
         self.y0 = y
         dbu = layout.dbu
@@ -183,16 +194,21 @@ class Mos:
         self.stripes = [x + c for c in contacts]
         self.gates = [x + g for g in gates]
         even, odd = self.stripes[0::2], self.stripes[1::2]
+        self.even, self.odd = even, odd
+        self.bar_y = self.y(-0.47)
+        self.strap_y = self.y(height / 2)
+        self.gate_y = self.y(height + 0.33)
+        if not place:
+            return
+        top.insert(pya.DCellInstArray(cell.cell_index(), transform))
 
         # outer bar
-        self.bar_y = self.y(-0.47)
         reach = self.stripes if tie else even
         box("m1", reach[0] - 0.08, self.y(-0.6), reach[-1] + 0.08, self.y(-0.34))
         for sx in reach:
             box("m1", sx - 0.08, self.y(-0.6), sx + 0.08, self.y(0.1))
 
         # odd strap
-        self.strap_y = self.y(height / 2)
         if not tie:
             box("m2", odd[0] - 0.2, self.strap_y - 0.2, odd[-1] + 0.2, self.strap_y + 0.2)
             for sx in odd:
@@ -203,9 +219,7 @@ class Mos:
         box("poly", self.gates[0] - half, self.y(height + 0.1), self.gates[-1] + half, self.y(height + 0.48))
         for gx in self.gates:
             box("cont", gx - 0.08, self.y(height + 0.25), gx + 0.08, self.y(height + 0.41))
-        self.gate_y = self.y(height + 0.33)
         box("m1", self.gates[0] - 0.2, self.y(height + 0.2), self.gates[-1] + 0.2, self.y(height + 0.46))
-        self.even, self.odd = even, odd
 
     def y(self, local):
         return self.y0 + self.sign * local
@@ -216,8 +230,8 @@ class Mos:
     def bar_to(self, x):
         hwire("m1", self.stripes[0], x, self.bar_y, 0.26)
 
-    def strap_to(self, x):
-        hwire("m2", self.odd[0], x, self.strap_y, 0.4)
+    def strap_to(self, x, width=0.4):
+        hwire("m2", self.odd[0], x, self.strap_y, width)
 
     def gate_to(self, x):
         hwire("m1", self.gates[0], x, self.gate_y, 0.26)
@@ -236,46 +250,68 @@ def finger(spec):
     return max(int(w / ng / 0.005 + 1e-6) * 0.005, 0.3)
 
 
-COLUMN_DEVICES = [
-    [spec for first in FIRST.values() for spec in first.values()],
-    [spec for second in SECOND.values() for spec in second.values()],
-    [STAGE["mn"], STAGE["mp"]],
-    [STAGE["pass"], STAGE["moscap"]],
-    [STAGE["mirrorcap"], STAGE["mirror"]],
-    [STAGE["s0"], STAGE["k0"]], [STAGE["s1"], STAGE["k1"]], [STAGE["s2"], STAGE["k2"]],
-]
-COLUMNS = [max(width(spec) for spec in devices) for devices in COLUMN_DEVICES]
-# wide gaps keep the tap risers apart from the pass-gate nodes beside them
-GAPS = [1.0, 1.0, 2.0, 2.0, 1.0, 1.0, 1.0, 1.0]
+# slice columns, left to right: the tap buffer behind its input inverter, the stage inverter, its
+# fast section and the section's switches, the tuning branches and the trim switches with their keepers
+COLUMN_DEVICES = {
+    "driver": [spec for sizes in DRIVER.values() for spec in sizes.values()],
+    "shared": [spec for sizes in SHARED.values() for spec in sizes.values()],
+    "second": [spec for sizes in SECOND.values() for spec in sizes.values()],
+    "input": [spec for sizes in INPUT.values() for spec in sizes.values()],
+    "inverter": [STAGE["mn"], STAGE["mp"]],
+    "section": [STAGE["sn"], STAGE["sp"]],
+    "switch": [STAGE["swn"], STAGE["swp"]],
+    "branch": [STAGE["pass"], STAGE["mirror"]],
+    "tuning": [STAGE["mirrorcap"], STAGE["moscap"]],
+    "trim0": [STAGE["s0"], STAGE["k0"]],
+    "trim1": [STAGE["s1"], STAGE["k1"]],
+    "trim2": [STAGE["s2"], STAGE["k2"]],
+}
+COLUMN = {name: index for index, name in enumerate(COLUMN_DEVICES)}
+COLUMNS = [max(width(spec) for spec in devices) for devices in COLUMN_DEVICES.values()]
+# the risers sit in the gaps: drive, mid, then edge and sense, none, the section's source node, the
+# tap, cnode and mirror_node, and one bottom plate after each trim column
+GAPS = [1.0, 1.0, 2.0, 1.0, 1.0, 1.0, 1.0, 2.0, 1.0, 1.0, 1.0, 1.0]
 column_x = [sum(COLUMNS[:i]) + sum(GAPS[:i]) for i in range(len(COLUMNS))]
 PITCH = round(column_x[-1] + COLUMNS[-1] + GAPS[-1] + 0.05, 1)
-TALLEST_N = max(finger(spec) for devices in COLUMN_DEVICES for spec in devices if spec[0] == "nmos")
-TALLEST_P = max(finger(spec) for devices in COLUMN_DEVICES for spec in devices if spec[0] == "pmos")
+# mirror_bias shares the slices' rows
+ROW_DEVICES = [spec for devices in COLUMN_DEVICES.values() for spec in devices] + list(BIAS.values())
+TALLEST_N = max(finger(spec) for spec in ROW_DEVICES if spec[0] == "nmos")
+TALLEST_P = max(finger(spec) for spec in ROW_DEVICES if spec[0] == "pmos")
 
 
 def gap(column, track):
-    return column_x[column] + COLUMNS[column] + (0.45 if track == 0 else GAPS[column] - 0.45)
+    index = COLUMN[column]
+    return column_x[index] + COLUMNS[index] + (0.45 if track == 0 else GAPS[index] - 0.45)
 
 
 Y_N = 0.0
 VSS_RAIL = (-2.0, -0.9)
 N_GATES = Y_N + TALLEST_N
-TRACK = {name: N_GATES + 1.0 + 0.7 * i for i, name in enumerate(["tap", "mid", "vctrl", "vmirror", "trim0", "trim1", "trim2"])}
-P_GATES = TRACK["trim2"] + 1.025
+TRACK = {name: N_GATES + 1.0 + 0.7 * i for i, name in
+         enumerate(["tap", "sense", "link", "vctrl", "vmirror", "trim0", "trim1", "trim2", "trim3", "trim3b"])}
+P_GATES = TRACK["trim3b"] + 1.025
 Y_P = P_GATES + TALLEST_P
 VDD_RAIL = (Y_P + 0.9, Y_P + 2.3)
-Y_CAP = VDD_RAIL[1] + 1.4
-TAP_X = gap(2, 0)
-LANDING_X = gap(3, 0)
+# one metal4 step level per bottom plate between the supply rail and the plates
+STEP_Y = [VDD_RAIL[1] + 0.5 + 0.6 * bit for bit in range(3)]
+Y_CAP = STEP_Y[-1] + 0.5
+TAP_X = gap("switch", 0)
+TAP_WIDTH = 0.2
 
-# each bottom plate sits over its own switch's riser, so the off plates carry little wiring;
-# the last riser falls under the middle plate and steps right on metal4 below the plates
-RISERS = [gap(5 + bit, 0) for bit in range(3)]
+# the top plates hang from one strap at the foot of the plates, fed at the tap riser; the kit's
+# cell draws its top metal over the plate's vias only, so the strap is fitted to that metal
+TRIM_CELLS = [pcell("cmim", w="%gu" % w, l="%gu" % l) for w, l in TRIM_CAPS]
+PLATES = [extent(cell, "tm1").bbox().to_dtype(layout.dbu) for cell in TRIM_CELLS]
+STRAP = (Y_CAP + 0.6 + max(plate.bottom for plate in PLATES), Y_CAP + 0.6 + max(plate.bottom for plate in PLATES) + 1.64)
+LAND_Y = sum(STRAP) / 2
 footprints = [w + 1.2 for w, l in TRIM_CAPS]
-CAP_X = [RISERS[0] + 0.3 - footprints[0]]
-CAP_X.append(CAP_X[0] + footprints[0] + 0.64)
-CAP_X.append(CAP_X[1] + footprints[1] + 0.64)
-CONTACT_X = [RISERS[0], RISERS[1], CAP_X[2] + 0.45]
+CAP_X = [TAP_X + 0.61]
+for bit in (1, 2):
+    CAP_X.append(CAP_X[bit - 1] + footprints[bit - 1] + 0.64)
+
+# a bottom plate contact stays over its own riser where the plate covers it, or steps on metal4
+RISERS = [gap("trim%d" % bit, 0) for bit in range(3)]
+CONTACT_X = [min(max(riser, x + 0.45), x + footprint - 0.45) for riser, x, footprint in zip(RISERS, CAP_X, footprints)]
 
 # the boost gates hang in a row of their own under the slices: NMOS under the slices' ground
 # rail, the gate bars facing the PMOS, and a supply rail of their own below
@@ -297,7 +333,7 @@ Y_STACK_N = STACK_VSS[0] - 0.9
 PAD_BUS = (Y_STACK_N - TALLEST_STACK_N - 3.0, Y_STACK_N - TALLEST_STACK_N - 1.0)
 Y_STACK_P = PAD_BUS[0] - 0.96 - TALLEST_STACK_P
 STACK_VDD = (Y_STACK_P - 2.3, Y_STACK_P - 0.9)
-EDGE_X = gap(1, 0)
+EDGE_X = gap("second", 0)
 EDGE_BOTTOM = Y_STACK_P + min(finger(parts[0]) for parts in STACKS if parts[0][0] == "pmos") - 0.1
 
 # each stack's parts sit in fixed slots from its two edge risers, the base next to the risers and
@@ -333,45 +369,68 @@ def rail(y_range, x1, x2, taps, kind):
 
 # the slice's devices line up at their gates, so every gate bar of a row sits at one height
 # and the tap's gate risers have the same length in both buffer variants
-def lower(spec, x, tie=False):
-    return Mos(spec, x, N_GATES - finger(spec), tie=tie)
+def lower(spec, x, tie=False, place=True):
+    return Mos(spec, x, N_GATES - finger(spec), tie=tie, place=place)
 
 
-def upper(spec, x, tie=False):
-    return Mos(spec, x, P_GATES + finger(spec), flip=True, tie=tie)
+def upper(spec, x, tie=False, place=True):
+    return Mos(spec, x, P_GATES + finger(spec), flip=True, tie=tie, place=place)
 
 
-def stage_slice(x0, tap, dummy=False):
-    """One delay stage with the tap buffer on its input. The dummy keeps the stage's inverter
-    alone, so the last tap sees the load of every other tap. Returns the boost outputs."""
-    X = [x0 + cx for cx in column_x]
+def inverter(sizes, x):
+    n = lower(sizes["n"], x)
+    p = upper(sizes["p"], x)
+    n.to_rail(VSS_RAIL[1])
+    p.to_rail(VDD_RAIL[0])
+    vwire("m1", n.gates[0], n.gate_y, p.gate_y, 0.26)
+    return n, p
+
+
+def output_riser(n, p, x):
+    n.strap_to(x)
+    p.strap_to(x)
+    via(x, n.strap_y, "m2", "m3")
+    via(x, p.strap_y, "m2", "m3")
+    vwire("m3", x, n.strap_y, p.strap_y)
+
+
+def stage_slice(x0, tap, kind="stage"):
+    """One delay stage with the tap buffer on its input. The replica keeps the stage's inverter
+    alone, so the last tap sees the load of every other tap, and the dummy draws the wiring of a
+    stage output without devices ahead of the row, so that t0 carries what every other tap does.
+    Returns the boost outputs."""
+    X = {name: x0 + column_x[index] for name, index in COLUMN.items()}
     G = lambda column, track: x0 + gap(column, track)
-    outputs = tap_buffer(x0, tap) if tap is not None else {}
+    place = kind != "dummy"
+    outputs = tap_buffer(x0, tap) if place else {}
 
     # inverter
-    mn = lower(STAGE["mn"], X[2])
-    mp = upper(STAGE["mp"], X[2])
+    mn = lower(STAGE["mn"], X["inverter"], place=place)
+    mp = upper(STAGE["mp"], X["inverter"], place=place)
     mn.to_rail(VSS_RAIL[1])
     mp.to_rail(VDD_RAIL[0])
     vwire("m1", mn.gates[0], mn.gate_y, mp.gate_y, 0.26)
-    via(mn.gates[0], TRACK["tap"], "m1", "m2")
-    out_x = G(2, 0)
-    mn.strap_to(out_x)
-    mp.strap_to(out_x)
-    via(out_x, mn.strap_y, "m2", "m3")
-    via(out_x, mp.strap_y, "m2", "m3")
-    if dummy:
-        vwire("m3", out_x, mn.strap_y, mp.strap_y)
+    if place:
+        via(mn.gates[0], TRACK["tap"], "m1", "m5")
+    fast_section(x0, mn, mp, place)
+    if kind == "replica":
+        riser = x0 + TAP_X
+        for device in (mn, mp):
+            device.strap_to(riser, TAP_WIDTH)
+            via(riser, device.strap_y, "m2", "m3")
+        vwire("m3", riser, mn.strap_y, mp.strap_y, TAP_WIDTH)
         return outputs
-    vwire("m3", out_x, mn.strap_y, mp.strap_y)
-    via(out_x, TRACK["tap"], "m2", "m3")
-    hwire("m2", out_x, mn.gates[0] + PITCH, TRACK["tap"])
+
+    # devices on the stage output
+    passgate = lower(STAGE["pass"], X["branch"], place=place)
+    mirror = upper(STAGE["mirror"], X["branch"], place=place)
+    keepers = [upper(STAGE["k%d" % bit], X["trim%d" % bit], place=place) for bit in range(3)]
+    tap_route(x0, [mn, mp, passgate, mirror], mirror.strap_y, keepers, place)
 
     # rising-edge branch
-    passgate = lower(STAGE["pass"], X[3])
-    moscap = upper(STAGE["moscap"], X[3], tie=True)
+    moscap = upper(STAGE["moscap"], X["tuning"], tie=True, place=place)
     moscap.to_rail(VDD_RAIL[0])
-    cnode_x = G(2, 1)
+    cnode_x = G("branch", 0)
     passgate.bar_to(cnode_x)
     moscap.gate_to(cnode_x)
     via(cnode_x, passgate.bar_y, "m1", "m3")
@@ -381,81 +440,110 @@ def stage_slice(x0, tap, dummy=False):
     via(passgate.gates[0], TRACK["vctrl"], "m1", "m4")
 
     # falling-edge branch
-    mirrorcap = lower(STAGE["mirrorcap"], X[4], tie=True)
-    mirror = upper(STAGE["mirror"], X[4])
+    mirrorcap = lower(STAGE["mirrorcap"], X["tuning"], tie=True, place=place)
     mirrorcap.to_rail(VSS_RAIL[1])
-    node_x = G(3, 1)
-    branch_x = G(3, 0)
+    node_x = G("branch", 1)
     mirror.bar_to(node_x)
     mirrorcap.gate_to(node_x)
     via(node_x, mirror.bar_y, "m1", "m3")
     via(node_x, mirrorcap.gate_y, "m1", "m3")
     vwire("m3", node_x, mirror.bar_y, mirrorcap.gate_y)
-    passgate.strap_to(branch_x)
-    mirror.strap_to(branch_x)
-    via(branch_x, passgate.strap_y, "m2", "m3")
-    via(branch_x, mirror.strap_y, "m2", "m3")
-    via(branch_x, TRACK["tap"], "m2", "m3")
-    vwire("m3", branch_x, passgate.strap_y, Y_CAP + 2.6)
     vwire("m1", mirror.gates[0], mirror.gate_y, TRACK["vmirror"], 0.26)
     via(mirror.gates[0], TRACK["vmirror"], "m1", "m4")
 
-    # trim switches, plate keepers and their capacitors
+    # trim switches and their capacitors
     for bit in range(3):
-        switch = lower(STAGE["s%d" % bit], X[5 + bit])
-        keeper = upper(STAGE["k%d" % bit], X[5 + bit])
+        switch = lower(STAGE["s%d" % bit], X["trim%d" % bit], place=place)
+        keeper = keepers[bit]
         switch.to_rail(VSS_RAIL[1])
         vwire("m1", switch.gates[0], switch.gate_y, keeper.gate_y, 0.26)
         via(switch.gates[0], TRACK["trim%d" % bit], "m1", "m4")
-        riser = G(5 + bit, 0)
+        riser = G("trim%d" % bit, 0)
         switch.strap_to(riser)
         keeper.strap_to(riser)
         via(riser, switch.strap_y, "m2", "m3")
         via(riser, keeper.strap_y, "m2", "m3")
-        via(keeper.stripes[0], keeper.bar_y, "m1", "m2")
-        vwire("m2", keeper.stripes[0], keeper.bar_y, mirror.strap_y, 0.4)
-        hwire("m2", mirror.odd[0], keeper.stripes[0], mirror.strap_y, 0.4)
         contact_x = x0 + CONTACT_X[bit]
-        if CONTACT_X[bit] == RISERS[bit]:
+        if abs(CONTACT_X[bit] - RISERS[bit]) < 0.01:
             vwire("m3", riser, switch.strap_y, Y_CAP + 0.3)
             via(riser, Y_CAP + 0.3, "m3", "m5")
         else:
-            step_y = Y_CAP - 0.7
-            vwire("m3", riser, switch.strap_y, step_y)
-            via(riser, step_y, "m3", "m4")
-            hwire("m4", riser, contact_x, step_y)
-            vwire("m4", contact_x, step_y, Y_CAP + 0.3)
+            vwire("m3", riser, switch.strap_y, STEP_Y[bit])
+            via(riser, STEP_Y[bit], "m3", "m4")
+            hwire("m4", riser, contact_x, STEP_Y[bit])
+            vwire("m4", contact_x, STEP_Y[bit], Y_CAP + 0.3)
             via(contact_x, Y_CAP + 0.3, "m4", "m5")
-        w, l = TRIM_CAPS[bit]
-        cap = pcell("cmim", w="%gu" % w, l="%gu" % l)
-        top.insert(pya.DCellInstArray(cap.cell_index(), pya.DTrans(pya.DVector(snap(x0 + CAP_X[bit] + 0.6), snap(Y_CAP + 0.6)))))
-
-    # top plates
-    plates = [(x0 + CAP_X[bit] + 0.86, x0 + CAP_X[bit] + 0.34 + TRIM_CAPS[bit][0]) for bit in range(3)]
-    landing_x = x0 + LANDING_X
-    box("tm1", landing_x - 0.82, Y_CAP + 1.78, plates[0][0] + 0.5, Y_CAP + 3.42)
-    box("tm1", plates[0][1] - 0.5, Y_CAP + 1.78, plates[1][0] + 0.5, Y_CAP + 3.42)
-    box("tm1", plates[1][1] - 0.5, Y_CAP + 1.78, plates[2][0] + 0.5, Y_CAP + 3.42)
-    box("topvia1", landing_x - 0.21, Y_CAP + 2.6 - 0.21, landing_x + 0.21, Y_CAP + 2.6 + 0.21)
-    box("m5", landing_x - 0.31, Y_CAP + 2.6 - 0.31, landing_x + 0.31, Y_CAP + 2.6 + 0.31)
-    via(landing_x, Y_CAP + 2.6, "m3", "m5")
+        if not place:
+            continue
+        top.insert(pya.DCellInstArray(TRIM_CELLS[bit].cell_index(), pya.DTrans(pya.DVector(snap(x0 + CAP_X[bit] + 0.6), snap(Y_CAP + 0.6)))))
     return outputs
 
 
-def tap_wiring(x0):
-    """The wires of a stage output without its devices, ahead of the row, so that t0 carries
-    the wire load of every other tap."""
-    out_x, branch_x = x0 + gap(2, 0), x0 + gap(3, 0)
-    mirror_y = P_GATES + finger(STAGE["mirror"]) / 2
-    vwire("m3", out_x, N_GATES - finger(STAGE["mn"]) / 2, P_GATES + finger(STAGE["mp"]) / 2)
-    vwire("m3", branch_x, N_GATES - finger(STAGE["pass"]) / 2, Y_CAP + 2.6)
-    for x in (out_x, branch_x):
-        via(x, TRACK["tap"], "m2", "m3")
-    hwire("m2", branch_x, x0 + column_x[7] + 0.15, mirror_y, 0.4)
-    via(branch_x, Y_CAP + 2.6, "m3", "m5")
-    box("m5", branch_x - 0.31, Y_CAP + 2.6 - 0.31, branch_x + 0.31, Y_CAP + 2.6 + 0.31)
-    box("topvia1", branch_x - 0.21, Y_CAP + 2.6 - 0.21, branch_x + 0.21, Y_CAP + 2.6 + 0.21)
-    box("tm1", branch_x - 0.82, Y_CAP + 1.78, x0 + CAP_X[0] + 0.86 + 0.5, Y_CAP + 3.42)
+def fast_section(x0, mn, mp, place):
+    """The section beside the stage inverter, gate bars joined to the inverter's, drains joined to
+    the inverter's drain straps, which pass over it to the tap riser; the switches between its
+    sources and the rails take trim3 (NMOS) and trim3b (PMOS) from their tracks."""
+    X = {name: x0 + column_x[index] for name, index in COLUMN.items()}
+    source_x = x0 + gap("section", 0)
+    for inverter, row, rail_edge, track in ((mn, lower, VSS_RAIL[1], "trim3"), (mp, upper, VDD_RAIL[0], "trim3b")):
+        kind = "n" if inverter is mn else "p"
+        section = row(STAGE["s" + kind], X["section"], place=place)
+        switch = row(STAGE["sw" + kind], X["switch"], place=place)
+        section.gate_to(x0 + STAGE_GATE_X)
+        switch.to_rail(rail_edge)
+
+        # drains onto the inverter's strap
+        for sx in section.odd:
+            vwire("m2", sx, section.strap_y, inverter.strap_y, 0.4)
+
+        # source node on metal3, across the inverter's strap
+        section.bar_to(source_x)
+        via(source_x, section.bar_y, "m1", "m3")
+        switch.strap_to(source_x)
+        via(source_x, switch.strap_y, "m2", "m3")
+        vwire("m3", source_x, section.bar_y, switch.strap_y)
+
+        # switch gate
+        vwire("m1", switch.gates[0], switch.gate_y, TRACK[track], 0.26)
+        via(switch.gates[0], TRACK[track], "m1", "m4")
+
+
+def tap_route(x0, drains, keeper_y, keepers, place):
+    """The stage output: one riser from the NMOS drains past the PMOS drains to the top plates,
+    the keepers' sources, and a narrow metal5 run to the next slice's input inverter and stage."""
+    riser = x0 + TAP_X
+    landed = []
+    for device in sorted(drains, key=lambda device: device.strap_y):
+        device.strap_to(riser, TAP_WIDTH)
+        # straps closer than a via pitch share the via below them
+        if landed and device.strap_y - landed[-1] < 0.61:
+            vwire("m2", riser, landed[-1], device.strap_y, 0.4)
+        else:
+            via(riser, device.strap_y, "m2", "m3")
+            landed.append(device.strap_y)
+    vwire("m3", riser, min(device.strap_y for device in drains), LAND_Y, TAP_WIDTH)
+
+    # keeper sources
+    hwire("m2", riser, keepers[-1].stripes[0], keeper_y, TAP_WIDTH)
+    for keeper in keepers:
+        if place:
+            via(keeper.stripes[0], keeper.bar_y, "m1", "m2")
+        vwire("m2", keeper.stripes[0], keeper.bar_y, keeper_y, TAP_WIDTH)
+
+    # next stage and its buffer's input
+    via(riser, TRACK["tap"], "m3", "m5")
+    hwire("m5", riser, riser - TAP_X + PITCH + STAGE_GATE_X, TRACK["tap"], TAP_WIDTH)
+
+    # top plates
+    plates = [(x0 + CAP_X[bit] + 0.6 + PLATES[bit].left, x0 + CAP_X[bit] + 0.6 + PLATES[bit].right) for bit in range(3)]
+    # without the plates the strap pieces end at their edges, as the gaps would be too narrow
+    overlap = 0.5 if place else 0.0
+    box("tm1", riser - 0.82, STRAP[0], plates[0][0] + overlap, STRAP[1])
+    for bit in (0, 1):
+        box("tm1", plates[bit][1] - overlap, STRAP[0], plates[bit + 1][0] + overlap, STRAP[1])
+    box("topvia1", riser - 0.21, LAND_Y - 0.21, riser + 0.21, LAND_Y + 0.21)
+    box("m5", riser - 0.31, LAND_Y - 0.31, riser + 0.31, LAND_Y + 0.31)
+    via(riser, LAND_Y, "m3", "m5")
 
 
 def gate_lower(spec, x):
@@ -505,31 +593,46 @@ def boost_gate(x, sizes, static_track):
 
 
 def tap_buffer(x0, tap):
-    X = [x0 + cx for cx in column_x]
+    X = {name: x0 + column_x[index] for name, index in COLUMN.items()}
     G = lambda column, track: x0 + gap(column, track)
-    first = FIRST[BUFFER_KINDS[tap]]
-    second = SECOND[SECOND_KINDS[tap]]
-    first_n = lower(first["n"], X[0])
-    first_p = upper(first["p"], X[0])
-    first_n.to_rail(VSS_RAIL[1])
-    first_p.to_rail(VDD_RAIL[0])
-    vwire("m1", first_n.gates[0], first_n.gate_y, first_p.gate_y, 0.26)
-    via(first_n.gates[0], TRACK["tap"], "m1", "m2")
-    mid_x = G(0, 0)
-    first_n.strap_to(mid_x)
-    first_p.strap_to(mid_x)
-    via(mid_x, first_n.strap_y, "m2", "m3")
-    via(mid_x, first_p.strap_y, "m2", "m3")
-    vwire("m3", mid_x, GTRACK["mid"], first_p.strap_y)
-    second_n = lower(second["n"], X[1])
-    second_p = upper(second["p"], X[1])
-    second_n.to_rail(VSS_RAIL[1])
-    second_p.to_rail(VDD_RAIL[0])
-    vwire("m1", second_n.gates[0], second_n.gate_y, second_p.gate_y, 0.26)
-    via(mid_x, TRACK["mid"], "m2", "m3")
-    via(second_n.gates[0], TRACK["mid"], "m1", "m2")
-    hwire("m2", mid_x, second_n.gates[0], TRACK["mid"])
-    edge_x = G(1, 0)
+    kind = BUFFER_KINDS[tap]
+
+    # input inverter on the tap, its gate bars joined to the stage's so that one riser serves both
+    input_n = lower(INPUT[kind]["n"], X["input"])
+    input_p = upper(INPUT[kind]["p"], X["input"])
+    input_n.to_rail(VSS_RAIL[1])
+    input_p.to_rail(VDD_RAIL[0])
+    input_n.gate_to(x0 + STAGE_GATE_X)
+    input_p.gate_to(x0 + STAGE_GATE_X)
+    sense_x = G("second", 1)
+    output_riser(input_n, input_p, sense_x)
+
+    # driver
+    driver_n, driver_p = inverter(DRIVER[kind], X["driver"])
+    via(sense_x, TRACK["sense"], "m2", "m3")
+    via(driver_n.gates[0], TRACK["sense"], "m1", "m2")
+    hwire("m2", driver_n.gates[0], sense_x, TRACK["sense"])
+    drive_x = G("driver", 0)
+    output_riser(driver_n, driver_p, drive_x)
+
+    # shared stage
+    shared_n, shared_p = inverter(SHARED[kind], X["shared"])
+    via(drive_x, TRACK["link"], "m2", "m3")
+    via(shared_n.gates[0], TRACK["link"], "m1", "m2")
+    hwire("m2", drive_x, shared_n.gates[0], TRACK["link"])
+    mid_x = G("shared", 0)
+    shared_n.strap_to(mid_x)
+    shared_p.strap_to(mid_x)
+    via(mid_x, shared_n.strap_y, "m2", "m3")
+    via(mid_x, shared_p.strap_y, "m2", "m3")
+    vwire("m3", mid_x, GTRACK["mid"], shared_p.strap_y)
+
+    # base second gate
+    second_n, second_p = inverter(SECOND[SECOND_KINDS[tap]], X["second"])
+    via(mid_x, TRACK["link"], "m2", "m3")
+    via(second_n.gates[0], TRACK["link"], "m1", "m2")
+    hwire("m2", mid_x, second_n.gates[0], TRACK["link"])
+    edge_x = G("second", 0)
     second_n.strap_to(edge_x)
     second_p.strap_to(edge_x)
     via(edge_x, second_n.strap_y, "m2", "m3")
@@ -573,8 +676,27 @@ def drive_inverter(x, bit):
 
 
 def buses(x1, x2):
-    for name in ["vctrl", "vmirror", "trim0", "trim1", "trim2"]:
+    for name in ["vctrl", "vmirror", "trim0", "trim1", "trim2", "trim3"]:
         hwire("m4", x1, x2, TRACK[name])
+
+
+def section_inverter(x):
+    """trim3b for the sections' PMOS switches, in the dummy slice's buffer columns. Returns the
+    output riser, where the trim3b track starts."""
+    n = lower(DRIVE_INVERTER["n"], x)
+    p = upper(DRIVE_INVERTER["p"], x)
+    n.to_rail(VSS_RAIL[1])
+    p.to_rail(VDD_RAIL[0])
+    vwire("m1", n.gates[0], n.gate_y, p.gate_y, 0.26)
+    via(n.gates[0], TRACK["trim3"], "m1", "m4")
+    out_x = n.right + 0.45
+    n.strap_to(out_x)
+    p.strap_to(out_x)
+    via(out_x, n.strap_y, "m2", "m3")
+    via(out_x, p.strap_y, "m2", "m3")
+    vwire("m3", out_x, n.strap_y, p.strap_y)
+    via(out_x, TRACK["trim3b"], "m3", "m4")
+    return out_x
 
 
 def stack_part(spec, x, nmos):
@@ -702,81 +824,68 @@ def mirror_bias(x0):
 
 SLICES = len(BUFFER_KINDS)
 
-if TARGET == "sci_stage":
-    stage_slice(0.0, None)
-    rail(VSS_RAIL, -2.0, PITCH, [x * 5.0 + 1.0 for x in range(int(PITCH / 5.0))], "ptap1")
-    rail(VDD_RAIL, -2.0, PITCH, [x * 10.0 + 3.0 for x in range(int(PITCH / 10.0))], "ntap1")
-    box("nwell", -2.0, P_GATES - 0.7, PITCH, VDD_RAIL[1] + 1.3)
-    buses(-2.0, PITCH)
-    label("m2", "in", -1.5, TRACK["tap"])
-    hwire("m2", -1.5, column_x[2] + 0.4, TRACK["tap"])
-    label("m2", "out", PITCH - 1.0, TRACK["tap"])
-    for name in ["vctrl", "vmirror", "trim0", "trim1", "trim2"]:
-        label("m4", name, -1.5, TRACK[name])
-    label("m1", "vss", -1.5, sum(VSS_RAIL) / 2)
-    label("m1", "vdd", -1.5, sum(VDD_RAIL) / 2)
-else:
-    # delay line, one slice per stage, the dummy last
-    boost_outputs = []
-    for k in range(SLICES):
-        boost_outputs.append(stage_slice(k * PITCH, k, dummy=k + 1 == SLICES))
-        if k + 1 < SLICES:
-            label("m2", "t%d" % (k + 1), k * PITCH + TAP_X + 1.0, TRACK["tap"], port=False)
-    t0_x = TAP_X - PITCH
-    tap_wiring(-PITCH)
-    hwire("m2", t0_x, column_x[2] + 0.405, TRACK["tap"])
-    label("m2", "t0", t0_x, TRACK["tap"])
+STAGE_GATE_X = lower(STAGE["mn"], column_x[COLUMN["inverter"]], place=False).gates[0]
 
-    # stacks between the edges of their taps
-    drops = {(k, bit): [] for k in range(SLICES) for bit in (0, 1)}
-    for j, parts in enumerate(STACKS):
-        for bit, side, x, y in stack(parts, j * PITCH + EDGE_X, (j + 1) * PITCH + EDGE_X):
-            drops[(j if side == "early" else j + 1, bit)].append((x, y))
-    box("m4", EDGE_X, PAD_BUS[0], (SLICES - 1) * PITCH + EDGE_X, PAD_BUS[1])
-    label("m4", "pad", EDGE_X + 0.5 * PITCH, sum(PAD_BUS) / 2)
+# delay line: the dummy slice ahead of t0, one slice per stage, the input replica last
+stage_slice(-PITCH, None, "dummy")
+label("m3", "t0", TAP_X - PITCH, TRACK["tap"])
+boost_outputs = []
+for k in range(SLICES):
+    boost_outputs.append(stage_slice(k * PITCH, k, "replica" if k + 1 == SLICES else "stage"))
+    if k + 1 < SLICES:
+        label("m3", "t%d" % (k + 1), k * PITCH + TAP_X, TRACK["tap"], port=False)
 
-    # boost routes: each boost gate's output along its metal5 track, dropping to its stacks
-    for (k, bit), points in drops.items():
-        track_y = BOOST_TRACK[bit]
-        xs = [boost_outputs[k][bit]] + [x for x, y in points]
-        hwire("m5", min(xs), max(xs), track_y)
-        for x, y in points:
-            vwire("m5", x, y, track_y)
+# stacks between the edges of their taps
+drops = {(k, bit): [] for k in range(SLICES) for bit in (0, 1)}
+for j, parts in enumerate(STACKS):
+    for bit, side, x, y in stack(parts, j * PITCH + EDGE_X, (j + 1) * PITCH + EDGE_X):
+        drops[(j if side == "early" else j + 1, bit)].append((x, y))
+box("m4", EDGE_X, PAD_BUS[0], (SLICES - 1) * PITCH + EDGE_X, PAD_BUS[1])
+label("m4", "pad", EDGE_X + 0.5 * PITCH, sum(PAD_BUS) / 2)
 
-    right = mirror_bias(SLICES * PITCH + 1.0) + 3.0
-    left = -8.0
+# boost routes: each boost gate's output along its metal5 track, dropping to its stacks
+for (k, bit), points in drops.items():
+    track_y = BOOST_TRACK[bit]
+    xs = [boost_outputs[k][bit]] + [x for x, y in points]
+    hwire("m5", min(xs), max(xs), track_y)
+    for x, y in points:
+        vwire("m5", x, y, track_y)
 
-    # supplies, with the wells and substrate tied along every rail
-    ptaps = [left + 1.0 + 5.0 * i for i in range(int((right - left - 2.0) / 5.0) + 1)]
-    ntaps = [left + 2.0 + 10.0 * i for i in range(int((right - left - 4.0) / 10.0) + 1)]
-    rail(VSS_RAIL, left, right, ptaps, "ptap1")
-    rail(VDD_RAIL, left, right, ntaps, "ntap1")
-    rail(GATE_VDD, left, right, ntaps, "ntap1")
-    rail(STACK_VSS, left, right, ptaps, "ptap1")
-    rail(STACK_VDD, left, right, ntaps, "ntap1")
-    box("nwell", left, P_GATES - 0.7, right, VDD_RAIL[1] + 1.3)
-    box("nwell", left, GATE_VDD[0] - 1.3, right, G_P_GATES + 0.7)
-    box("nwell", left, STACK_VDD[0] - 1.3, right, Y_STACK_P + TALLEST_STACK_P + 0.5)
-    for x in (left + 1.0, right - 1.0):
-        box("m3", x - 0.8, STACK_VDD[0] + 0.1, x + 0.8, VDD_RAIL[1] - 0.1)
-        for y_range in (STACK_VDD, GATE_VDD, VDD_RAIL):
-            for dx in (-0.4, 0.4):
-                via(x + dx, sum(y_range) / 2, "m2", "m3")
-    for x in (left + 2.8, right - 2.8):
-        box("m3", x - 0.6, STACK_VSS[0] + 0.1, x + 0.6, VSS_RAIL[1] - 0.1)
-        for y_range in (STACK_VSS, VSS_RAIL):
-            via(x, sum(y_range) / 2, "m2", "m3")
-    label("m1", "vss", left + 0.5, sum(VSS_RAIL) / 2)
-    label("m1", "vdd", left + 3.0, sum(VDD_RAIL) / 2)
+right = mirror_bias(SLICES * PITCH + 1.0) + 3.0
+left = -PITCH + column_x[COLUMN["input"]] - 2.0
 
-    # control buses, and the drive bits with their inverters for the even taps
-    buses(left, right)
-    for name in ["vctrl", "trim0", "trim1", "trim2"]:
-        label("m4", name, left + 0.5, TRACK[name])
-    for name in ["drive0", "drive1", "disable0", "disable1"]:
-        hwire("m4", left if name.startswith("drive") else -4.0, SLICES * PITCH, GTRACK[name])
-    for bit in (0, 1):
-        drive_inverter(-4.5 + 1.8 * bit, bit)
-        label("m4", "drive%d" % bit, left + 0.5, GTRACK["drive%d" % bit])
+# supplies, with the wells and substrate tied along every rail
+ptaps = [left + 1.0 + 5.0 * i for i in range(int((right - left - 2.0) / 5.0) + 1)]
+ntaps = [left + 2.0 + 10.0 * i for i in range(int((right - left - 4.0) / 10.0) + 1)]
+rail(VSS_RAIL, left, right, ptaps, "ptap1")
+rail(VDD_RAIL, left, right, ntaps, "ntap1")
+rail(GATE_VDD, left, right, ntaps, "ntap1")
+rail(STACK_VSS, left, right, ptaps, "ptap1")
+rail(STACK_VDD, left, right, ntaps, "ntap1")
+box("nwell", left, P_GATES - 0.7, right, VDD_RAIL[1] + 1.3)
+box("nwell", left, GATE_VDD[0] - 1.3, right, G_P_GATES + 0.7)
+box("nwell", left, STACK_VDD[0] - 1.3, right, Y_STACK_P + TALLEST_STACK_P + 0.5)
+for x in (left + 1.0, right - 1.0):
+    box("m3", x - 0.8, STACK_VDD[0] + 0.1, x + 0.8, VDD_RAIL[1] - 0.1)
+    for y_range in (STACK_VDD, GATE_VDD, VDD_RAIL):
+        for dx in (-0.4, 0.4):
+            via(x + dx, sum(y_range) / 2, "m2", "m3")
+for x in (left + 2.8, right - 2.8):
+    box("m3", x - 0.6, STACK_VSS[0] + 0.1, x + 0.6, VSS_RAIL[1] - 0.1)
+    for y_range in (STACK_VSS, VSS_RAIL):
+        via(x, sum(y_range) / 2, "m2", "m3")
+label("m1", "vss", left + 0.5, sum(VSS_RAIL) / 2)
+label("m1", "vdd", left + 3.0, sum(VDD_RAIL) / 2)
+
+# control buses, and the drive bits with their inverters for the even taps
+buses(left, right)
+for name in ["vctrl", "trim0", "trim1", "trim2", "trim3"]:
+    label("m4", name, left + 0.5, TRACK[name])
+hwire("m4", section_inverter(-PITCH + column_x[COLUMN["input"]]), right, TRACK["trim3b"])
+for name in ["drive0", "drive1", "disable0", "disable1"]:
+    hwire("m4", left if name.startswith("drive") else -4.0, SLICES * PITCH, GTRACK[name])
+for bit in (0, 1):
+    drive_inverter(-4.5 + 1.8 * bit, bit)
+    label("m4", "drive%d" % bit, left + 0.5, GTRACK["drive%d" % bit])
 
 layout.write(OUTPUT)

@@ -4,20 +4,23 @@
 .include comb_nand.spice
 .include comb_nor.spice
 
-.subckt pulse_core t0 vctrl trim0 trim1 trim2 drive0 drive1 pad vdd vss
+.subckt pulse_core t0 vctrl trim0 trim1 trim2 trim3 drive0 drive1 pad vdd vss
 
 * delay line
-xstage1 t0 t1 vctrl vmirror trim0 trim1 trim2 vdd vss sci_stage
-xstage2 t1 t2 vctrl vmirror trim0 trim1 trim2 vdd vss sci_stage
-xstage3 t2 t3 vctrl vmirror trim0 trim1 trim2 vdd vss sci_stage
-xstage4 t3 t4 vctrl vmirror trim0 trim1 trim2 vdd vss sci_stage
-xstage5 t4 t5 vctrl vmirror trim0 trim1 trim2 vdd vss sci_stage
-xstage6 t5 t6 vctrl vmirror trim0 trim1 trim2 vdd vss sci_stage
-xstage7 t6 t7 vctrl vmirror trim0 trim1 trim2 vdd vss sci_stage
-xstage8 t7 t8 vctrl vmirror trim0 trim1 trim2 vdd vss sci_stage
+xstage1 t0 t1 vctrl vmirror trim0 trim1 trim2 trim3 trim3b vdd vss sci_stage
+xstage2 t1 t2 vctrl vmirror trim0 trim1 trim2 trim3 trim3b vdd vss sci_stage
+xstage3 t2 t3 vctrl vmirror trim0 trim1 trim2 trim3 trim3b vdd vss sci_stage
+xstage4 t3 t4 vctrl vmirror trim0 trim1 trim2 trim3 trim3b vdd vss sci_stage
+xstage5 t4 t5 vctrl vmirror trim0 trim1 trim2 trim3 trim3b vdd vss sci_stage
+xstage6 t5 t6 vctrl vmirror trim0 trim1 trim2 trim3 trim3b vdd vss sci_stage
+xstage7 t6 t7 vctrl vmirror trim0 trim1 trim2 trim3 trim3b vdd vss sci_stage
+xstage8 t7 t8 vctrl vmirror trim0 trim1 trim2 trim3 trim3b vdd vss sci_stage
 
 * t8 sees the same next stage as every other tap
-xdummy t8 tail vdd vss sci_stage_input
+xdummy t8 tail trim3 trim3b vdd vss sci_stage_input
+
+* fast sections, their pmos switches on the inverted bit
+xinvert3 trim3 trim3b vdd vss drive_inverter
 
 * one bias for every mirror branch
 xbias vctrl vmirror vdd vss mirror_bias

@@ -1,12 +1,34 @@
-* two gates from a delay tap to the segment gates, skewed: the edges that the rising clock
+* four gates from a delay tap to the segment gates, skewed: the edges that the rising clock
 * sends are fast, those of the falling clock slow, so the charge that the segment gates couple
 * into the pad is small when no burst is due
-* even taps rise on the rising clock and use the up gates, odd taps the down gates. The first
-* inverter is shared by the base part and both boost parts, so every tap has one buffer input.
+* even taps rise on the rising clock and use the up gates, odd taps the down gates. Every tap sees
+* one minimum input inverter, and the buffer grows behind it. Each edge passes two NMOS-driven and
+* two PMOS-driven stages, so process skew moves the starts and ends of the pulses alike. The shared
+* stage drives the base second gate and both boost gates.
 
-.subckt tap_buffer_up_first a y vdd vss
-xn y a vss vss sg13_lv_nmos w=4u l=0.13u ng=2 $ fast fall of mid on the rising clock into the base second gate, both boost gates and the gate row riser; 2.5u left the net charge of the first burst too process dependent, as tap_buffer_down_first
-xp y a vdd vdd sg13_lv_pmos w=2.5u l=0.13u $ slow rise of mid on the falling clock; 6.5u of load on the tap, trip point under mid-supply
+.subckt tap_buffer_up_input a y vdd vss
+xn y a vss vss sg13_lv_nmos w=0.75u l=0.13u $ 1.5u of gate in all on the tap; the fast fall on the rising clock
+xp y a vdd vdd sg13_lv_pmos w=0.75u l=0.13u $ trip point a little under mid-supply; 0.8u made the even taps' buffers 5 ps slower than the odd taps'
+.ends
+
+.subckt tap_buffer_up_driver a y vdd vss
+xn y a vss vss sg13_lv_nmos w=0.3u l=0.13u $ slow fall on the falling clock
+xp y a vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ rise into the shared stage's 4.55u; 2u was barely faster and cost power
+.ends
+
+.subckt tap_buffer_down_input a y vdd vss
+xn y a vss vss sg13_lv_nmos w=0.35u l=0.13u $ 1.5u of gate in all, as tap_buffer_up_input
+xp y a vdd vdd sg13_lv_pmos w=1.15u l=0.13u $ the fast rise on the rising clock
+.ends
+
+.subckt tap_buffer_down_driver a y vdd vss
+xn y a vss vss sg13_lv_nmos w=0.6u l=0.13u $ fall into the shared stage's 4.97u; each 0.1u moves the odd taps' buffer delay by about 4.7 ps, and 0.6u matches the even taps' at tt
+xp y a vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ slow rise on the falling clock
+.ends
+
+.subckt tap_buffer_up_shared a y vdd vss
+xn y a vss vss sg13_lv_nmos w=2.8u l=0.13u ng=2 $ fast fall of mid on the rising clock into the base second gate, both boost gates and the gate row riser; 0.7 of the width that the tap drove directly, since the driver's sharp edge now comes in
+xp y a vdd vdd sg13_lv_pmos w=1.75u l=0.13u $ slow rise of mid on the falling clock, scaled with xn
 .ends
 
 .subckt tap_buffer_up_second a y vdd vss wn=1.8u wp=14.56u ngp=5
@@ -19,9 +41,9 @@ xn y a vss vss sg13_lv_nmos w=0.37u l=0.13u $ slow fall on the falling clock, in
 xp y a vdd vdd sg13_lv_pmos w=3u l=0.13u $ rise into 1.2u (t0) or 3.1u (t8) of segment gates and the route
 .ends
 
-.subckt tap_buffer_down_first a y vdd vss
-xn y a vss vss sg13_lv_nmos w=1.1u l=0.13u $ slow fall of mid on the falling clock; 7.1u of load on the tap with xp
-xp y a vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 $ fast rise of mid on the rising clock into the base second gate, both boost gates and the gate row riser; at 3.9u the extra load of the boost gates spread the first burst's net charge from +8.4 % at sf to -7.4 % at fs
+.subckt tap_buffer_down_shared a y vdd vss
+xn y a vss vss sg13_lv_nmos w=0.77u l=0.13u $ slow fall of mid on the falling clock, scaled with xp
+xp y a vdd vdd sg13_lv_pmos w=4.2u l=0.13u ng=2 $ fast rise of mid on the rising clock into the base second gate, both boost gates and the gate row riser; 0.7 of the width that the tap drove directly, as tap_buffer_up_shared
 .ends
 
 .subckt tap_buffer_down_second a y vdd vss
@@ -67,63 +89,81 @@ xp y a vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ static, twice xn for a mid-supply t
 * counts keep every finger at 2.5 um or less, the height of the gate row.
 
 .subckt tap_buffer0 tap edge boost0 boost1 disable0 disable1 vdd vss
-xfirst tap mid vdd vss tap_buffer_up_first
+xinput tap sense vdd vss tap_buffer_up_input
+xdriver sense drive vdd vss tap_buffer_up_driver
+xshared drive mid vdd vss tap_buffer_up_shared
 xsecond mid edge vdd vss tap_buffer_end_second
 xboost0 mid disable0 boost0 vdd vss tap_buffer_up_gate wp=2.79u ngp=2 wq=6.99u ngq=3 wn=0.24u
 xboost1 mid disable1 boost1 vdd vss tap_buffer_up_gate wp=4.31u ngp=2 wq=10.78u ngq=5 wn=0.396u
 .ends
 
 .subckt tap_buffer1 tap edge boost0 boost1 enable0 enable1 vdd vss
-xfirst tap mid vdd vss tap_buffer_down_first
+xinput tap sense vdd vss tap_buffer_down_input
+xdriver sense drive vdd vss tap_buffer_down_driver
+xshared drive mid vdd vss tap_buffer_down_shared
 xsecond mid edge vdd vss tap_buffer_light_second
 xboost0 mid enable0 boost0 vdd vss tap_buffer_down_gate wn=2.04u wq=5.1u ngq=3 wp=0.315u
 xboost1 mid enable1 boost1 vdd vss tap_buffer_down_gate wn=2.9u ngn=2 wq=7.25u ngq=3 wp=0.516u
 .ends
 
 .subckt tap_buffer2 tap edge boost0 boost1 disable0 disable1 vdd vss
-xfirst tap mid vdd vss tap_buffer_up_first
+xinput tap sense vdd vss tap_buffer_up_input
+xdriver sense drive vdd vss tap_buffer_up_driver
+xshared drive mid vdd vss tap_buffer_up_shared
 xsecond mid edge vdd vss tap_buffer_up_second wn=0.7u wp=5.7u ngp=2
 xboost0 mid disable0 boost0 vdd vss tap_buffer_up_gate wp=2.79u ngp=2 wq=6.99u ngq=3 wn=0.24u
 xboost1 mid disable1 boost1 vdd vss tap_buffer_up_gate wp=4.31u ngp=2 wq=10.78u ngq=5 wn=0.396u
 .ends
 
 .subckt tap_buffer3 tap edge boost0 boost1 enable0 enable1 vdd vss
-xfirst tap mid vdd vss tap_buffer_down_first
+xinput tap sense vdd vss tap_buffer_down_input
+xdriver sense drive vdd vss tap_buffer_down_driver
+xshared drive mid vdd vss tap_buffer_down_shared
 xsecond mid edge vdd vss tap_buffer_down_second
 xboost0 mid enable0 boost0 vdd vss tap_buffer_down_gate wn=3.53u ngn=2 wq=8.8u ngq=4 wp=0.555u
 xboost1 mid enable1 boost1 vdd vss tap_buffer_down_gate wn=5.02u ngn=3 wq=12.53u ngq=6 wp=0.888u
 .ends
 
 .subckt tap_buffer4 tap edge boost0 boost1 disable0 disable1 vdd vss
-xfirst tap mid vdd vss tap_buffer_up_first
+xinput tap sense vdd vss tap_buffer_up_input
+xdriver sense drive vdd vss tap_buffer_up_driver
+xshared drive mid vdd vss tap_buffer_up_shared
 xsecond mid edge vdd vss tap_buffer_up_second
 xboost0 mid disable0 boost0 vdd vss tap_buffer_up_gate wp=6.12u ngp=3 wq=15.29u ngq=7 wn=0.54u
 xboost1 mid disable1 boost1 vdd vss tap_buffer_up_gate wp=9.43u ngp=4 wq=23.59u ngq=10 wn=0.864u
 .ends
 
 .subckt tap_buffer5 tap edge boost0 boost1 enable0 enable1 vdd vss
-xfirst tap mid vdd vss tap_buffer_down_first
+xinput tap sense vdd vss tap_buffer_down_input
+xdriver sense drive vdd vss tap_buffer_down_driver
+xshared drive mid vdd vss tap_buffer_down_shared
 xsecond mid edge vdd vss tap_buffer_down_second
 xboost0 mid enable0 boost0 vdd vss tap_buffer_down_gate wn=4.08u ngn=2 wq=10.2u ngq=5 wp=0.645u
 xboost1 mid enable1 boost1 vdd vss tap_buffer_down_gate wn=5.81u ngn=3 wq=14.52u ngq=6 wp=1.03u
 .ends
 
 .subckt tap_buffer6 tap edge boost0 boost1 disable0 disable1 vdd vss
-xfirst tap mid vdd vss tap_buffer_up_first
+xinput tap sense vdd vss tap_buffer_up_input
+xdriver sense drive vdd vss tap_buffer_up_driver
+xshared drive mid vdd vss tap_buffer_up_shared
 xsecond mid edge vdd vss tap_buffer_up_second wn=1.19u wp=9.6u ngp=4
 xboost0 mid disable0 boost0 vdd vss tap_buffer_up_gate wp=3.99u ngp=2 wq=9.96u ngq=4 wn=0.345u
 xboost1 mid disable1 boost1 vdd vss tap_buffer_up_gate wp=6.14u ngp=3 wq=15.37u ngq=7 wn=0.564u
 .ends
 
 .subckt tap_buffer7 tap edge boost0 boost1 enable0 enable1 vdd vss
-xfirst tap mid vdd vss tap_buffer_down_first
+xinput tap sense vdd vss tap_buffer_down_input
+xdriver sense drive vdd vss tap_buffer_down_driver
+xshared drive mid vdd vss tap_buffer_down_shared
 xsecond mid edge vdd vss tap_buffer_light_second
 xboost0 mid enable0 boost0 vdd vss tap_buffer_down_gate wn=2.04u wq=5.1u ngq=3 wp=0.315u
 xboost1 mid enable1 boost1 vdd vss tap_buffer_down_gate wn=2.9u ngn=2 wq=7.25u ngq=3 wp=0.516u
 .ends
 
 .subckt tap_buffer8 tap edge boost0 boost1 disable0 disable1 vdd vss
-xfirst tap mid vdd vss tap_buffer_up_first
+xinput tap sense vdd vss tap_buffer_up_input
+xdriver sense drive vdd vss tap_buffer_up_driver
+xshared drive mid vdd vss tap_buffer_up_shared
 xsecond mid edge vdd vss tap_buffer_end_second
 xboost0 mid disable0 boost0 vdd vss tap_buffer_up_gate wp=2.79u ngp=2 wq=6.99u ngq=3 wn=0.24u
 xboost1 mid disable1 boost1 vdd vss tap_buffer_up_gate wp=4.31u ngp=2 wq=10.78u ngq=5 wn=0.396u
