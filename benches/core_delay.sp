@@ -22,7 +22,8 @@ xdut t0 vctrl trim0 trim1 trim2 trim3 drive0 drive1 pad vdd 0 pulse_core
 
 * the second rising edge is measured, after the off trim plates have settled; t1 to t7 holds
 * three rising and three falling stage edges. The fastest setting has the fast sections on and the
-* slowest has them off; the two inner ends show that the two sets of eight codes overlap.
+* slowest has them off. The two sets of eight codes overlap while fast_set_slowest_ps (sections on,
+* code 7, vctrl 1.1 V) exceeds slow_set_fastest_ps (sections off, code 0, vctrl 0.1 V).
 .control
 set num_threads=1
 run
@@ -57,7 +58,5 @@ let half = maximum(v(vdd)) / 2
 meas tran span_slow_bottom trig v(xdut.t1) val=$&half fall=1 td=5.1n targ v(xdut.t7) val=$&half fall=1 td=5.1n
 let slow_set_fastest_ps = span_slow_bottom / 6 * 1e12
 echo "slow_set_fastest_ps = $&slow_set_fastest_ps"
-let set_overlap_ps = fast_set_slowest_ps - slow_set_fastest_ps
-echo "set_overlap_ps = $&set_overlap_ps"
 .endc
 .end

@@ -9,11 +9,12 @@ rcontrol control_source vctrl 10k
 vtrim0 trim0 0 {vdd*trim_bit0}
 vtrim1 trim1 0 {vdd*trim_bit1}
 vtrim2 trim2 0 {vdd*trim_bit2}
+vtrim3 trim3 0 0
 vdrive0 drive0 0 {vdd*drive_bit0}
 vdrive1 drive1 0 {vdd*drive_bit1}
 
 vsupply vdd 0 {vdd}
-xdut clk vctrl trim0 trim1 trim2 drive0 drive1 pad vdd 0 revel
+xdut clk vctrl trim0 trim1 trim2 trim3 drive0 drive1 pad vdd 0 revel
 
 * pad, bondwire, ac coupling and port
 cpad pad 0 100f

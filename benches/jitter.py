@@ -24,7 +24,7 @@ CORE_PATH = [(f"stage{index}", f"t{index - 1}", f"t{index}", index % 2 == 0) for
     ("buffer5_second", "xbuffer5.mid", "e5", False),
 ]
 
-CORE_PINS = "vctrl trim0 trim1 trim2 drive0 drive1 pad vdd 0"
+CORE_PINS = "vctrl trim0 trim1 trim2 trim3 drive0 drive1 pad vdd 0"
 
 
 def core(text):
@@ -78,6 +78,7 @@ def drive_sources(vdd):
 
 def sources(code, vctrl, vdd):
     trims = "".join(f"vtrim{bit} trim{bit} 0 {value * vdd:.4f}\n" for bit, value in enumerate(burst.bits(code)))
+    trims += "vtrim3 trim3 0 0\n"
     return f"vsupply vdd 0 {{vdd}}\nvcontrol vctrl 0 {vctrl:.4f}\n{trims}{drive_sources(vdd)}vpad pad 0 {vdd / 2:.4f}\n"
 
 
@@ -131,12 +132,13 @@ def control_noise(runner, code, vctrl):
     """Noise on vctrl from its 10 kohm source resistance and ctrl_filter, with the IP idle."""
     run = runner.name("noise_control")
     trims = "".join(f"vtrim{bit} trim{bit} 0 {value * runner.vdd:.4f}\n" for bit, value in enumerate(burst.bits(code)))
+    trims += "vtrim3 trim3 0 0\n"
     body = f"""
 vsupply vdd 0 {{vdd}}
 vclock clk 0 {{vdd}}
 {trims}vcontrol control_source 0 dc {vctrl:.4f} ac 1
 rcontrol control_source vctrl 10k
-{drive_sources(runner.vdd)}xdut clk vctrl trim0 trim1 trim2 drive0 drive1 pad vdd 0 revel
+{drive_sources(runner.vdd)}xdut clk vctrl trim0 trim1 trim2 trim3 drive0 drive1 pad vdd 0 revel
 rpad pad 0 1meg
 .control
 set num_threads=1

@@ -67,7 +67,7 @@ vdrive1 drive1 0 0
 vsupply vdd 0 {{vdd}}
 xclock clk t0 vdd 0 clock_rx
 xfilter vctrl 0 ctrl_filter
-xcore t0 vctrl trim0 trim1 trim2 drive0 drive1 core vdd 0 pulse_core
+xcore t0 vctrl trim0 trim1 trim2 trim3 drive0 drive1 core vdd 0 pulse_core
 xbias core vdd 0 pad_bias
 vsense core pad 0
 cpad pad 0 100f

@@ -25,15 +25,16 @@ ROUNDING_UW = 0.01
 
 # instance names of the schematic core
 INSTANCES = {
-    "delay_line": r"xstage\d+|xdummy|xbias",
-    "tap_buffers": r"xbuffer\d+|xinvert\d+",
+    "delay_line": r"xstage\d+|xdummy|xbias|xinvert3",
+    "tap_buffers": r"xbuffer\d+|xinvert[01]",
     "stacks": r"xnand\d+|xnor\d+",
 }
 
-# nets of the extracted core, where xbuffer5/mid becomes xbuffer5_mid; tail is the input replica's output
+# nets of the extracted core, where xbuffer5/mid becomes xbuffer5_mid; tail is the input replica's output,
+# and trim3b switches the stages' fast sections
 NETS = {
-    "delay_line": r"t[1-8]|tail|vmirror|(xstage\d+|xdummy|xbias)_.+",
-    "tap_buffers": r"e\d+|e\d+_boost[01]|disable[01]|(xbuffer\d+|xinvert\d+)_.+",
+    "delay_line": r"t[1-8]|tail|vmirror|trim3b|(xstage\d+|xdummy|xbias)_.+",
+    "tap_buffers": r"e\d+|e\d+_boost[01]|disable[01]|(xbuffer\d+|xinvert[01])_.+",
     "stacks": r"pad|(xnand\d+|xnor\d+)_.+",
 }
 
@@ -42,13 +43,13 @@ CAPACITORS = ("cap_cmim",)
 
 # the IP's top with one supply source per block; ctrl_filter draws no supply current
 SPLIT = """
-.subckt revel_split clk vctrl trim0 trim1 trim2 drive0 drive1 pad vdd vss
+.subckt revel_split clk vctrl trim0 trim1 trim2 trim3 drive0 drive1 pad vdd vss
 vclock_rx vdd supply_clock_rx 0
 vpulse_core vdd supply_pulse_core 0
 vpad_bias vdd supply_pad_bias 0
 xclock clk t0 supply_clock_rx vss clock_rx
 xfilter vctrl vss ctrl_filter
-xcore t0 vctrl trim0 trim1 trim2 drive0 drive1 pad supply_pulse_core vss pulse_core_split
+xcore t0 vctrl trim0 trim1 trim2 trim3 drive0 drive1 pad supply_pulse_core vss pulse_core_split
 xbias pad supply_pad_bias vss pad_bias
 .ends
 """

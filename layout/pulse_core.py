@@ -5,10 +5,10 @@ import pya
 STAGE = {
     "mn": ("nmos", 4.05, 0.13, 2),
     "mp": ("pmos", 7.06, 0.13, 2),
-    "sn": ("nmos", 2.5, 0.13, 2),
-    "sp": ("pmos", 4.4, 0.13, 2),
-    "swn": ("nmos", 3.6, 0.13, 4),
-    "swp": ("pmos", 8.0, 0.13, 4),
+    "sn": ("nmos", 3.25, 0.13, 2),
+    "sp": ("pmos", 5.7, 0.13, 2),
+    "swn": ("nmos", 12.0, 0.13, 4),
+    "swp": ("pmos", 24.0, 0.13, 6),
     "pass": ("nmos", 1.68, 0.13, 2),
     "moscap": ("pmos", 2.24, 1.0, 2),
     "mirror": ("pmos", 6.0, 0.13, 2),
@@ -250,8 +250,8 @@ def finger(spec):
     return max(int(w / ng / 0.005 + 1e-6) * 0.005, 0.3)
 
 
-# slice columns, left to right: the tap buffer behind its input inverter, the stage inverter, its
-# fast section and the section's switches, the tuning branches and the trim switches with their keepers
+# slice columns, left to right: the tap buffer behind its input inverter, the stage inverter and its
+# fast section, the tuning branches, the trim switches with their keepers, and the section's switches
 COLUMN_DEVICES = {
     "driver": [spec for sizes in DRIVER.values() for spec in sizes.values()],
     "shared": [spec for sizes in SHARED.values() for spec in sizes.values()],
@@ -259,18 +259,18 @@ COLUMN_DEVICES = {
     "input": [spec for sizes in INPUT.values() for spec in sizes.values()],
     "inverter": [STAGE["mn"], STAGE["mp"]],
     "section": [STAGE["sn"], STAGE["sp"]],
-    "switch": [STAGE["swn"], STAGE["swp"]],
     "branch": [STAGE["pass"], STAGE["mirror"]],
     "tuning": [STAGE["mirrorcap"], STAGE["moscap"]],
     "trim0": [STAGE["s0"], STAGE["k0"]],
     "trim1": [STAGE["s1"], STAGE["k1"]],
     "trim2": [STAGE["s2"], STAGE["k2"]],
+    "switch": [STAGE["swn"], STAGE["swp"]],
 }
 COLUMN = {name: index for index, name in enumerate(COLUMN_DEVICES)}
 COLUMNS = [max(width(spec) for spec in devices) for devices in COLUMN_DEVICES.values()]
-# the risers sit in the gaps: drive, mid, then edge and sense, none, the section's source node, the
-# tap, cnode and mirror_node, and one bottom plate after each trim column
-GAPS = [1.0, 1.0, 2.0, 1.0, 1.0, 1.0, 1.0, 2.0, 1.0, 1.0, 1.0, 1.0]
+# the risers sit in the gaps: drive, mid, then edge and sense, the section's source nodes, the tap,
+# cnode and mirror_node, one bottom plate after each trim column, and the source nodes again
+GAPS = [1.0, 1.0, 2.0, 1.0, 1.0, 1.0, 2.0, 1.0, 1.0, 1.0, 1.6, 1.0]
 column_x = [sum(COLUMNS[:i]) + sum(GAPS[:i]) for i in range(len(COLUMNS))]
 PITCH = round(column_x[-1] + COLUMNS[-1] + GAPS[-1] + 0.05, 1)
 # mirror_bias shares the slices' rows
@@ -295,7 +295,7 @@ VDD_RAIL = (Y_P + 0.9, Y_P + 2.3)
 # one metal4 step level per bottom plate between the supply rail and the plates
 STEP_Y = [VDD_RAIL[1] + 0.5 + 0.6 * bit for bit in range(3)]
 Y_CAP = STEP_Y[-1] + 0.5
-TAP_X = gap("switch", 0)
+TAP_X = gap("section", 0)
 TAP_WIDTH = 0.2
 
 # the top plates hang from one strap at the foot of the plates, fed at the tap riser; the kit's
@@ -480,11 +480,13 @@ def stage_slice(x0, tap, kind="stage"):
 
 
 def fast_section(x0, mn, mp, place):
-    """The section beside the stage inverter, gate bars joined to the inverter's, drains joined to
-    the inverter's drain straps, which pass over it to the tap riser; the switches between its
-    sources and the rails take trim3 (NMOS) and trim3b (PMOS) from their tracks."""
+    """The section beside the stage inverter, its gate bars joined to the inverter's and its drains
+    to the inverter's drain straps, which pass over it to the tap riser. Its switches take the row
+    ends, past every line of the tap, and their source nodes run there on metal4; the switches'
+    gates take trim3 (NMOS) and trim3b (PMOS) from their tracks."""
     X = {name: x0 + column_x[index] for name, index in COLUMN.items()}
-    source_x = x0 + gap("section", 0)
+    source_x = x0 + gap("inverter", 0)
+    switch_x = X["switch"] - 0.5
     for inverter, row, rail_edge, track in ((mn, lower, VSS_RAIL[1], "trim3"), (mp, upper, VDD_RAIL[0], "trim3b")):
         kind = "n" if inverter is mn else "p"
         section = row(STAGE["s" + kind], X["section"], place=place)
@@ -496,12 +498,13 @@ def fast_section(x0, mn, mp, place):
         for sx in section.odd:
             vwire("m2", sx, section.strap_y, inverter.strap_y, 0.4)
 
-        # source node on metal3, across the inverter's strap
+        # source node
         section.bar_to(source_x)
-        via(source_x, section.bar_y, "m1", "m3")
-        switch.strap_to(source_x)
-        via(source_x, switch.strap_y, "m2", "m3")
-        vwire("m3", source_x, section.bar_y, switch.strap_y)
+        via(source_x, section.bar_y, "m1", "m4")
+        hwire("m4", source_x, switch_x, section.bar_y)
+        vwire("m4", switch_x, section.bar_y, switch.strap_y)
+        via(switch_x, switch.strap_y, "m2", "m4")
+        switch.strap_to(switch_x)
 
         # switch gate
         vwire("m1", switch.gates[0], switch.gate_y, TRACK[track], 0.26)
@@ -851,7 +854,9 @@ for (k, bit), points in drops.items():
     for x, y in points:
         vwire("m5", x, y, track_y)
 
-right = mirror_bias(SLICES * PITCH + 1.0) + 3.0
+# mirror_bias's resistors reach back over the replica slice, and its ground riser must clear the
+# replica's section switches
+right = mirror_bias(SLICES * PITCH + 6.5) + 3.0
 left = -PITCH + column_x[COLUMN["input"]] - 2.0
 
 # supplies, with the wells and substrate tied along every rail

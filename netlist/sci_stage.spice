@@ -7,10 +7,10 @@ xmp out in vdd vdd sg13_lv_pmos w=7.06u l=0.13u ng=2 $ 1.75 times xmn balances r
 * fast section
 * With trim3 high the section drives out beside the inverter, for channel 9 at the slow corner.
 * The switches sit at the rails, so a disabled section loads out with its drains only.
-xsn out in section_n vss sg13_lv_nmos w=2.5u l=0.13u ng=2 $ 0.62 of xmn, so that with its switch in series it adds about half of xmn
-xsp out in section_p vdd sg13_lv_pmos w=4.4u l=0.13u ng=2 $ in the ratio of xmp to xmn
-xswn section_n trim3 vss vss sg13_lv_nmos w=3.6u l=0.13u ng=4 $ 1.44 times xsn; static, so only its drain costs power
-xswp section_p trim3b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 $ 1.8 times xsp, as xswn
+xsn out in section_n vss sg13_lv_nmos w=3.25u l=0.13u ng=2 $ 0.8 of xmn: through its switch it adds about 0.6 of xmn's drive, and its gate loads the tap in both states
+xsp out in section_p vdd sg13_lv_pmos w=5.7u l=0.13u ng=2 $ in the ratio of xmp to xmn
+xswn section_n trim3 vss vss sg13_lv_nmos w=12u l=0.13u ng=4 $ 3.7 times xsn, so the section keeps most of its drive; static, and its drain moves only through the section
+xswp section_p trim3b vdd vdd sg13_lv_pmos w=24u l=0.13u ng=6 $ 4.2 times xsp, as xswn
 
 * fine tuning, rising edge
 xpass out vctrl cnode vss sg13_lv_nmos w=1.68u l=0.13u ng=2 $ charges the mos cap within a rising edge; scaled with the inverter
@@ -47,8 +47,8 @@ xk2 bottom2 trim2 out vdd sg13_lv_pmos w=0.15u l=0.13u
 * the last tap sees the next stage's input and nothing more
 xmn out in vss vss sg13_lv_nmos w=4.05u l=0.13u ng=2 $ as xmn of sci_stage
 xmp out in vdd vdd sg13_lv_pmos w=7.06u l=0.13u ng=2 $ as xmp of sci_stage
-xsn out in section_n vss sg13_lv_nmos w=2.5u l=0.13u ng=2 $ as xsn of sci_stage
-xsp out in section_p vdd sg13_lv_pmos w=4.4u l=0.13u ng=2 $ as xsp of sci_stage
-xswn section_n trim3 vss vss sg13_lv_nmos w=3.6u l=0.13u ng=4 $ as xswn of sci_stage
-xswp section_p trim3b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 $ as xswp of sci_stage
+xsn out in section_n vss sg13_lv_nmos w=3.25u l=0.13u ng=2 $ as xsn of sci_stage
+xsp out in section_p vdd sg13_lv_pmos w=5.7u l=0.13u ng=2 $ as xsp of sci_stage
+xswn section_n trim3 vss vss sg13_lv_nmos w=12u l=0.13u ng=4 $ as xswn of sci_stage
+xswp section_p trim3b vdd vdd sg13_lv_pmos w=24u l=0.13u ng=6 $ as xswp of sci_stage
 .ends

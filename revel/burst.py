@@ -21,6 +21,7 @@ rcontrol control_source vctrl 10k
 vtrim0 trim0 0 0
 vtrim1 trim1 0 0
 vtrim2 trim2 0 0
+vtrim3 trim3 0 0
 """
 
 
@@ -295,7 +296,7 @@ vdrive1 drive1 0 {{vdd*drive_bit1}}
 vsupply vdd 0 {{vdd}}
 xclock clk t0 vdd 0 clock_rx
 xfilter vctrl 0 ctrl_filter
-xcore t0 vctrl trim0 trim1 trim2 drive0 drive1 pad vdd 0 pulse_core
+xcore t0 vctrl trim0 trim1 trim2 trim3 drive0 drive1 pad vdd 0 pulse_core
 vpad pad 0 {{vdd/2}}
 {fine_steps(EDGE - 0.25e-9, release) if fine else ""}
 .options method=gear reltol=1e-4
@@ -322,10 +323,11 @@ vcontrol vctrl 0 {{vctrl}}
 vtrim0 trim0 0 0
 vtrim1 trim1 0 0
 vtrim2 trim2 0 0
+vtrim3 trim3 0 0
 vdrive0 drive0 0 {{vdd*drive_bit0}}
 vdrive1 drive1 0 {{vdd*drive_bit1}}
 vsupply vdd 0 {{vdd}}
-xdut clk vctrl trim0 trim1 trim2 drive0 drive1 pad vdd 0 revel
+xdut clk vctrl trim0 trim1 trim2 trim3 drive0 drive1 pad vdd 0 revel
 vpad pad 0 {rest:.6f}
 .control
 set num_threads=1

@@ -17,6 +17,9 @@ EXTRACTED = {
     f"X5 xstage1_bottom2 trim2 t1 vdd sg13_lv_pmos {MOS}": "delay_line",
     f"X11 t4 vmirror xstage4_mirror_node vdd sg13_lv_pmos {MOS}": "delay_line",
     f"X70 tail t8 vdd vdd sg13_lv_pmos {MOS}": "delay_line",
+    f"X73 t3 t2 xstage2_section_p vdd sg13_lv_pmos {MOS}": "delay_line",
+    f"X74 xstage2_section_p trim3b vdd vdd sg13_lv_pmos {MOS}": "delay_line",
+    f"X75 trim3b trim3 vdd vdd sg13_lv_pmos {MOS}": "delay_line",
     f"X71 vdd vmirror vdd vdd sg13_lv_pmos {MOS}": "delay_line",
     f"X72 xbias_sink xbias_top vdd vdd sg13_lv_pmos {MOS}": "delay_line",
     "X515 xbias_reflected vdd vss rhigh l=18.5u w=0.5u b=15 ps=0.18u": "delay_line",
@@ -40,8 +43,9 @@ EXTRACTED = {
 }
 
 SCHEMATIC = {
-    "xstage1 t0 t1 vctrl vmirror trim0 trim1 trim2 vdd vss sci_stage": "delay_line",
-    "xdummy t8 tail vdd vss sci_stage_input": "delay_line",
+    "xstage1 t0 t1 vctrl vmirror trim0 trim1 trim2 trim3 trim3b vdd vss sci_stage": "delay_line",
+    "xdummy t8 tail trim3 trim3b vdd vss sci_stage_input": "delay_line",
+    "xinvert3 trim3 trim3b vdd vss drive_inverter": "delay_line",
     "xbias vctrl vmirror vdd vss mirror_bias": "delay_line",
     "xinvert0 drive0 disable0 vdd vss drive_inverter": "tap_buffers",
     "xbuffer5 t5 e5 e5_boost0 e5_boost1 drive0 drive1 vdd vss tap_buffer5": "tap_buffers",
@@ -70,7 +74,7 @@ def test_device_of_no_part_is_refused(line):
 
 
 def core(*lines):
-    return "\n".join([".subckt pulse_core t0 vctrl trim0 trim1 trim2 drive0 drive1 pad vdd vss", *lines,
+    return "\n".join([".subckt pulse_core t0 vctrl trim0 trim1 trim2 trim3 drive0 drive1 pad vdd vss", *lines,
                       ".ends pulse_core", ".subckt other a vdd", "xp a a vdd vdd sg13_lv_pmos", ".ends"])
 
 
@@ -78,11 +82,11 @@ def test_split_copy_moves_only_the_placed_supply_pins():
     lines = [line for line in EXTRACTED if not line.startswith("X6 ")] + ["X6 t6 t5 vdd", "+ vdd sg13_lv_pmos w=4.71u"]
     copy, taken = power.split_core(core(*lines))
     body = copy.splitlines()
-    assert body[0] == ".subckt pulse_core_split t0 vctrl trim0 trim1 trim2 drive0 drive1 pad vdd vss"
+    assert body[0] == ".subckt pulse_core_split t0 vctrl trim0 trim1 trim2 trim3 drive0 drive1 pad vdd vss"
     assert body[-1] == ".ends pulse_core_split"
     assert [line for line in body if line.startswith("v")] == [
         "vdelay_line vdd supply_delay_line 0", "vtap_buffers vdd supply_tap_buffers 0", "vstacks vdd supply_stacks 0"]
-    assert taken == {"delay_line": 8, "tap_buffers": 8, "stacks": 3}
+    assert taken == {"delay_line": 11, "tap_buffers": 8, "stacks": 3}
     assert "X6 t6 t5 supply_delay_line supply_delay_line sg13_lv_pmos w=4.71u" in body
     assert f"X0 supply_tap_buffers t5 xbuffer5_mid supply_tap_buffers sg13_lv_pmos {MOS}" in body
     assert "Cw30 disable0 vdd 3.1658e-15" in body
@@ -91,7 +95,7 @@ def test_split_copy_moves_only_the_placed_supply_pins():
 
 def test_split_of_the_schematic_core():
     copy, taken = power.split_core(core(*SCHEMATIC))
-    assert taken == {"delay_line": 3, "tap_buffers": 2, "stacks": 2}
+    assert taken == {"delay_line": 4, "tap_buffers": 2, "stacks": 2}
     assert "xbias vctrl vmirror supply_delay_line vss mirror_bias" in copy.splitlines()
 
 
