@@ -63,6 +63,9 @@ clk                     in             Pulse-repetition clock, 62.4 MHz, 0 to vd
 vctrl                   in, analog     Fine tuning, 0.1 to 1.1 V, driven through 10 kohm.
 trim2, trim1, trim0     in, static     Coarse code 0 to 7 (trim2 is the most significant bit). A set bit
                                        adds delay and lowers the centre frequency.
+trim3                   in, static     High enables the fast section of every stage, which shortens the
+                                       stage delay for channel 9 at the slow corner. Every bench holds
+                                       it low.
 drive1, drive0          in, static     Drive code 0 to 3 (drive1 is the most significant bit). A set
                                        bit enables a boost part of every stack. Change it only while
                                        clk is low.

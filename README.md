@@ -36,8 +36,10 @@ whichever level the clock rested at.
 The pad is AC-coupled, so between bursts pad_bias holds it near mid-supply, and in steady operation
 it settles at the offset where the net charge of a whole clock period is zero.
 
-pulse_core is drawn by `layout/pulse_core.py` from the PDK's device PCells: nine stage slices in
-one orientation, each with its tap buffer; under them a row of boost gates fed from each buffer's
+pulse_core is drawn by `layout/pulse_core.py` from the PDK's device PCells: a dummy slice without
+devices ahead of t0, then nine stage slices in one orientation, each with its tap buffer behind a
+minimum input inverter, the stage inverter with its fast section beside it, and the section's
+switches at the slice's right end; under them a row of boost gates fed from each buffer's
 first inverter, with the drive inverters at its left end; and under that the stacks along the pad
 bus in taper order, each stack's base and boost parts in fixed slots of its span, the boost routes
 on metal5 in one shape per tap. Every row of `signoff/revel.toml` simulates its extracted netlist
@@ -123,6 +125,7 @@ operating point with clk low (idle_low).
 | clk | in | Pulse-repetition clock, 62.4 MHz, 0 to vdd; it may rest at either level between bursts |
 | vctrl | in, analog | Fine tuning, 0.1 to 1.1 V, driven through 10 kohm |
 | trim2, trim1, trim0 | in, static | Coarse code 0 to 7 (trim2 is the most significant bit); a set bit adds delay |
+| trim3 | in, static | High enables the fast section of every stage, for channel 9 at the slow corner; every bench but core_delay holds it low |
 | drive1, drive0 | in, static | Drive code 0 to 3 (drive1 is the most significant bit); a set bit enables a boost part of every combining stack. Change it only while clk is low |
 | pad | out | Burst output to the bond pad |
 | vdd, vss | supply | 1.08 to 1.32 V |
