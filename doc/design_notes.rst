@@ -1063,3 +1063,138 @@ before and 21.10, 20.43 and 15.16 s after, in three pairs, with 1279 and 1065 ti
 the tt pair, the time points fall by 17 to 20 %, and the user CPU by 16 % on average over the
 four pairs.
 
+
+Fourth trim bit, drawn
+----------------------
+
+The light tap is drawn again with the balanced buffer sizes of the edited cores (input inverters
+of 0.75/0.75 um on even taps and 0.35/1.15 um on odd taps, drivers of 0.3/1.2 and 0.6/0.5 um, the
+shared stage at 0.7 of its width), and every sci_stage is scaled to 0.75: inverter, pass gates, MOS
+capacitors and trim switches in width, the MIM units in area (3.22 um square). A pin trim3 enables
+a fast section beside every stage inverter (xsn and xsp), whose sources reach the rails through
+switches (xswn on trim3, xswp on trim3b). xinvert3, one drive_inverter in pulse_core, makes
+trim3b. Every bench except core_delay holds trim3 low, so the burst benches still search eight
+codes with the sections off.
+
+In each slice the section stands between the stage inverter and the tap riser, with its gate bars
+on the inverter's and its drains on the inverter's drain straps, which pass over it to the riser.
+The switches take the slice's right end, past the pass gates' and keepers' straps, and the source
+nodes run there on metal4. trim3 and trim3b are metal4 tracks above trim2, and xinvert3 sits in
+the dummy slice's input column. The input replica on t8 carries a section and switches too, so
+that t8 sees every other tap's load in both states.
+
+Final sizes (w in um, l 0.13 um):
+
+========================= ====== ====== ===========================================
+Device                    NMOS   PMOS   Fingers (NMOS, PMOS)
+========================= ====== ====== ===========================================
+stage inverter            4.05   7.06   2, 2
+fast section              3.25   5.7    2, 2
+section switches          12     24     4, 6
+xinvert3                  0.3    0.6    1, 1
+========================= ====== ====== ===========================================
+
+Mean stage delay from core_delay on the extracted core, ``signoff sim -j 1 signoff/pulse_core.toml
+core_delay --samples 0`` at commit 27632fb with ``--out /work/runs/trim3/a3_CORNER``, at ss
+(1.08 V, -20 C), ss at 85 C, tt (1.2 V, 27 C) and ff (1.32 V, -20 C). The fast end is code 0 with
+trim3 high at vctrl 0.1 V, the slow end code 7 with trim3 low at vctrl 1.1 V, and the two inner
+ends are code 7 with trim3 high at vctrl 1.1 V and code 0 with trim3 low at vctrl 0.1 V:
+
+=========================== ======== ======== ======== ========
+Figure (ps)                 ss       ss 85 C  tt       ff
+=========================== ======== ======== ======== ========
+delay_fast_ps               54.20    54.58    34.07    22.77
+delay_slow_ps               not run  not run  147.79   90.93
+fast_set_slowest_ps         not run  not run  86.25    52.64
+slow_set_fastest_ps         not run  not run  53.90    35.68
+=========================== ======== ======== ======== ========
+
+The ss runs were stopped after their first figure to free the machine. Code 0 with trim3 high meets the 55 ps design target at ss and at ss
+85 C, and code 7 with trim3 low keeps 90.93 ps at ff. At tt the fast set's slowest setting (86.25
+ps) lies well above the slow set's fastest (53.90 ps), so the sixteen codes overlap.
+
+burst_ch9 at tt with trim3 low (``signoff sim -j 1 --out /work/runs/trim3/a3_burst_ch9_tt
+signoff/revel.toml burst_ch9 --corner tt --samples 0 --at temp=27 --at vdd=1.2``, commit 27632fb)
+took code 0 at vctrl 0.5533 V:
+
+================================== ========== ==========
+Figure                             27632fb    e13b26b
+================================== ========== ==========
+power_uw                           188.24     197.44
+vpp_mv                             301.4      307.1
+low_band_db                        22.07      25.65
+low_band_first_db                  16.57      26.51
+net_charge_first_pct               -11.02     +1.78
+net_charge_pct (settled)           -3.28
+================================== ========== ==========
+
+Power falls by 9.2 uW and the swing holds, but the first burst carries -11.0 % net charge, far
+outside the 5 % of the frequency plan, and its low band falls to 16.57 dB. The buffer sizes were
+balanced on edited cores at code 1 and vctrl 0.68 V, with estimated gate wiring and no section.
+The drawn core runs channel 9 at code 0 and vctrl 0.55 V, and the disabled sections' gates on
+every tap slow the tap edges. Negative charge means that the NMOS stacks' pulses are the longer, so
+the odd taps' buffers are now late against the even taps'. About 6 ps is to be taken out, and
+the edited cores showed the odd drivers' NMOS to move it by 4.7 ps per 0.1 um, so the next step
+is that device at about 0.75 um, with burst_ch9 at tt and the first-burst rows at the corners run
+again. That has not been run.
+
+Extracted tap wiring at commit 27632fb, each the sum of every capacitor on the net in the extracted
+netlist of the tt run above (``/work/runs/trim3/a3_tt``):
+
+===== ======== ==================================================================================
+Tap   fF       Main neighbours
+===== ======== ==================================================================================
+t0    9.97     vss 4.87, vdd 2.35, t1 0.41, vctrl 0.24, the buffer's sense node 0.20, trim3b 0.18
+t1    17.25    vss 6.31, vdd 3.41, mirror_node 0.88, section_p 0.86, bottom plates 0.67 to 0.73
+t2    17.25    as t1
+t3    17.25    as t1
+t4    17.24    as t1, with section_n 0.53, cnode 0.51, each neighbouring tap 0.41
+t5    17.25    as t1
+t6    17.24    as t1
+t7    17.25    as t1
+t8    17.26    as t1, vss 6.42
+===== ======== ==================================================================================
+
+Every tap t1 to t8 carries 17.25 fF, 1.95 fF over the 15.31 fF of the light tap drawn without
+sections, and far from the 9 fF of the plan. Most of the increase is the section itself: its drain
+stripe lies between its own source stripes, which couples 0.86 fF (PMOS) and 0.53 fF (NMOS) to
+its source nodes, and the inverter's drain straps cross it on metal2 over its sources. Against
+that, the smaller stage and plates took 0.23 fF off mirror_node and 0.4 fF off the bottom plates.
+The core_delay runs above include this wiring.
+
+Attempts, each on the extracted core:
+
+1. Commit 5dc993e, section 2.5/4.4 um with switches of 3.6/8 um beside it (``--out
+   /work/runs/trim3/a1_CORNER``): 18.05 fF a tap, delay_fast_ps 61.10 at ss and 61.46 at ss
+   85 C, delay_slow_ps 89.92 at ff. With trim3 low code 0 gave 84.83 ps at ss, against 66.82 ps
+   for the modelled section, because the drawn section's gates load the tap in both states and
+   its source nodes follow the tap through its channel. The switches, at 1.4 to 1.8 times the
+   section, left it about 0.4 of the inverter's drive.
+2. Edited copies of that extraction at ss (code 0, trim3 high, vctrl 0.1 V; section and switch
+   widths scaled with their junctions, and in one the tap wiring): switches twice as wide 57.70 ps;
+   with the section at 1.3 as well 56.71 ps, and 54.88 ps with the tap wiring at 0.85; switches
+   three times as wide and the section at 1.3 54.85 ps, at 1.6 53.84 ps; section at 1.0 with
+   switches four times as wide 55.70 ps. The switches' widths cost no dynamic power, since their
+   gates are static and a disabled source node moves only through the section.
+3. Switches at the row end, section still 2.5/4.4 um (uncommitted build, ``signoff extract``):
+   17.03 fF a tap, from 18.05 fF, since no tap strap crosses the switches any more.
+4. Commit 27632fb: the sizes of the table above, 17.25 fF a tap and the figures above. This is
+   the build kept.
+
+Failures met on the way:
+
+* DRC M2.b at the section's drain: a 0.2 um join from its strap to the inverter's strap left
+  notches of 0.09 um. The join is now as wide as the strap (0.4 um).
+* DRC M3.b at the tap riser: with the stage at 0.75 the inverter's and the pass gate's straps
+  landed 0.59 um apart, each with its own via pad. Straps closer than 0.61 um now share one via.
+* DRC M2.e between the switch's source strap and the inverter's strap above it, 0.2375 um apart
+  over more than 1 um. The switch took a shorter finger, and later the row end.
+* LVS: the replica slice's section nodes were shorted to vss. mirror_bias's resistors reach back
+  over the replica slice, and the ground riser of its level resistor ran through the replica's
+  switch column. mirror_bias moved 5.5 um to the right.
+* core_delay printed an overlap figure from vectors of an earlier plot, which ngspice drops at
+  reset ("no such variable"), and every figure of the run was lost. The deck prints the two inner
+  ends and the comparison is read from them.
+* The trim fault of two units (xc2 at the size of xc1) would no longer fall clearly under 75 ps at
+  ff, since code 7 with the sections off gives 90.93 ps there. The fault now gives xc2 the size of
+  xc0, three units short.

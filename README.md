@@ -232,13 +232,13 @@ About 230 s of each run are the 36 block runs and about 130 s the eight whole-IP
 model's swing is low by 3 to 12 % at most codes, because the fitted currents follow the pad
 current in least squares and fall short of its peaks.
 
-The planted fault `tests/faults/trim2_two_units.patch` gives every stage's four-unit trim
-capacitor the two-unit size. The model bench carries it into the parameters, and the model's
-centre frequency at tt moves from 4052.5 to 5023.5 MHz at code 7 while staying within 0.68 % of
-the transistors. The row stage_delay_slow of `signoff/pulse_core.toml` catches it: code 7 at vctrl
-1.1 V gives 66.17 ps at ff against at least 75 ps (faults check of `signoff run
-signoff/pulse_core.toml`). With the fault the tuning bench also gives ch5_bracket -7.65 % at ff, and
-the model figures above come from the model bench at tt, both on a patched copy.
+The planted fault `tests/faults/trim2_one_unit.patch` gives every stage's four-unit trim
+capacitor the one-unit size. The model bench carries it into the parameters, and the model follows
+the transistors, so model_fc does not catch it. The row stage_delay_slow of
+`signoff/pulse_core.toml` does (faults check of `signoff run signoff/pulse_core.toml`). Its
+two-unit forerunner moved the model's centre frequency at tt from 4052.5 to 5023.5 MHz at code 7
+within 0.68 % of the transistors and gave ch5_bracket -7.65 % at ff, on the core before the fast
+sections; the one-unit fault has not been run through the model and tuning benches.
 
 `make model-test` runs the testbench `model/revel_tb.sv` on the known parameters of
 `tests/cases/model_params.txt`, which must pass, and on a wrong delay, a missing key, an unknown
