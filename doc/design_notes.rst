@@ -1104,12 +1104,15 @@ ends are code 7 with trim3 high at vctrl 1.1 V and code 0 with trim3 low at vctr
 Figure (ps)                 ss       ss 85 C  tt       ff
 =========================== ======== ======== ======== ========
 delay_fast_ps               54.20    54.58    34.07    22.77
-delay_slow_ps               not run  not run  147.79   90.93
-fast_set_slowest_ps         not run  not run  86.25    52.64
-slow_set_fastest_ps         not run  not run  53.90    35.68
+delay_slow_ps               249.12   254.39   147.79   90.93
+fast_set_slowest_ps         147.34   149.20   86.25    52.64
+slow_set_fastest_ps         86.88    87.01    53.90    35.68
 =========================== ======== ======== ======== ========
 
-The ss runs were stopped after their first figure to free the machine. Code 0 with trim3 high meets the 55 ps design target at ss and at ss
+The ss runs were stopped after their first figure to free the machine, and the rest of both ss
+columns comes from ``signoff run -j 2 --out /work/runs/trim3/final_pulse_core
+signoff/pulse_core.toml`` at commit f3bdfb1, whose netlists and layout script are those of 27632fb
+and which repeated every figure of the table. Code 0 with trim3 high meets the 55 ps design target at ss and at ss
 85 C, and code 7 with trim3 low keeps 90.93 ps at ff. At tt the fast set's slowest setting (86.25
 ps) lies well above the slow set's fastest (53.90 ps), so the sixteen codes overlap.
 
@@ -1198,3 +1201,10 @@ Failures met on the way:
 * The trim fault of two units (xc2 at the size of xc1) would no longer fall clearly under 75 ps at
   ff, since code 7 with the sections off gives 90.93 ps there. The fault now gives xc2 the size of
   xc0, three units short.
+
+The faults check of the ``signoff run`` at f3bdfb1 above catches both faults of
+``signoff/pulse_core.toml``: t0_route_short by LVS (t0 lacks three NMOS and three PMOS gates, those
+of xstage1's inverter and section and of xbuffer0's input inverter), and trim2_one_unit by
+stage_delay_slow at ff (69.53 ps). DRC, LVS and the three rows passed in that run. It failed only
+on the pending row of stage_delay_fast, which the row no longer needs and which was removed
+afterwards; the run was not repeated after that change.
