@@ -4,7 +4,7 @@ revel tap delay t4 to t5
 
 * code 4, vctrl 0.6 v; the clock falls once and stays low for a whole low phase before the
 * measured rising edge at 8.16 ns
-.param vctrl=0.6 trim_bit0=0 trim_bit1=0 trim_bit2=1 drive_bit0=0 drive_bit1=0
+.param vctrl=0.6 trim_bit0=0 trim_bit1=0 trim_bit2=1 trim_bit3=0 drive_bit0=0 drive_bit1=0
 .param clock_delay=0.1n clock_low=7.913n clock_period=16.026n
 
 * 50 ps steps through the low phase; from the measured edge on, a 50 ghz sine on an isolated rc
