@@ -22,7 +22,7 @@ xp y a vdd vdd sg13_lv_pmos w=1.15u l=0.13u $ the fast rise on the rising clock
 .ends
 
 .subckt tap_buffer_down_driver a y vdd vss
-xn y a vss vss sg13_lv_nmos w=0.6u l=0.13u $ fall into the shared stage's 4.97u; each 0.1u moves the odd taps' buffer delay by about 4.7 ps, and 0.6u matches the even taps' at tt
+xn y a vss vss sg13_lv_nmos w=0.66u l=0.13u $ fall into the shared stage's 4.97u; sets the odd taps' buffer delay against the even taps', each 10 nm moving the first burst's net charge by about 1.7 % at tt
 xp y a vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ slow rise on the falling clock
 .ends
 
