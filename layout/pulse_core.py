@@ -22,16 +22,16 @@ STAGE = {
 }
 TRIM_CAPS = [(3.22, 3.22), (3.22, 6.45), (6.45, 6.45)]
 
-# tap buffers, one per tap: a minimum input inverter on the tap, its driver, the shared stage,
+# tap buffers, one per tap: a small input inverter on the tap, its driver, the shared stage,
 # the base second gate, and one boost gate per drive bit (NOR2 "up" gates on the even taps, NAND2
 # "down" gates on the odd ones)
 INPUT = {
-    "up": {"n": ("nmos", 0.75, 0.13, 1), "p": ("pmos", 0.75, 0.13, 1)},
+    "up": {"n": ("nmos", 0.85, 0.13, 1), "p": ("pmos", 0.75, 0.13, 1)},
     "down": {"n": ("nmos", 0.45, 0.13, 1), "p": ("pmos", 1.05, 0.13, 1)},
 }
 DRIVER = {
-    "up": {"n": ("nmos", 0.3, 0.13, 1), "p": ("pmos", 1.2, 0.13, 1)},
-    "down": {"n": ("nmos", 0.75, 0.13, 1), "p": ("pmos", 0.5, 0.13, 1)},
+    "up": {"n": ("nmos", 0.3, 0.13, 1), "p": ("pmos", 1.03, 0.13, 1)},
+    "down": {"n": ("nmos", 0.72, 0.13, 1), "p": ("pmos", 0.5, 0.13, 1)},
 }
 SHARED = {
     "up": {"n": ("nmos", 2.8, 0.13, 2), "p": ("pmos", 1.75, 0.13, 1)},

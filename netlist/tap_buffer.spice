@@ -2,27 +2,27 @@
 * sends are fast, those of the falling clock slow, so the charge that the segment gates couple
 * into the pad is small when no burst is due
 * even taps rise on the rising clock and use the up gates, odd taps the down gates. Every tap sees
-* one minimum input inverter, and the buffer grows behind it. Each edge passes two NMOS-driven and
+* one small input inverter, and the buffer grows behind it. Each edge passes two NMOS-driven and
 * two PMOS-driven stages, so process skew moves the starts and ends of the pulses alike. The shared
 * stage drives the base second gate and both boost gates.
 
 .subckt tap_buffer_up_input a y vdd vss
-xn y a vss vss sg13_lv_nmos w=0.75u l=0.13u $ 1.5u of gate in all on the tap; the fast fall on the rising clock
-xp y a vdd vdd sg13_lv_pmos w=0.75u l=0.13u $ trip point a little under mid-supply; 0.8u made the even taps' buffers 5 ps slower than the odd taps'
+xn y a vss vss sg13_lv_nmos w=0.85u l=0.13u $ the fast fall on the rising clock; wider than xp so that the even taps' buffer delay rests more on its PMOS stages, against the delay line's rise-fall skew at sf and fs
+xp y a vdd vdd sg13_lv_pmos w=0.75u l=0.13u $ trip point under mid-supply
 .ends
 
 .subckt tap_buffer_up_driver a y vdd vss
 xn y a vss vss sg13_lv_nmos w=0.3u l=0.13u $ slow fall on the falling clock
-xp y a vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ rise into the shared stage's 4.55u; 2u was barely faster and cost power
+xp y a vdd vdd sg13_lv_pmos w=1.03u l=0.13u $ rise into the shared stage's 4.55u; sets the even taps' buffer delay, each 50 nm moving the first burst's net charge by about 6 % on channel 9 at tt
 .ends
 
 .subckt tap_buffer_down_input a y vdd vss
-xn y a vss vss sg13_lv_nmos w=0.45u l=0.13u $ 1.5u of gate in all, as tap_buffer_up_input; 0.45u rather than 0.35u takes 2.5 fC off the charge that the falling clock leaves on the pad
+xn y a vss vss sg13_lv_nmos w=0.45u l=0.13u $ 1.5u of gate in all, near tap_buffer_up_input's 1.6u; 0.45u rather than 0.35u takes 2.5 fC off the charge that the falling clock leaves on the pad
 xp y a vdd vdd sg13_lv_pmos w=1.05u l=0.13u $ the fast rise on the rising clock
 .ends
 
 .subckt tap_buffer_down_driver a y vdd vss
-xn y a vss vss sg13_lv_nmos w=0.75u l=0.13u $ fall into the shared stage's 4.97u; sets the odd taps' buffer delay against the even taps', each 10 nm moving the first burst's net charge by about 1.5 % on channel 9 at tt
+xn y a vss vss sg13_lv_nmos w=0.72u l=0.13u $ fall into the shared stage's 4.97u; fine balance of the odd taps' buffer delay against the even taps', each 10 nm moving the first burst's net charge by about 1.5 % on channel 9 at tt
 xp y a vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ slow rise on the falling clock
 .ends
 

@@ -38,7 +38,7 @@ it settles at the offset where the net charge of a whole clock period is zero.
 
 pulse_core is drawn by `layout/pulse_core.py` from the PDK's device PCells: a dummy slice without
 devices ahead of t0, then nine stage slices in one orientation, each with its tap buffer behind a
-minimum input inverter, the stage inverter with its fast section beside it, and the section's
+small input inverter, the stage inverter with its fast section beside it, and the section's
 switches at the slice's right end; under them a row of boost gates fed from each buffer's
 first inverter, with the drive inverters at its left end; and under that the stacks along the pad
 bus in taper order, each stack's base and boost parts in fixed slots of its span, the boost routes
