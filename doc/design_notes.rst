@@ -1220,3 +1220,140 @@ inverter). That commit carried a trim fault of one unit in place of the two-unit
 not run on this core, and the trim fault is again the two-unit one. DRC, LVS and the three rows
 passed in that run. It failed only on the pending row of stage_delay_fast, which the row no longer
 needs and which was removed afterwards.
+
+First burst's balance on the drawn core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The tap buffer sizes above came from edited cores at code 1 and vctrl 0.68 V, with estimated gate
+wiring and no section. On the drawn core channel 9 runs at code 0 and vctrl 0.55 V, and the
+disabled sections load every tap, so the odd taps' buffers arrived about 6 ps late against the
+even taps'. The first burst then carried -11.0 % net charge and its low band fell to 16.57 dB. The
+sizes were chosen again on edited copies of the extracted core of each build: the widths of the
+input inverters and drivers were changed in the run folder's cells.spice (junction areas scaled
+and perimeters adjusted with them), and one burst deck of that run was run again with the run's
+header at the run's code and vctrl. The edited netlists and their scripts are kept in
+``/work/runs/balance/edit`` and not in the project. Every figure of the builds below comes from
+``signoff sim -j 1 --out /work/runs/balance/BUILD_CHANNEL_CORNER signoff/revel.toml burst_CHANNEL
+--corner CORNER --samples 0 --at temp=27 --at vdd=1.2`` on the ``make layout`` build of the commit
+named, and LVS of each build passed (``signoff run signoff/pulse_core.toml --only lvs``).
+
+Tap buffer sizes (w in um, l 0.13 um, one finger each), NMOS/PMOS:
+
+========================= ============ ============
+Device                    Before       Kept
+========================= ============ ============
+even taps' input inverter 0.75/0.75    0.85/0.75
+even taps' driver         0.3/1.2      0.3/1.03
+odd taps' input inverter  0.35/1.15    0.45/1.05
+odd taps' driver          0.6/0.5      0.72/0.5
+========================= ============ ============
+
+The net charge of the first burst is steep in these sizes. On channel 9 at tt each 10 nm of the
+odd taps' driver NMOS moves it by about 1.5 %, and 50 nm of the even taps' driver PMOS by about
+6 %. The odd taps' input inverter at 0.45/1.05 um leaves less charge on the pad after the falling
+clock edge (15.9 fC against 18.4 fC before the burst window), and since the settled burst carries
+that charge back, its net charge falls from -5.2 % to -3.3 % and the settled low band rises from
+22.89 to 25.17 dB. The even taps' wider input NMOS and narrower driver PMOS put more of their
+buffers' delay on PMOS stages, which offsets the delay line's rise-fall skew (-9.6 ps at sf and
++4.4 ps at fs on channel 9). Between tt and sf the first burst's net charge on channel 9 then
+moves by -0.05 % in place of +3.03 %, and between tt and fs by -0.38 % in place of -3.19 %.
+
+Drawn builds, burst_ch9 at tt (net charge in % of the burst's absolute charge, low band in dB):
+
+=========== ======= ====== ======= ====== ======= ====== =====
+Commit      net 1st low    idle    low    net     uW     mV pp
+                    first  low     set    set
+=========== ======= ====== ======= ====== ======= ====== =====
+27632fb     -11.02  16.57  16.60   22.07  -3.28   188.24 301.4
+03e653c     +0.48   25.00  24.59   22.89  -5.17   187.92 293.5
+e80d209     +2.33   25.72  25.22   25.17  -3.28   188.21 292.3
+a7cfe0f     +3.77   25.22  25.99   24.87  -4.14   187.59 288.8
+=========== ======= ====== ======= ====== ======= ====== =====
+
+27632fb is the run ``/work/runs/trim3/a3_burst_ch9_tt`` of the section above. 03e653c takes the
+odd taps' driver NMOS to 0.66 um, e80d209 the odd taps' input inverter to 0.45/1.05 um with
+their driver NMOS at 0.75 um, and a7cfe0f has the sizes kept.
+
+First-burst and settled figures of a7cfe0f at each corner run, with the figures before these
+changes (the drawn core of e13b26b) in parentheses:
+
+====================== =============== =============== =============== ========
+Channel, corner        low first       idle low first  low settled     net 1st
+====================== =============== =============== =============== ========
+9, tt                  25.22 (26.50)   25.99 (26.26)   24.87 (25.69)   +3.77
+9, sf                  24.57 (23.62)   24.21 (24.89)   24.84 (25.83)   +3.72
+9, fs                  23.74 (24.03)   23.98 (22.75)   22.43 (23.27)   +3.40
+5, tt                  20.76 (21.69)   20.15 (20.79)   20.84 (21.69)   -5.05
+5, sf                  20.64 (22.26)   20.03 (21.97)   20.64 (22.15)   -3.15
+5, fs                  19.40 (21.36)   18.75 (20.28)   20.87 (21.76)   -7.40
+====================== =============== =============== =============== ========
+
+Power on channel 9 at tt is 187.59 uW against 197.44 uW before, and the swing 288.8 mV. The ss
+corner was not run. Channel 5 sits 6 to 10 % of net charge below channel 9 at every size tried,
+where it sat 3.9 % below before (-2.18 % at code 2 against +1.77 % at code 1). The burst
+benches run channel 5 at code 1 and vctrl 0.75 V and channel 9 at code 0 and vctrl 0.55 V, and
+the delay line's rise-fall skew there is -4.5 ps and -2.9 ps (-3.2 ps and -3.1 ps before, at
+codes 2 and 1). Every buffer size moves channel 9 by 1.1 to 1.5 times what it moves channel 5,
+so no buffer size centres both. On an edited copy of a7cfe0f's core the even taps' input at
+0.75/0.75 um, their driver PMOS at 1.0 um and the odd taps' driver NMOS at 0.65 um give channel 5
++0.24 % (21.44 dB) at tt and -1.63 % (21.23 dB) at fs, but channel 9 +9.75 % (17.58 dB) at tt. The
+first bursts on channel 5 at fs (19.40 and 18.75 dB) therefore miss the 20 dB of
+low_band_first_ch5 and low_band_first_idle_low_ch5, and the figures before these changes are not
+held on channel 5 or on channel 9 at tt. This stays open until the stage's skew at channel 5's
+code is matched to channel 9's.
+
+Edited copies of each build's extracted core, one burst deck each: channel 9 at tt (code 0,
+vctrl 0.5533 V on 27632fb, 0.5536 V on 03e653c, 0.5545 V on e80d209, 0.5452 V on a7cfe0f),
+channel 9 at sf (code 0, vctrl 0.6205 V), channel 5 at tt (code 1, vctrl 0.7518 V on 03e653c,
+0.7479 V on a7cfe0f) and channel 5 at fs (code 1, vctrl 0.6927 V on e80d209, 0.6877 V on a7cfe0f).
+Each gives the net charge in % and the low band in dB, with the charge before the burst window in
+fC where it was compared. The decks were not trimmed again, so the peak may move a little:
+
+========= ============================================== ================ ================ =============
+Core      Change (w in um)                               9, tt            5, tt or fs      9, sf
+========= ============================================== ================ ================ =============
+27632fb   odd driver NMOS 0.65                           -1.13, 24.43
+27632fb   odd driver NMOS 0.66                           +0.65, 25.07
+27632fb   odd driver NMOS 0.67                           +2.38, 25.66
+27632fb   odd driver NMOS 0.70                           +7.32, 20.11
+27632fb   odd driver NMOS 0.75                           +14.59, 14.05
+27632fb   odd driver NMOS 0.85                           +26.35, 8.74
+03e653c   none (18.38 fC)                                +0.48, 25.00     tt -5.49, 20.64
+03e653c   even input 0.65/0.9 (21.38 fC)                 +20.05, 11.22    tt +9.94, 17.47
+03e653c   even input 0.85/0.65 (16.51 fC)                -14.13, 14.39    tt -16.90, 12.90
+03e653c   odd input 0.45/1.05 (15.58 fC)                 -11.37, 16.29    tt -14.36, 14.33
+03e653c   even input 0.85/0.65, odd driver NMOS 0.75     -0.35, 24.84     tt -7.28, 20.20
+03e653c   odd driver NMOS 0.68                           +3.89, 25.20     tt -3.06, 20.97
+03e653c   odd input 0.45/1.05, odd driver NMOS 0.74      +1.04, 25.29     tt -5.65, 20.65
+03e653c   odd input 0.45/1.05, odd driver NMOS 0.75      +2.39, 25.77     tt -4.69, 20.79
+03e653c   odd input 0.55/0.95, odd driver NMOS 0.84      -1.16, 24.59
+          (14.76 fC)
+e80d209   none                                           +2.33, 25.72     fs -8.94, 18.16  +5.36, 22.87
+e80d209   odd driver NMOS 0.78                                            fs -6.46, 20.16  +9.59, 17.80
+e80d209   odd driver NMOS 0.81                                            fs -4.15, 20.83
+e80d209   even driver PMOS 0.8, odd driver NMOS 0.66     +46.35, 3.24     fs +28.29, 7.92  +41.28, 4.55
+e80d209   even input NMOS 0.85, even driver PMOS 1.1,    -4.85, 22.31     fs -13.77, 14.71 -4.02, 23.18
+          odd driver NMOS 0.72
+e80d209   even input NMOS 0.85, even driver PMOS 1.05,   +1.21, 25.67     fs -9.23, 17.96  +1.39, 24.18
+          odd driver NMOS 0.72
+a7cfe0f   even input 0.75/0.75, even driver PMOS 1.0,    +9.75, 17.58     tt +0.24, 21.44
+          odd driver NMOS 0.65                                            fs -1.63, 21.23
+========= ============================================== ================ ================ =============
+
+Moving the shared stage's fast device of t7 and t8 to 0.8 of its width on e80d209's core, so
+that the envelope's last two segments match e13b26b's to within 0.4 ps, gave +1.70 % and 25.57 dB on
+channel 9 at tt against 25.72 dB unedited. The segment timing is therefore not what keeps the
+first burst about 0.8 dB under e13b26b's at equal net charge.
+
+Failures met on the way:
+
+* 03e653c balanced the first burst on channel 9 at tt (+0.48 %), but the settled low band stayed
+  at 22.89 dB, because the falling clock edge left 18.4 fC on the pad and the settled burst
+  carried -5.2 % to return it. The odd taps' input inverter at 0.45/1.05 um leaves 15.9 fC, and
+  e80d209 settles at -3.3 % and 25.17 dB.
+* e80d209 moved the first burst on channel 9 by +3.0 % from tt to sf (22.87 dB), and on channel 5
+  at fs it carried -8.9 % (18.16 dB), because the delay line's skew at sf and fs was left to the
+  buffers, whose delays rested on their NMOS and PMOS stages alike. a7cfe0f puts more of the even
+  taps' delay on PMOS stages, and channel 9 then moves by less than 0.4 % between corners.
+* a7cfe0f still leaves the first bursts on channel 5 at fs under 20 dB (above), and no tap buffer
+  size was found that keeps both channels.
