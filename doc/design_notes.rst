@@ -1235,7 +1235,8 @@ header at the run's code and vctrl. The edited netlists and their scripts are ke
 ``/work/runs/balance/edit`` and not in the project. Every figure of the builds below comes from
 ``signoff sim -j 1 --out /work/runs/balance/BUILD_CHANNEL_CORNER signoff/revel.toml burst_CHANNEL
 --corner CORNER --samples 0 --at temp=27 --at vdd=1.2`` on the ``make layout`` build of the commit
-named, and LVS of each build passed (``signoff run signoff/pulse_core.toml --only lvs``).
+named. LVS of each build passed (``signoff run signoff/pulse_core.toml --only lvs``), and DRC
+and LVS of a7cfe0f passed with ``--only drc,lvs``.
 
 Tap buffer sizes (w in um, l 0.13 um, one finger each), NMOS/PMOS:
 
