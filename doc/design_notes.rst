@@ -1264,3 +1264,350 @@ The largest parts left are fixed costs of each deck. Reading and expanding the e
 takes 2.0 s in each of the 594 decks of a sign-off run (about 1,200 s), and each transient's
 operating point about 0.4 s. One ngspice session kept open for each `burst.Runner`, fed one burst
 at a time, would pay the first once per bench run.
+
+Fourth trim bit, drawn
+----------------------
+
+The light tap is drawn again with the balanced buffer sizes of the edited cores (input inverters
+of 0.75/0.75 um on even taps and 0.35/1.15 um on odd taps, drivers of 0.3/1.2 and 0.6/0.5 um, the
+shared stage at 0.7 of its width), and every sci_stage is scaled to 0.75: inverter, pass gates, MOS
+capacitors and trim switches in width, the MIM units in area (3.22 um square). A pin trim3 enables
+a fast section beside every stage inverter (xsn and xsp), whose sources reach the rails through
+switches (xswn on trim3, xswp on trim3b). xinvert3, one drive_inverter in pulse_core, makes
+trim3b. In the first builds every bench except core_delay held trim3 low, and the searches over
+sixteen codes came later (below).
+
+In each slice the section stands between the stage inverter and the tap riser, with its gate bars
+on the inverter's and its drains on the inverter's drain straps, which pass over it to the riser.
+The switches take the slice's right end, past the pass gates' and keepers' straps, and the source
+nodes run there on metal4. trim3 and trim3b are metal4 tracks above trim2, and xinvert3 sits in
+the dummy slice's input column. The input replica on t8 carries a section and switches too, so
+that t8 sees every other tap's load in both states.
+
+Final sizes (w in um, l 0.13 um):
+
+========================= ====== ====== ===========================================
+Device                    NMOS   PMOS   Fingers (NMOS, PMOS)
+========================= ====== ====== ===========================================
+stage inverter            4.05   7.06   2, 2
+fast section              3.25   5.7    2, 2
+section switches          12     24     4, 6
+xinvert3                  0.3    0.6    1, 1
+========================= ====== ====== ===========================================
+
+Mean stage delay from core_delay on the extracted core, ``signoff sim -j 1 signoff/pulse_core.toml
+core_delay --samples 0`` at commit 27632fb with ``--out /work/runs/trim3/a3_CORNER``, at ss
+(1.08 V, -20 C), ss at 85 C, tt (1.2 V, 27 C) and ff (1.32 V, -20 C). The fast end is code 0 with
+trim3 high at vctrl 0.1 V, the slow end code 7 with trim3 low at vctrl 1.1 V, and the two inner
+ends are code 7 with trim3 high at vctrl 1.1 V and code 0 with trim3 low at vctrl 0.1 V:
+
+=========================== ======== ======== ======== ========
+Figure (ps)                 ss       ss 85 C  tt       ff
+=========================== ======== ======== ======== ========
+delay_fast_ps               54.20    54.58    34.07    22.77
+delay_slow_ps               249.12   254.39   147.79   90.93
+fast_set_slowest_ps         147.34   149.20   86.25    52.64
+slow_set_fastest_ps         86.88    87.01    53.90    35.68
+=========================== ======== ======== ======== ========
+
+The ss runs were stopped after their first figure to free the machine, and the rest of both ss
+columns comes from ``signoff run -j 2 --out /work/runs/trim3/final_pulse_core
+signoff/pulse_core.toml`` at commit f3bdfb1, whose netlists and layout script are those of 27632fb
+and which repeated every figure of the table. Code 0 with trim3 high meets the 55 ps design target at ss and at ss
+85 C, and code 7 with trim3 low keeps 90.93 ps at ff. At tt the fast set's slowest setting (86.25
+ps) lies well above the slow set's fastest (53.90 ps), so the sixteen codes overlap.
+
+burst_ch9 at tt with trim3 low (``signoff sim -j 1 --out /work/runs/trim3/a3_burst_ch9_tt
+signoff/revel.toml burst_ch9 --corner tt --samples 0 --at temp=27 --at vdd=1.2``, commit 27632fb)
+took code 0 at vctrl 0.5533 V:
+
+================================== ========== ==========
+Figure                             27632fb    e13b26b
+================================== ========== ==========
+power_uw                           188.24     197.44
+vpp_mv                             301.4      307.1
+low_band_db                        22.07      25.65
+low_band_first_db                  16.57      26.51
+net_charge_first_pct               -11.02     +1.78
+net_charge_pct (settled)           -3.28
+================================== ========== ==========
+
+Power falls by 9.2 uW and the swing holds, but the first burst carries -11.0 % net charge, far
+outside the 5 % of the frequency plan, and its low band falls to 16.57 dB. The buffer sizes were
+balanced on edited cores at code 1 and vctrl 0.68 V, with estimated gate wiring and no section.
+The drawn core runs channel 9 at code 0 and vctrl 0.55 V, and the disabled sections' gates on
+every tap slow the tap edges. Negative charge means that the NMOS stacks' pulses are the longer, so
+the odd taps' buffers are now late against the even taps'. About 6 ps is to be taken out, and
+the edited cores showed the odd drivers' NMOS to move it by 4.7 ps per 0.1 um, so the next step
+is that device at about 0.75 um, with burst_ch9 at tt and the first-burst rows at the corners run
+again. That has not been run.
+
+Extracted tap wiring at commit 27632fb, each the sum of every capacitor on the net in the extracted
+netlist of the tt run above (``/work/runs/trim3/a3_tt``):
+
+===== ======== ==================================================================================
+Tap   fF       Main neighbours
+===== ======== ==================================================================================
+t0    9.97     vss 4.87, vdd 2.35, t1 0.41, vctrl 0.24, the buffer's sense node 0.20, trim3b 0.18
+t1    17.25    vss 6.31, vdd 3.41, mirror_node 0.88, section_p 0.86, bottom plates 0.67 to 0.73
+t2    17.25    as t1
+t3    17.25    as t1
+t4    17.24    as t1, with section_n 0.53, cnode 0.51, each neighbouring tap 0.41
+t5    17.25    as t1
+t6    17.24    as t1
+t7    17.25    as t1
+t8    17.26    as t1, vss 6.42
+===== ======== ==================================================================================
+
+Every tap t1 to t8 carries 17.25 fF, 1.95 fF over the 15.31 fF of the light tap drawn without
+sections, and far from the 9 fF of the plan. Most of the increase is the section itself: its drain
+stripe lies between its own source stripes, which couples 0.86 fF (PMOS) and 0.53 fF (NMOS) to
+its source nodes, and the inverter's drain straps cross it on metal2 over its sources. Against
+that, the smaller stage and plates took 0.23 fF off mirror_node and 0.4 fF off the bottom plates.
+The core_delay runs above include this wiring.
+
+Attempts, each on the extracted core:
+
+1. Commit 5dc993e, section 2.5/4.4 um with switches of 3.6/8 um beside it (``--out
+   /work/runs/trim3/a1_CORNER``): 18.05 fF a tap, delay_fast_ps 61.10 at ss and 61.46 at ss
+   85 C, delay_slow_ps 89.92 at ff. With trim3 low code 0 gave 84.83 ps at ss, against 66.82 ps
+   for the modelled section, because the drawn section's gates load the tap in both states and
+   its source nodes follow the tap through its channel. The switches, at 1.4 to 1.8 times the
+   section, left it about 0.4 of the inverter's drive.
+2. Edited copies of that extraction at ss (code 0, trim3 high, vctrl 0.1 V; section and switch
+   widths scaled with their junctions, and in one the tap wiring): switches twice as wide 57.70 ps;
+   with the section at 1.3 as well 56.71 ps, and 54.88 ps with the tap wiring at 0.85; switches
+   three times as wide and the section at 1.3 54.85 ps, at 1.6 53.84 ps; section at 1.0 with
+   switches four times as wide 55.70 ps. The switches' widths cost no dynamic power, since their
+   gates are static and a disabled source node moves only through the section.
+3. Switches at the row end, section still 2.5/4.4 um (uncommitted build, ``signoff extract``):
+   17.03 fF a tap, from 18.05 fF, since no tap strap crosses the switches any more.
+4. Commit 27632fb: the sizes of the table above, 17.25 fF a tap and the figures above. This is
+   the build kept.
+
+Failures met on the way:
+
+* DRC M2.b at the section's drain: a 0.2 um join from its strap to the inverter's strap left
+  notches of 0.09 um. The join is now as wide as the strap (0.4 um).
+* DRC M3.b at the tap riser: with the stage at 0.75 the inverter's and the pass gate's straps
+  landed 0.59 um apart, each with its own via pad. Straps closer than 0.61 um now share one via.
+* DRC M2.e between the switch's source strap and the inverter's strap above it, 0.2375 um apart
+  over more than 1 um. The switch took a shorter finger, and later the row end.
+* LVS: the replica slice's section nodes were shorted to vss. mirror_bias's resistors reach back
+  over the replica slice, and the ground riser of its level resistor ran through the replica's
+  switch column. mirror_bias moved 5.5 um to the right.
+* core_delay printed an overlap figure from vectors of an earlier plot, which ngspice drops at
+  reset ("no such variable"), and every figure of the run was lost. The deck prints the two inner
+  ends and the comparison is read from them.
+
+The faults check of the ``signoff run`` at f3bdfb1 above caught t0_route_short by LVS (t0 lacks
+three NMOS and three PMOS gates, those of xstage1's inverter and section and of xbuffer0's input
+inverter). That commit carried a trim fault of one unit in place of the two-unit fault, which was
+not run on this core, and the trim fault is again the two-unit one. DRC, LVS and the three rows
+passed in that run. It failed only on the pending row of stage_delay_fast, which the row no longer
+needs and which was removed afterwards.
+
+First burst's balance on the drawn core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The tap buffer sizes above came from edited cores at code 1 and vctrl 0.68 V, with estimated gate
+wiring and no section. On the drawn core channel 9 runs at code 0 and vctrl 0.55 V, and the
+disabled sections load every tap, so the odd taps' buffers arrived about 6 ps late against the
+even taps'. The first burst then carried -11.0 % net charge and its low band fell to 16.57 dB. The
+sizes were chosen again on edited copies of the extracted core of each build: the widths of the
+input inverters and drivers were changed in the run folder's cells.spice (junction areas scaled
+and perimeters adjusted with them), and one burst deck of that run was run again with the run's
+header at the run's code and vctrl. The edited netlists and their scripts are kept in
+``/work/runs/balance/edit`` and not in the project. Every figure of the builds below comes from
+``signoff sim -j 1 --out /work/runs/balance/BUILD_CHANNEL_CORNER signoff/revel.toml burst_CHANNEL
+--corner CORNER --samples 0 --at temp=27 --at vdd=1.2`` on the ``make layout`` build of the commit
+named. LVS of each build passed (``signoff run signoff/pulse_core.toml --only lvs``), and DRC
+and LVS of a7cfe0f passed with ``--only drc,lvs``.
+
+Tap buffer sizes (w in um, l 0.13 um, one finger each), NMOS/PMOS:
+
+========================= ============ ============
+Device                    Before       Kept
+========================= ============ ============
+even taps' input inverter 0.75/0.75    0.85/0.75
+even taps' driver         0.3/1.2      0.3/1.03
+odd taps' input inverter  0.35/1.15    0.45/1.05
+odd taps' driver          0.6/0.5      0.72/0.5
+========================= ============ ============
+
+The net charge of the first burst is steep in these sizes. On channel 9 at tt each 10 nm of the
+odd taps' driver NMOS moves it by about 1.5 %, and 50 nm of the even taps' driver PMOS by about
+6 %. The odd taps' input inverter at 0.45/1.05 um leaves less charge on the pad after the falling
+clock edge (15.9 fC against 18.4 fC before the burst window), and since the settled burst carries
+that charge back, its net charge falls from -5.2 % to -3.3 % and the settled low band rises from
+22.89 to 25.17 dB. The even taps' wider input NMOS and narrower driver PMOS put more of their
+buffers' delay on PMOS stages, which offsets the delay line's rise-fall skew (-9.6 ps at sf and
++4.4 ps at fs on channel 9). Between tt and sf the first burst's net charge on channel 9 then
+moves by -0.05 % in place of +3.03 %, and between tt and fs by -0.38 % in place of -3.19 %.
+
+Drawn builds, burst_ch9 at tt (net charge in % of the burst's absolute charge, low band in dB):
+
+=========== ======= ====== ======= ====== ======= ====== =====
+Commit      net 1st low    idle    low    net     uW     mV pp
+                    first  low     set    set
+=========== ======= ====== ======= ====== ======= ====== =====
+27632fb     -11.02  16.57  16.60   22.07  -3.28   188.24 301.4
+03e653c     +0.48   25.00  24.59   22.89  -5.17   187.92 293.5
+e80d209     +2.33   25.72  25.22   25.17  -3.28   188.21 292.3
+a7cfe0f     +3.77   25.22  25.99   24.87  -4.14   187.59 288.8
+=========== ======= ====== ======= ====== ======= ====== =====
+
+27632fb is the run ``/work/runs/trim3/a3_burst_ch9_tt`` of the section above. 03e653c takes the
+odd taps' driver NMOS to 0.66 um, e80d209 the odd taps' input inverter to 0.45/1.05 um with
+their driver NMOS at 0.75 um, and a7cfe0f has the sizes kept.
+
+First-burst and settled figures of a7cfe0f at each corner run, with the figures before these
+changes (the drawn core of e13b26b) in parentheses:
+
+====================== =============== =============== =============== ========
+Channel, corner        low first       idle low first  low settled     net 1st
+====================== =============== =============== =============== ========
+9, tt                  25.22 (26.50)   25.99 (26.26)   24.87 (25.69)   +3.77
+9, sf                  24.57 (23.62)   24.21 (24.89)   24.84 (25.83)   +3.72
+9, fs                  23.74 (24.03)   23.98 (22.75)   22.43 (23.27)   +3.40
+5, tt                  20.76 (21.69)   20.15 (20.79)   20.84 (21.69)   -5.05
+5, sf                  20.64 (22.26)   20.03 (21.97)   20.64 (22.15)   -3.15
+5, fs                  19.40 (21.36)   18.75 (20.28)   20.87 (21.76)   -7.40
+====================== =============== =============== =============== ========
+
+Power on channel 9 at tt is 187.59 uW against 197.44 uW before, and the swing 288.8 mV. The ss
+corner was not run. Channel 5 sits 6 to 10 % of net charge below channel 9 at every size tried,
+where it sat 3.9 % below before (-2.18 % at code 2 against +1.77 % at code 1). The burst
+benches run channel 5 at code 1 and vctrl 0.75 V and channel 9 at code 0 and vctrl 0.55 V, and
+the delay line's rise-fall skew there is -4.5 ps and -2.9 ps (-3.2 ps and -3.1 ps before, at
+codes 2 and 1). Every buffer size moves channel 9 by 1.1 to 1.5 times what it moves channel 5,
+so no buffer size centres both. On an edited copy of a7cfe0f's core the even taps' input at
+0.75/0.75 um, their driver PMOS at 1.0 um and the odd taps' driver NMOS at 0.65 um give channel 5
++0.24 % (21.44 dB) at tt and -1.63 % (21.23 dB) at fs, but channel 9 +9.75 % (17.58 dB) at tt. The
+first bursts on channel 5 at fs (19.40 and 18.75 dB) therefore miss the 20 dB of
+low_band_first_ch5 and low_band_first_idle_low_ch5, and the figures before these changes are not
+held on channel 5 or on channel 9 at tt. This stays open until the stage's skew at channel 5's
+code is matched to channel 9's.
+
+Edited copies of each build's extracted core, one burst deck each: channel 9 at tt (code 0,
+vctrl 0.5533 V on 27632fb, 0.5536 V on 03e653c, 0.5545 V on e80d209, 0.5452 V on a7cfe0f),
+channel 9 at sf (code 0, vctrl 0.6205 V), channel 5 at tt (code 1, vctrl 0.7518 V on 03e653c,
+0.7479 V on a7cfe0f) and channel 5 at fs (code 1, vctrl 0.6927 V on e80d209, 0.6877 V on a7cfe0f).
+Each gives the net charge in % and the low band in dB, with the charge before the burst window in
+fC where it was compared. The decks were not trimmed again, so the peak may move a little:
+
+========= ============================================== ================ ================ =============
+Core      Change (w in um)                               9, tt            5, tt or fs      9, sf
+========= ============================================== ================ ================ =============
+27632fb   odd driver NMOS 0.65                           -1.13, 24.43
+27632fb   odd driver NMOS 0.66                           +0.65, 25.07
+27632fb   odd driver NMOS 0.67                           +2.38, 25.66
+27632fb   odd driver NMOS 0.70                           +7.32, 20.11
+27632fb   odd driver NMOS 0.75                           +14.59, 14.05
+27632fb   odd driver NMOS 0.85                           +26.35, 8.74
+03e653c   none (18.38 fC)                                +0.48, 25.00     tt -5.49, 20.64
+03e653c   even input 0.65/0.9 (21.38 fC)                 +20.05, 11.22    tt +9.94, 17.47
+03e653c   even input 0.85/0.65 (16.51 fC)                -14.13, 14.39    tt -16.90, 12.90
+03e653c   odd input 0.45/1.05 (15.58 fC)                 -11.37, 16.29    tt -14.36, 14.33
+03e653c   even input 0.85/0.65, odd driver NMOS 0.75     -0.35, 24.84     tt -7.28, 20.20
+03e653c   odd driver NMOS 0.68                           +3.89, 25.20     tt -3.06, 20.97
+03e653c   odd input 0.45/1.05, odd driver NMOS 0.74      +1.04, 25.29     tt -5.65, 20.65
+03e653c   odd input 0.45/1.05, odd driver NMOS 0.75      +2.39, 25.77     tt -4.69, 20.79
+03e653c   odd input 0.55/0.95, odd driver NMOS 0.84      -1.16, 24.59
+          (14.76 fC)
+e80d209   none                                           +2.33, 25.72     fs -8.94, 18.16  +5.36, 22.87
+e80d209   odd driver NMOS 0.78                                            fs -6.46, 20.16  +9.59, 17.80
+e80d209   odd driver NMOS 0.81                                            fs -4.15, 20.83
+e80d209   even driver PMOS 0.8, odd driver NMOS 0.66     +46.35, 3.24     fs +28.29, 7.92  +41.28, 4.55
+e80d209   even input NMOS 0.85, even driver PMOS 1.1,    -4.85, 22.31     fs -13.77, 14.71 -4.02, 23.18
+          odd driver NMOS 0.72
+e80d209   even input NMOS 0.85, even driver PMOS 1.05,   +1.21, 25.67     fs -9.23, 17.96  +1.39, 24.18
+          odd driver NMOS 0.72
+a7cfe0f   even input 0.75/0.75, even driver PMOS 1.0,    +9.75, 17.58     tt +0.24, 21.44
+          odd driver NMOS 0.65                                            fs -1.63, 21.23
+========= ============================================== ================ ================ =============
+
+Moving the shared stage's fast device of t7 and t8 to 0.8 of its width on e80d209's core, so
+that the envelope's last two segments match e13b26b's to within 0.4 ps, gave +1.70 % and 25.57 dB on
+channel 9 at tt against 25.72 dB unedited. The segment timing is therefore not what keeps the
+first burst about 0.8 dB under e13b26b's at equal net charge.
+
+Failures met on the way:
+
+* 03e653c balanced the first burst on channel 9 at tt (+0.48 %), but the settled low band stayed
+  at 22.89 dB, because the falling clock edge left 18.4 fC on the pad and the settled burst
+  carried -5.2 % to return it. The odd taps' input inverter at 0.45/1.05 um leaves 15.9 fC, and
+  e80d209 settles at -3.3 % and 25.17 dB.
+* e80d209 moved the first burst on channel 9 by +3.0 % from tt to sf (22.87 dB), and on channel 5
+  at fs it carried -8.9 % (18.16 dB), because the delay line's skew at sf and fs was left to the
+  buffers, whose delays rested on their NMOS and PMOS stages alike. a7cfe0f puts more of the even
+  taps' delay on PMOS stages, and channel 9 then moves by less than 0.4 % between corners.
+* a7cfe0f still leaves the first bursts on channel 5 at fs under 20 dB (above), and no tap buffer
+  size was found that keeps both channels.
+
+Fourth trim bit at the slow corner, and why it was not kept
+-----------------------------------------------------------
+
+The trim searches were extended to sixteen codes for this core (branch section-search, merged at
+8138ea6). Codes 8 to 15 are codes 0 to 7 with trim3 high. A search seeds codes 0 to 7 first and
+seeds the codes with the section only when a channel lies within 5 % of the fastest seeded code
+or beyond it, and among the codes that bracket a channel it takes those without the section
+first, since the section adds supply current. The tuning bench runs the codes with the section
+where channel 9 lies less than 5 % inside the others.
+
+At ss the core of 8138ea6 gave these figures (``signoff sim -j 1 signoff/revel.toml tuning`` and
+``burst_ch9``, ``--corner ss --samples 0 --at temp=-20 --at vdd=1.08``, at 8138ea6, with the tap
+buffers as drawn there):
+
+================================= =============================================================
+Figure                            ss
+================================= =============================================================
+code 0, vctrl 0.1 and 1.1 V       5232.9 and 4124.4 MHz (peak ratio 0.9083)
+codes 3 to 7                      no burst at vctrl 1.1 V; code 2 gives 3724.0 MHz at 0.1 V
+code 8, vctrl 0.1 and 1.1 V       7449.6 and 6480.8 MHz
+ch5_bracket_pct                   4.62 (code 9), 7.13 on the core of 3ce7d3a
+ch9_bracket_pct                   -6.73, -12.96 on the core of 3ce7d3a
+burst_ch9                         code 8 at vctrl 0.1 V: 7398.2 MHz, 181.5 mV, low band 13.31 dB,
+                                  first burst 11.82 dB at -15.71 % net charge
+================================= =============================================================
+
+Codes 0 to 7 no longer reach channel 5 at ss, because the disabled sections still load every
+tap (86.88 ps at code 0 and vctrl 0.1 V, against 66.82 ps for the modelled section), so both
+channels need the section there. Channel 9 misses by 6.7 % although code 8 gives 56.94 ps of
+mean stage delay in its seed run. Its spectral peak lies at 0.84 of 1/(2 x mean stage delay),
+against 0.908 at code 0. In the burst the taps cross 53 to 57 ps apart, while the port's zero
+crossings lie 61 to 80 ps apart: the stacks' gate edges, which now come through the small driver
+and the shared stage at 0.7, lag and smear at ss.
+
+Edited copies of that run's extracted core, with the widths of both devices of every tap
+buffer's driver and shared stage scaled (junction areas with them), rerun on its last burst deck
+(code 8, vctrl 0.1 V, pad offset -78.52 mV):
+
+=================================== ========== ======= ========= ===========
+Driver and shared stage widths      fc (MHz)   mV pp   low band  net charge
+=================================== ========== ======= ========= ===========
+as drawn                            7398.2     181.5   13.31     -6.90 %
+driver x2                           7539.0     185.5   18.07     +2.65 %
+shared x1.43 (its size before the   7901.4     204.8   17.09     -1.61 %
+light tap)
+shared x1.7                         8045.5     212.0   18.65     +0.03 %
+shared x2                           8124.6     216.9   19.62     +0.83 %
+driver x1.2, shared x1.7            8102.6     214.9   20.54     +6.68 %
+driver x2, shared x1.43             8061.6     211.2   15.25     +12.06 %
+driver x1.5, shared x2              8259.8     222.8   13.37     +15.26 %
+driver x2, shared x2                8321.7     225.6   10.97     +20.06 %
+=================================== ========== ======= ========= ===========
+
+The shared stage sets the reach. At twice its drawn width code 8 peaks 1.7 % above channel 9.
+The same edit on the channel 9 run at tt of the balanced sizes (branch balance, code 0 at vctrl
+0.5545 V) moved the peak by +1.8 %, the first burst's net charge from +2.33 to +17.41 % and the
+run's supply energy by +187 fJ, about +11.7 uW at 62.4 MHz on a bench figure near 188 uW, so
+the IP would draw about 200 uW at tt once rebalanced. With the first-burst figures of the
+balanced sizes (channel 5 at tt 20.76 dB and at fs 19.4 dB, against 21.69 and 21.36 dB on the
+drawn core) and the trim fault not run on this core, the fourth trim bit was not kept. The
+netlist and layout script are again those of 693fb25, and the commits stay in the history.
+
+A section whose disabled state leaves the tap unloaded (switches between the section's drains
+and the tap, or gated section inputs) would keep codes 0 to 7 at the reach of the modelled
+section and leave channel 5 at ss to them. The tap wiring of 17.25 fF per tap, against the 9 fF
+of the plan, needs the new floorplan described under light tap, drawn and not kept.
