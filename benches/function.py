@@ -64,14 +64,13 @@ def centres(time, port):
 
 
 def seeds(runner):
-    """Seed table of the codes near channel 9. Every code is seeded at vctrl 0.6 V first, and only the
-    two nearest are seeded at the ends of the range, because the delay barely moves below 0.6 V and
-    grows by about a quarter up to 1.1 V."""
+    """Seed table of the two codes nearest channel 9, by the seeds' estimates at vctrl 0.6 V, each
+    seeded at 0.1, 0.6 and 1.1 V. The delay barely moves below 0.6 V and grows by about a quarter up
+    to 1.1 V."""
     target = burst.target_delay(CHANNEL)
-    table = runner.seed(range(8), controls=(0.6,), fine=False)
-    reach = sorted(range(8), key=lambda code: abs(math.log(table[code, 0.6][0] * REACH / target)))
-    near = sorted(reach[:2])
-    table.update(runner.seed(near, controls=(0.1, 1.1), fine=False))
+    table, middle = burst.middle_estimates(runner)
+    near = sorted(sorted(middle, key=lambda code: abs(math.log(middle[code] * REACH / target)))[:2])
+    burst.seed_missing(runner, table, near)
     return {key: value for key, value in table.items() if key[0] in near}
 
 

@@ -64,6 +64,7 @@ SEED_STOP = EDGE + 2e-9
 # seeding near a target: the middle of a code's delay range against its delay at the middle
 # point, and the margin on a range scaled from a seeded code's
 MIDDLE_CONTROL = 0.6
+ANCHOR_CODES = (0, 1, 7)
 REACH = 1.1
 RANGE_MARGIN = 0.05
 
@@ -270,16 +271,14 @@ wrdata {name}.txt {' '.join(probes)}
             f"before the window {before * 1e15:+.2f} fC")
         return burst
 
-    def seed(self, codes, controls=(0.1, 0.6, 1.1), fine=True):
+    def seed(self, codes=(), controls=(0.1, 0.6, 1.1), fine=True, runs=None):
         """Mean stage delay, rise-fall skew and tap crossing times of clock_rx and pulse_core alone,
-        per code and vctrl. Fine steps end BURST_TAIL after t8 rises, as in a burst. Without them a
-        run takes under half the time, and the mean delay moves by about 0.05 % and the skew by
-        about 0.2 ps, which suits a search's starting point."""
+        per code and vctrl, or per (code, vctrl) of runs. Fine steps end BURST_TAIL after t8 rises,
+        as in a burst. Without them a run takes under half the time, and the mean delay moves by
+        about 0.05 % and the skew by about 0.2 ps, which suits a search's starting point."""
         name = self.name("seed")
-        runs = []
-        for code in codes:
-            for vctrl in controls:
-                runs.append((code, vctrl))
+        if runs is None:
+            runs = [(code, vctrl) for code in codes for vctrl in controls]
         lines = []
         for index, (code, vctrl) in enumerate(runs):
             for bit, value in enumerate(bits(code)):
@@ -412,15 +411,32 @@ def candidates(table, target, controls=(0.1, 0.6, 1.1)):
     return [(code, start) for _, code, start in sorted(found)]
 
 
+def middle_estimates(runner, fine=False):
+    """Seed table at the middle point for ANCHOR_CODES, and every code's delay there, interpolated
+    in code between them. Each code adds one trim unit, so the delay is nearly linear in code, and
+    the estimates lay within 0.8 % of seeds of every code at the five corners."""
+    table = runner.seed(ANCHOR_CODES, controls=(MIDDLE_CONTROL,), fine=fine)
+    anchors = [table[code, MIDDLE_CONTROL][0] for code in ANCHOR_CODES]
+    return table, {code: float(numpy.interp(code, ANCHOR_CODES, anchors)) for code in range(8)}
+
+
+def seed_missing(runner, table, codes, fine=False, controls=(0.1, MIDDLE_CONTROL, 1.1)):
+    """Seeds every code at every control point that the table lacks, in one deck."""
+    runs = [(code, vctrl) for code in codes for vctrl in controls if (code, vctrl) not in table]
+    if runs:
+        table.update(runner.seed(runs=runs, fine=fine))
+
+
 def seed_near(runner, targets, fine=False, ends=(0.1, 1.1)):
-    """Seed table of the codes whose vctrl range may hold one of the target delays. Every code is
-    seeded at the middle point and the code nearest each target at the ends. Another code is seeded
-    at the ends too where its range, scaled from the nearest seeded code's, comes within
-    RANGE_MARGIN of a target's candidate window. Only codes seeded at every point are returned."""
-    table = runner.seed(range(8), controls=(MIDDLE_CONTROL,), fine=fine)
-    middle = {code: table[code, MIDDLE_CONTROL][0] for code in range(8)}
+    """Seed table of the codes whose vctrl range may hold one of the target delays. The code nearest
+    each target, by the middle estimates, is seeded at every point. Another code is seeded too
+    where its range, scaled from the nearest seeded code's, comes within RANGE_MARGIN of a target's
+    candidate window. Only codes seeded at every point are returned."""
+    controls = (ends[0], MIDDLE_CONTROL, ends[1])
+    table, middle = middle_estimates(runner, fine)
     near = sorted({min(middle, key=lambda code: abs(math.log(middle[code] * REACH / target))) for target in targets})
-    table.update(runner.seed(near, controls=ends, fine=fine))
+    seed_missing(runner, table, near, fine, controls)
+    middle.update({code: table[code, MIDDLE_CONTROL][0] for code in near})
 
     # each unseeded code takes the end ratios of the nearest seeded code
     ratios = {code: [table[code, vctrl][0] / middle[code] for vctrl in ends] for code in near}
@@ -431,8 +447,7 @@ def seed_near(runner, targets, fine=False, ends=(0.1, 1.1)):
         longest = middle[code] * max(low, high) * 1.03 * (1 + RANGE_MARGIN)
         if any(shortest <= target <= longest for target in targets):
             more.append(code)
-    if more:
-        table.update(runner.seed(more, controls=ends, fine=fine))
+    seed_missing(runner, table, more, fine, controls)
     seeded = set(near) | set(more)
     return {key: value for key, value in table.items() if key[0] in seeded}
 

@@ -342,12 +342,11 @@ class SeedRunner:
     def __init__(self):
         self.runs = []
 
-    def seed(self, codes, controls=(0.1, 0.6, 1.1), fine=True):
+    def seed(self, codes=(), controls=(0.1, 0.6, 1.1), fine=True, runs=None):
         table = {}
-        for code in codes:
-            for vctrl in controls:
-                self.runs.append((code, vctrl))
-                table[code, vctrl] = (seed_delay(code, vctrl), (code - 2.5) * 1e-12, [])
+        for code, vctrl in runs if runs is not None else [(code, vctrl) for code in codes for vctrl in controls]:
+            self.runs.append((code, vctrl))
+            table[code, vctrl] = (seed_delay(code, vctrl), (code - 2.5) * 1e-12, [])
         return table
 
 
@@ -361,6 +360,51 @@ def test_seed_near_gives_the_candidates_of_a_full_table(channels):
     for target in targets:
         assert burst.candidates(near, target) == burst.candidates(full, target)
         assert burst.candidates(near, target)
+
+
+# mean stage delay at vctrl 0.6 V of codes 0 to 7 (ps), from seed runs of burst_ch5 at each corner
+# on the drawn core, not linear in code
+MIDDLE_SEEDS = {
+    "tt": [44.23, 53.04, 63.49, 73.07, 83.28, 93.57, 103.82, 113.65],
+    "ss": [68.03, 83.88, 102.58, 119.71, 137.7, 155.82, 173.83, 191.09],
+    "ff": [29.37, 34.4, 40.4, 45.9, 51.85, 57.84, 63.83, 69.56],
+    "sf": [43.05, 51.39, 61.53, 70.87, 80.9, 90.97, 101.03, 110.68],
+    "fs": [45.55, 54.75, 65.56, 75.43, 85.87, 96.42, 106.91, 116.98],
+}
+
+
+class CornerRunner(SeedRunner):
+    """Seeds with a corner's middle delays and the vctrl shape of seed_delay."""
+
+    def __init__(self, corner):
+        super().__init__()
+        self.middle = MIDDLE_SEEDS[corner]
+
+    def seed(self, codes=(), controls=(0.1, 0.6, 1.1), fine=True, runs=None):
+        table = {}
+        for code, vctrl in runs if runs is not None else [(code, vctrl) for code in codes for vctrl in controls]:
+            self.runs.append((code, vctrl))
+            table[code, vctrl] = (self.middle[code] * 1e-12 * seed_delay(0, vctrl) / seed_delay(0, 0.6), (code - 2.5) * 1e-12, [])
+        return table
+
+
+@pytest.mark.parametrize("corner", sorted(MIDDLE_SEEDS))
+def test_middle_estimates_lie_within_a_percent_of_the_seeds(corner):
+    _, middle = burst.middle_estimates(CornerRunner(corner))
+    for code, value in middle.items():
+        assert value == pytest.approx(MIDDLE_SEEDS[corner][code] * 1e-12, rel=0.01)
+
+
+@pytest.mark.parametrize("corner", sorted(MIDDLE_SEEDS))
+def test_seed_near_gives_the_candidates_of_a_full_table_at_every_corner(corner):
+    targets = [burst.target_delay(channel) for channel in (5, 9)]
+    full = CornerRunner(corner).seed(range(8))
+    for chosen in ([targets[0]], [targets[1]], targets):
+        runner = CornerRunner(corner)
+        near = burst.seed_near(runner, chosen)
+        assert len(runner.runs) < 8 + 2 * len({code for code, _ in near})
+        for target in chosen:
+            assert burst.candidates(near, target) == burst.candidates(full, target)
 
 
 def test_seed_near_keeps_the_nearest_code_of_a_target_out_of_reach():
