@@ -1287,10 +1287,16 @@ Channel, corner        low first       idle low first  low settled     net 1st
 5, tt                  20.76 (21.69)   20.15 (20.79)   20.84 (21.69)   -5.05
 5, sf                  20.64 (22.26)   20.03 (21.97)   20.64 (22.15)   -3.15
 5, fs                  19.40 (21.36)   18.75 (20.28)   20.87 (21.76)   -7.40
+5, ss                  17.56 (19.49)   18.03 (20.60)   21.00 (23.32)   +9.25
 ====================== =============== =============== =============== ========
 
 Power on channel 9 at tt is 187.59 uW against 197.44 uW before, and the swing 288.8 mV. The ss
-corner was not run. Channel 5 sits 6 to 10 % of net charge below channel 9 at every size tried,
+rows ran at 1.08 V and -20 C (``--corner ss --at temp=-20 --at vdd=1.08``). There channel 5 took
+code 9 at vctrl 0.7126 V with 208.0 mV, and channel 9 reached no code (code 8 at vctrl 0.1 V,
+7.74 % off the channel, +18.8 % net charge and 11.26 dB in the first burst), as before these
+changes. Channel 5's first burst spans -7.40 % (fs) to +9.25 % (ss) of net charge against
+-5.66 % to +7.63 % before, so a shift of the whole balance gains at one corner what it loses at
+the other. Channel 5 sits 6 to 10 % of net charge below channel 9 at every size tried,
 where it sat 3.9 % below before (-2.18 % at code 2 against +1.77 % at code 1). The burst
 benches run channel 5 at code 1 and vctrl 0.75 V and channel 9 at code 0 and vctrl 0.55 V, and
 the delay line's rise-fall skew there is -4.5 ps and -2.9 ps (-3.2 ps and -3.1 ps before, at
@@ -1298,8 +1304,8 @@ codes 2 and 1). Every buffer size moves channel 9 by 1.1 to 1.5 times what it mo
 so no buffer size centres both. On an edited copy of a7cfe0f's core the even taps' input at
 0.75/0.75 um, their driver PMOS at 1.0 um and the odd taps' driver NMOS at 0.65 um give channel 5
 +0.24 % (21.44 dB) at tt and -1.63 % (21.23 dB) at fs, but channel 9 +9.75 % (17.58 dB) at tt. The
-first bursts on channel 5 at fs (19.40 and 18.75 dB) therefore miss the 20 dB of
-low_band_first_ch5 and low_band_first_idle_low_ch5, and the figures before these changes are not
+first bursts on channel 5 at fs (19.40 and 18.75 dB) and at ss (17.56 and 18.03 dB) therefore
+miss the 20 dB of low_band_first_ch5 and low_band_first_idle_low_ch5, and the figures before these changes are not
 held on channel 5 or on channel 9 at tt. This stays open until the stage's skew at channel 5's
 code is matched to channel 9's.
 
@@ -1356,5 +1362,5 @@ Failures met on the way:
   at fs it carried -8.9 % (18.16 dB), because the delay line's skew at sf and fs was left to the
   buffers, whose delays rested on their NMOS and PMOS stages alike. a7cfe0f puts more of the even
   taps' delay on PMOS stages, and channel 9 then moves by less than 0.4 % between corners.
-* a7cfe0f still leaves the first bursts on channel 5 at fs under 20 dB (above), and no tap buffer
-  size was found that keeps both channels.
+* a7cfe0f still leaves the first bursts on channel 5 at fs and ss under 20 dB (above), and no tap
+  buffer size was found that keeps both channels.
