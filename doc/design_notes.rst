@@ -1234,10 +1234,6 @@ by less. The function bench's falling edges, now without forcing, give their res
 
 These were looked at and not changed:
 
-* Seeds taken lazily. `burst.candidates` ranks every seeded code whose range may hold the channel
-  by its skew, and `burst.seed_near` needs every code's delay at vctrl 0.6 V to find the nearest
-  code and the codes within its margin. A table with fewer codes could change the code that a
-  search takes, so the code sets stay as they are.
 * Mismatch samples and crossings starting from the nominal run's working point. A sample runs
   as a process of its own with its mismatch in every deck, benches share no results, and a
   working point read from a committed table would choose the code outside the seeds. Each sample
@@ -1259,6 +1255,21 @@ earlier commit was made under the same load. From the time points above (27 % fe
 benches, weighted by their CPU) and the iterations and CPU of the paired decks, the cuts save
 about a fifth of the CPU. The estimate for CI is about 9,600 s for ``signoff/revel.toml`` and
 10,300 s with the 694 s of ``signoff/pulse_core.toml``, which is not yet under 10,000 s.
+
+The middle point is now seeded at codes 0, 1 and 7 alone, and the other codes' delays there are
+interpolated in code (`burst.middle_estimates`). Each code adds one trim unit, so the delay is
+nearly linear in code, and on the burst_ch5 seeds of the run above the interpolation lay within
+0.81 % of every code's own seed at all five corners (1.82 % with codes 0, 3 and 7). The code
+nearest each target by these estimates, and any code within the margin of a target's window, is
+then seeded at every point, so `burst.candidates` sees real seeds of every code it ranks, as
+before. With the drawn core's seeds at all five corners the candidates equal those of a full
+table for channel 5, channel 9 and both (tests/test_burst.py). burst_ch5 at tt then took 12 seed
+transients in place of 14 and gave the same working point and figures to the last digit (code 2
+at vctrl 0.864 V, 6488.4 MHz, 336.2 mV, 21.64 dB, settle residual 0.139 %; ``signoff sim -j 1
+signoff/revel.toml burst_ch5 --corner tt --samples 0 --at temp=27 --at vdd=1.2`` at commit
+ca3e320, against the run above). The function bench seeds the same way and took 8 seed
+transients in place of 12, with 0.52 % at code 1 and vctrl 0.7678 V at tt (the same command with
+function, at ca3e320).
 
 The largest parts left are fixed costs of each deck. Reading and expanding the extracted core
 takes 2.0 s in each of the 594 decks of a sign-off run (about 1,200 s), and each transient's
