@@ -293,8 +293,14 @@ is not covered yet, and its rows stand in ``signoff/pending`` where it has any.
      - Open. Rows ch9_bracket, ch9_bracket_hot and every channel 9 row at ss, and pulse_core's
        stage_delay_fast, are pending. The light tap was drawn at 15.3 fF per tap (57.07 ps at
        ss) and not kept, because no stage size then gives both reach and the 200 uW at tt (design
-       notes, light tap on edited cores and light tap drawn and not kept). Left for a floorplan
-       that brings each tap near 9 fF, or a fourth trim bit.
+       notes, light tap on edited cores and light tap drawn and not kept). A fourth trim bit (stage
+       at 0.75 with a switched fast section on trim3) was then drawn with the light tap: 54.20 ps
+       at ss and 54.58 ps at ss 85 C, but channel 9 at ss still missed by 6.7 %, because the small
+       shared stage of the light tap smears the stack edges there, and reach cost about 12 uW at
+       tt. It was not kept either (design notes, fourth trim bit, drawn, and at the slow corner).
+       Left for a floorplan that brings each tap near 9 fF with a section that leaves the tap
+       unloaded when disabled and a shared stage sized for ss. pulse_core's stage_delay_fast_hot
+       row (ss, 85 C) is pending with it.
    * - DC2
      - serious
      - A tt die at 1.08 V and 85 C swings 194.7 mV at its code 0, and code 1 draws 218.99 uW at
@@ -342,9 +348,10 @@ is not covered yet, and its rows stand in ``signoff/pending`` where it has any.
      - Cheaper runs with every row, corner, sample and fault kept, and the simulations' CPU time
        printed by ``.ci/run``.
      - ``.ci/run`` prints each configuration's wall and CPU time. Seeds near the channels
-       without fine steps, shorter forced steps, cheaper trip-point sweeps and fewer noise
-       points (design notes, cost of the benches). Open while the CPU time that ``.ci/run``
-       prints is over 10,000 s (README, results).
+       without fine steps and at three codes at the middle point, shorter forced steps, a coarser
+       step in the quiet low phase, cheaper trip-point sweeps and fewer noise points (design
+       notes, cost of the benches). The clean-clone ``.ci/run`` at ca3e320 printed 9074 s of
+       simulation CPU (713 s and 8361 s) in 23 minutes (README, results).
    * - DC9
      - minor
      - t0 carries 7.1 fF of wiring against 17.6 fF on t1 to t8, so the first stages run 4 to 6 ps

@@ -47,68 +47,69 @@ on metal5 in one shape per tap. Every row of `signoff/revel.toml` simulates its 
 
 ## Results
 
-From `signoff run signoff/revel.toml` at commit 936e8a8, with pulse_core extracted from its layout (capacitance) and clock_rx, ctrl_filter and pad_bias as schematics. Each cell is the figure that its bench printed at the corner of its column; rows ending in _hot run at ss, 1.08 V, 85 C and rows ending in _tt_low at tt, 1.08 V, 85 C.
+From `signoff run signoff/revel.toml` at commit ca3e320, with pulse_core extracted from its layout (capacitance) and clock_rx, ctrl_filter and pad_bias as schematics. Each cell is the figure that its bench printed at the corner of its column; rows ending in _hot run at ss, 1.08 V, 85 C and rows ending in _tt_low at tt, 1.08 V, 85 C.
 
 | Row | Limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
-| ch5_bracket | min 0 % | 9.04 | 7.13 | 5.19 | 6.45 | 11.47 |
-| ch9_bracket | min 0 % | 12.6 | -12.96 | 7.49 | 10.89 | 9.93 |
-| bandwidth_ch5 | min 500 MHz | 4504.7 | 4904.4 | 4220.4 | 4439.9 | 4467.9 |
-| bandwidth_ch9 | min 500 MHz | 5653.8 | no value | 5313.4 | 5592.5 | 5701.3 |
-| swing_ch5 | min 200 mV | 336.6 | 253.6 | 575.4 | 341.5 | 326.6 |
-| swing_ch9 | min 200 mV | 307.1 | no value | 553.1 | 313.2 | 300.4 |
-| low_band_ch5 | min 20 dB | 21.69 | 23.32 | 26.19 | 22.15 | 21.76 |
-| low_band_ch9 | min 20 dB | 25.69 | no value | 25.4 | 25.83 | 23.27 |
-| low_band_ch5_mismatch | min 20 dB | 18.82 to 24.77 (10 samples) | - | - | - | - |
-| power_ch9 | max 200 uW | 197.44 | - | - | - | - |
-| jitter | max 0.5 ps | 0.2511 | 0.262 | 0.2091 | 0.2565 | 0.2632 |
+| ch5_bracket | min 0 % | 9.05 | 7.12 | 5.21 | 6.46 | 11.49 |
+| ch9_bracket | min 0 % | 12.56 | -12.97 | 7.51 | 10.91 | 9.88 |
+| bandwidth_ch5 | min 500 MHz | 4500.3 | 4907.1 | 4221.8 | 4439.5 | 4466.2 |
+| bandwidth_ch9 | min 500 MHz | 5653.1 | no value | 5311.7 | 5590.7 | 5700.8 |
+| swing_ch5 | min 200 mV | 336.2 | 253.2 | 575.3 | 341.1 | 326.4 |
+| swing_ch9 | min 200 mV | 306.8 | no value | 551.4 | 312.4 | 300 |
+| low_band_ch5 | min 20 dB | 21.64 | 23.36 | 26.18 | 22.16 | 21.79 |
+| low_band_ch9 | min 20 dB | 25.75 | no value | 25.44 | 25.81 | 23.29 |
+| low_band_ch5_mismatch | min 20 dB | 18.77 to 24.73 (10 samples) | - | - | - | - |
+| power_ch9 | max 200 uW | 197.39 | - | - | - | - |
+| jitter | max 0.5 ps | 0.2499 | 0.2606 | 0.2083 | 0.2555 | 0.2605 |
 | function_tt | min 6 | 6 | - | - | - | - |
 | function | min 6 | 6 | 6 | 6 | 6 | 6 |
-| model_fc | max 3 % | 0.747 | 0.525 | 0.671 | 0.823 | 0.551 |
+| model_fc | max 3 % | 0.716 | 0.513 | 0.568 | 0.789 | 0.573 |
 | tap_mismatch | max 1.5 ps (stretch) | sigma 1.508 (30 samples) | - | - | - | - |
-| low_band_ch5_stretch | min 30 dB (stretch) | 21.69 | 23.32 | 26.19 | 22.15 | 21.76 |
-| low_band_ch9_stretch | min 30 dB (stretch) | 25.69 | no value | 25.4 | 25.83 | 23.27 |
-| low_band_first_ch5 | min 20 dB | 21.69 | 19.49 | 26.19 | 22.26 | 21.36 |
-| low_band_first_ch9 | min 20 dB | 26.5 | no value | 26.64 | 23.62 | 24.03 |
-| low_band_first_idle_low_ch5 | min 20 dB | 20.79 | 20.6 | 25.38 | 21.97 | 20.28 |
-| low_band_first_idle_low_ch9 | min 20 dB | 26.26 | no value | 27 | 24.89 | 22.75 |
-| trim_error_ch5 | max 0.1 % | 0.0566 | 0.0164 | 0.0052 | 0.075 | 0.0778 |
-| trim_error_ch9 | max 0.1 % | 0.0648 | no value | 0.0879 | 0.0043 | 0.0003 |
-| settle_residual_ch5 | max 1 % | 0.154 | 0.587 | 0.429 | 0.031 | 0.761 |
-| settle_residual_ch9 | max 1 % | 0.235 | no value | 0.002 | 0.167 | 0.008 |
-| function_working_point | max 3 % | 2.07 | 13.06 | 0.24 | 3.8 | 0.1 |
-| jitter_hot | max 0.5 ps | - | 0.3279 | - | - | - |
-| drive0_step | min 10 mV | 42.8 | 25.8 | - | - | - |
-| drive1_step | min 18 mV | 81.8 | 49.6 | - | - | - |
-| ch5_bracket_hot | min 0 % | - | 4.96 | - | - | - |
-| ch9_bracket_hot | min 0 % | - | -14.72 | - | - | - |
-| swing_ch5_hot | min 200 mV | - | 239.2 | - | - | - |
+| low_band_ch5_stretch | min 30 dB (stretch) | 21.64 | 23.36 | 26.18 | 22.16 | 21.79 |
+| low_band_ch9_stretch | min 30 dB (stretch) | 25.75 | no value | 25.44 | 25.81 | 23.29 |
+| low_band_first_ch5 | min 20 dB | 21.64 | 19.48 | 26.18 | 22.26 | 21.35 |
+| low_band_first_ch9 | min 20 dB | 26.4 | no value | 26.54 | 23.54 | 24.05 |
+| low_band_first_idle_low_ch5 | min 20 dB | 20.78 | 20.61 | 25.38 | 21.97 | 20.31 |
+| low_band_first_idle_low_ch9 | min 20 dB | 26.22 | no value | 26.9 | 24.79 | 22.76 |
+| trim_error_ch5 | max 0.1 % | 0.0178 | 0.0671 | 0.0428 | 0.0569 | 0.0763 |
+| trim_error_ch9 | max 0.1 % | 0.0485 | no value | 0.0962 | 0.0237 | 0.0218 |
+| settle_residual_ch5 | max 1 % | 0.139 | 0.64 | 0.41 | 0.047 | 0.785 |
+| settle_residual_ch9 | max 1 % | 0.189 | no value | 0.082 | 0.162 | 0.011 |
+| function_working_point | max 3 % | 0.52 | 13.06 | 0.26 | 0.95 | 0.09 |
+| jitter_hot | max 0.5 ps | - | 0.3267 | - | - | - |
+| drive0_step | min 10 mV | 43.2 | 25.5 | - | - | - |
+| drive1_step | min 18 mV | 82.5 | 49.4 | - | - | - |
+| ch5_bracket_hot | min 0 % | - | 4.94 | - | - | - |
+| ch9_bracket_hot | min 0 % | - | -14.74 | - | - | - |
+| swing_ch5_hot | min 200 mV | - | 238.8 | - | - | - |
 | swing_ch9_hot | min 200 mV | - | no value | - | - | - |
-| low_band_ch5_hot | min 20 dB | - | 22.85 | - | - | - |
+| low_band_ch5_hot | min 20 dB | - | 22.9 | - | - | - |
 | low_band_ch9_hot | min 20 dB | - | no value | - | - | - |
-| low_band_first_ch5_hot | min 20 dB | - | 18.63 | - | - | - |
+| low_band_first_ch5_hot | min 20 dB | - | 18.67 | - | - | - |
 | low_band_first_ch9_hot | min 20 dB | - | no value | - | - | - |
 | function_hot | min 6 | - | 6 | - | - | - |
-| swing_ch5_tt_low | min 200 mV | 222.3 | - | - | - | - |
-| swing_ch9_tt_low | min 200 mV | 194.7 | - | - | - | - |
+| swing_ch5_tt_low | min 200 mV | 222 | - | - | - | - |
+| swing_ch9_tt_low | min 200 mV | 194 | - | - | - | - |
 
 The table was generated by `doc/results.py` from that run's `spec/values.csv`. signoff labels
 these figures "on the schematic" because clock_rx, ctrl_filter and pad_bias are not drawn; every
 bench run included pulse_core as extracted by Magic from `build/pulse_core.gds`. The run was the
-clean-clone `.ci/run` at 936e8a8: 3341 s for `signoff run signoff/revel.toml` and 215 s for
-`signoff/pulse_core.toml`, 3565 s in all, well over the 30-minute aim. It ended with exit 1: every
-failure but one was on `signoff/pending`, and low_band_ch5_mismatch (18.82 dB in one of ten
-samples at tt) was not; that row has since been added to the pending list, and the whole run was
-not repeated after that change.
+clean-clone `.ci/run` at ca3e320 with an empty HOME, on a machine with eight threads: 212 s of wall
+time and 713 s of simulation CPU for `signoff run signoff/pulse_core.toml`, and 1161 s and 8361 s
+for `signoff/revel.toml`, 9074 s of CPU in all and 23 minutes from start to end. It ended with
+exit 0, both configurations SIGNOFF OPEN with every failing row on `signoff/pending`.
 
-With the drive code drawn, tt holds code 0 at 197.44 uW, and ss holds code 3, where swing_ch5 and
-swing_ch5_hot are met (253.6 and 239.2 mV) and the function rows pass at every corner. Still open:
-no code reaches channel 9 at ss (bracket -12.96 %, -14.72 % at 85 C), so every channel 9 row has no
-figure there; the first burst's low band on channel 5 at ss (19.49 dB, 18.63 dB at 85 C); the swing
-at tt, 1.08 V, 85 C (194.7 mV); and one mismatch sample of low_band_ch5_mismatch. Each is listed
-with its reason in `signoff/pending`. The planted faults (`tests/faults/`) are caught: two circuit
-faults by function_tt, the tied-off drive0 by drive0_step, the trim fault by stage_delay_slow and
-the broken t0 route by LVS.
+tt holds code 0 at 197.39 uW, and ss holds code 3, where swing_ch5 and swing_ch5_hot are met (253.2
+and 238.8 mV) and the function rows pass at every corner. Still open: no code reaches channel 9 at
+ss (bracket -12.97 %, -14.74 % at 85 C), so every channel 9 row has no figure there, and pulse_core's
+stage_delay_fast gives 64.60 ps at ss and 65.45 ps at 85 C; the first burst's low band on channel 5
+at ss (19.48 dB, 18.67 dB at 85 C); the swing at tt, 1.08 V, 85 C (194.0 mV); and one mismatch
+sample of low_band_ch5_mismatch (18.77 dB). A light tap, and then a fourth trim bit with a
+switched fast section in every stage, were drawn for channel 9 at ss and not kept (design notes).
+Each open row is listed with its reason in `signoff/pending`. The planted faults
+(`tests/faults/`) are caught: two circuit faults by function_tt, the tied-off drive0 by
+drive0_step, the trim fault by stage_delay_slow and the broken t0 route by LVS.
 
 Corners are those of the specification: tt (1.2 V, 27 C), ss (1.08 V, -20 C, wcs), ff (1.32 V,
 -20 C, bcs), sf and fs (1.2 V, 27 C). The burst rows are taken at the settled pad offset with vctrl
