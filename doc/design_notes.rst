@@ -1271,6 +1271,13 @@ ca3e320, against the run above). The function bench seeds the same way and took 
 transients in place of 12, with 0.52 % at code 1 and vctrl 0.7678 V at tt (the same command with
 function, at ca3e320).
 
+With the middle-point seeds below as well, the clean-clone ``.ci/run`` at commit ca3e320 (empty
+HOME, a quiet machine with eight threads) printed 713 s of simulation CPU for
+``signoff/pulse_core.toml`` and 8361 s for ``signoff/revel.toml``, 9074 s in all, against 12,880 s
+at 3ce7d3a, and took 23 minutes from start to end. Every row, corner, sample and fault ran, and no
+row changed between met and missed against the run at 3ce7d3a. The README's table of results gives
+its figures.
+
 The largest parts left are fixed costs of each deck. Reading and expanding the extracted core
 takes 2.0 s in each of the 594 decks of a sign-off run (about 1,200 s), and each transient's
 operating point about 0.4 s. One ngspice session kept open for each `burst.Runner`, fed one burst
