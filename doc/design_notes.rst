@@ -1632,7 +1632,8 @@ balanced sizes (channel 5 at tt 20.76 dB, at fs 19.40 dB and at ss 17.56 dB, aga
 bit was not kept. The
 netlist and layout script are again those of 693fb25, and the commits stay in the history.
 
-A section whose disabled state leaves the tap unloaded (switches between the section's drains
-and the tap, or gated section inputs) would keep codes 0 to 7 at the reach of the modelled
-section and leave channel 5 at ss to them. The tap wiring of 17.25 fF per tap, against the 9 fF
+A section whose disabled state leaves the tap less loaded may keep codes 0 to 7 nearer the
+modelled section's reach and leave channel 5 at ss to them. Gated section inputs are one way;
+switches between the section's drains and the tap would put their own wide junctions on the tap.
+Neither was simulated. The tap wiring of 17.25 fF per tap, against the 9 fF
 of the plan, needs the new floorplan described under light tap, drawn and not kept.

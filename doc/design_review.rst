@@ -298,8 +298,8 @@ is not covered yet, and its rows stand in ``signoff/pending`` where it has any.
        at ss and 54.58 ps at ss 85 C, but channel 9 at ss still missed by 6.7 %, because the small
        shared stage of the light tap smears the stack edges there, and reach cost about 12 uW at
        tt. It was not kept either (design notes, fourth trim bit, drawn, and at the slow corner).
-       Left for a floorplan that brings each tap near 9 fF with a section that leaves the tap
-       unloaded when disabled and a shared stage sized for ss. pulse_core's stage_delay_fast_hot
+       Left for a floorplan that brings each tap near 9 fF, a section that loads the tap less
+       when disabled, and a shared stage sized for ss. pulse_core's stage_delay_fast_hot
        row (ss, 85 C) is pending with it.
    * - DC2
      - serious
