@@ -1283,6 +1283,31 @@ takes 2.0 s in each of the 594 decks of a sign-off run (about 1,200 s), and each
 operating point about 0.4 s. One ngspice session kept open for each `burst.Runner`, fed one burst
 at a time, would pay the first once per bench run.
 
+Stack edges at ss
+-----------------
+
+On the kept core the spectral peak of code 0 at vctrl 0.1 V at ss lies at 0.923 of the taps' rate
+(drive code 3), where channel 9 would want it higher. Edited copies of the extracted core of the
+tuning bench's run at ss (the clean-clone CI run at ca3e320, burst_01: code 0, vctrl 0.1 V, pad at
+rest) had the widths of the gates on every tap buffer's middle node (the base second gate and both
+boost gates) or of the first inverters scaled, with their junction areas, and the deck was run
+again:
+
+============================================ ======== ========= ======= ======== ==========
+Edited core                                  fc (MHz) delay (ps) ratio   mV pp    low band
+============================================ ======== ========= ======= ======== ==========
+as drawn                                     6951.5   66.38     0.9229  250.3    16.26
+gates on the middle node x1.5                6769.4   66.08     0.8946  264.8    19.53
+gates on the middle node x2                  6452.4   65.83     0.8495  258.3    14.40
+first inverters and those gates x1.5         6704.6   70.70     0.9480  306.9    23.81
+============================================ ======== ========= ======= ======== ==========
+
+Stronger gates on the stacks pull the peak lower, not higher. The ratio rose only where the first
+inverters grew with them, and those load the taps and slow the line by 6.5 %. Sharper stack edges
+buy no channel 9 reach at ss on this core. The ratio of the light tap's core (0.84 with the
+section) is a different matter: there the shared stage lags the taps (fourth trim bit at the slow
+corner, below).
+
 Fourth trim bit, drawn
 ----------------------
 
