@@ -1,4 +1,3 @@
-import math
 import sys
 
 import numpy
@@ -14,8 +13,6 @@ WINDOW = 3e-9
 STOP = RISES[-1] + 3.05e-9
 TOLERANCE_PCT = 3
 ROUNDS = 3
-# middle of a code's delay range against its delay at vctrl 0.6 V
-REACH = 1.1
 
 # a damped sine from just before each rising clock edge holds the step near 2.5 ps through the
 # burst, and lets it grow again in the quiet part of each phase. The falling edges' residue is left
@@ -69,7 +66,7 @@ def seeds(runner):
     to 1.1 V."""
     target = burst.target_delay(CHANNEL)
     table, middle = burst.middle_estimates(runner)
-    near = sorted(sorted(middle, key=lambda code: abs(math.log(middle[code] * REACH / target)))[:2])
+    near = sorted(burst.reach_order(middle, target)[:2])
     burst.seed_missing(runner, table, near)
     return {key: value for key, value in table.items() if key[0] in near}
 
@@ -86,7 +83,7 @@ def seed_gain(table, code, vctrl, fc_mhz):
     """Spectral peak over 1/(2 x seeded mean stage delay) of a run at one code and vctrl, with the
     delay interpolated along that code's seeds."""
     controls, delays = zip(*burst.seed_curve(table, code))
-    return fc_mhz * 1e6 * 2 * float(numpy.interp(vctrl, controls, delays))
+    return figures.peak_ratio(fc_mhz, [float(numpy.interp(vctrl, controls, delays))], [])
 
 
 def main():

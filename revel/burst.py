@@ -110,19 +110,18 @@ def parameters(code, vctrl, period=16.026e-9, low=CLOCK_LOW, drive=None, delay=C
             f"clock_period={period:.6g}")
 
 
-def fine_steps(start, stop=None, frequency=FORCE_FREQUENCY):
+def fine_steps(start):
     """Netlist lines that hold ngspice's time step near a tenth of the forcing period (2.5 ps at
-    40 GHz) from start on, or from start to a whole number of periods past stop."""
-    lines = [f"vforce force 0 sin(0 1 {frequency:.12g} {start:.12g})"]
-    if stop is None:
-        lines.append("rforce force forced 1k")
-    else:
-        # a second sine a whole number of periods later cancels the first, so the step can grow again
-        periods = math.ceil(round((stop - start) * frequency, 6))
-        lines.append(f"vrelease released force sin(0 -1 {frequency:.12g} {start + periods / frequency:.12g})")
-        lines.append("rforce released forced 1k")
-    lines.append("cforce forced 0 1f")
-    return "\n".join(lines)
+    40 GHz) from start on."""
+    return "\n".join([f"vforce force 0 sin(0 1 {FORCE_FREQUENCY:.12g} {start:.12g})",
+                      "rforce force forced 1k",
+                      "cforce forced 0 1f"])
+
+
+def reach_order(middle, target):
+    """Codes by how near the middle of their vctrl range, estimated from their delay at the middle
+    point, lies to a target delay."""
+    return sorted(middle, key=lambda code: abs(math.log(middle[code] * REACH / target)))
 
 
 def tap_steps(start, tap, tail=BURST_TAIL, frequency=FORCE_FREQUENCY):
@@ -434,7 +433,7 @@ def seed_near(runner, targets, fine=False, ends=(0.1, 1.1)):
     candidate window. Only codes seeded at every point are returned."""
     controls = (ends[0], MIDDLE_CONTROL, ends[1])
     table, middle = middle_estimates(runner, fine)
-    near = sorted({min(middle, key=lambda code: abs(math.log(middle[code] * REACH / target))) for target in targets})
+    near = sorted({reach_order(middle, target)[0] for target in targets})
     seed_missing(runner, table, near, fine, controls)
     middle.update({code: table[code, MIDDLE_CONTROL][0] for code in near})
 

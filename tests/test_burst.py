@@ -300,16 +300,16 @@ def test_code_range_leaves_out_an_end_without_a_burst():
     assert low != low and high != high
 
 
-def test_fine_steps_release_a_whole_number_of_periods_after_stop():
-    lines = burst.fine_steps(7.913e-9, 9.663e-9).splitlines()
-    start = float(lines[0].split()[-1].rstrip(")"))
-    release = float(lines[1].split()[-1].rstrip(")"))
-    periods = (release - start) * burst.FORCE_FREQUENCY
-    assert start == pytest.approx(7.913e-9)
-    assert periods == pytest.approx(round(periods), abs=1e-6)
-    assert 9.663e-9 <= release < 9.663e-9 + 1 / burst.FORCE_FREQUENCY
-    assert "sin(0 -1 " in lines[1]
-    assert "released" not in burst.fine_steps(7.913e-9)
+def test_fine_steps_hold_the_forcing_from_start_on():
+    lines = burst.fine_steps(7.913e-9).splitlines()
+    assert lines[0] == "vforce force 0 sin(0 1 40000000000 7.913e-09)"
+    assert lines[1:] == ["rforce force forced 1k", "cforce forced 0 1f"]
+
+
+def test_reach_order_puts_the_code_whose_range_holds_the_target_first():
+    middle = {0: 44e-12, 1: 53e-12, 2: 63e-12}
+    # the middle of code 1's range lies near 1.1 x 53 ps
+    assert burst.reach_order(middle, 58e-12) == [1, 2, 0]
 
 
 def test_tap_steps_fade_the_forcing_a_tail_after_the_tap():
