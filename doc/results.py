@@ -1,5 +1,6 @@
 # prints the README's table of results from spec/values.csv of the last `signoff run signoff/revel.toml`
 # usage: python3 doc/results.py [--rst] [COMMIT the run was made at]
+#        python3 doc/results.py --pending, the datasheet's table of rows not met, from signoff/pending
 import csv
 import subprocess
 import sys
@@ -75,8 +76,22 @@ def lines(names, table):
                                            if corner in allowed else "-" for corner in names]
 
 
+def pending():
+    """signoff/pending as a reStructuredText list-table: each row's name and its reason."""
+    print(".. list-table::\n   :header-rows: 1\n")
+    print("   * - Row\n     - Best figure and reason")
+    for line in (ROOT / "signoff" / "pending").read_text().splitlines():
+        key, _, reason = line.partition("  ")
+        if not reason.strip():
+            raise SystemExit(f"signoff/pending: no reason on the row {key}")
+        print(f"   * - {key.split(':')[-1]} ({key.split(':')[0]})\n     - {reason.strip()}")
+    return 0
+
+
 def main():
     arguments = sys.argv[1:]
+    if "--pending" in arguments:
+        return pending()
     markup = "rst" if "--rst" in arguments else "markdown"
     arguments = [argument for argument in arguments if argument != "--rst"]
     revision = arguments[0] if arguments else "HEAD"
