@@ -244,7 +244,7 @@ ff     5.39                        4.71
 Figures of the final run
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-From `signoff run signoff/revel.toml` at commit 936e8a8, with pulse_core extracted from its layout (capacitance) and clock_rx, ctrl_filter and pad_bias as schematics. Each cell is the figure that its bench printed at the corner of its column; rows ending in _hot run at ss, 1.08 V, 85 C and rows ending in _tt_low at tt, 1.08 V, 85 C.
+From `signoff run signoff/revel.toml` at commit 67ff1be, with pulse_core extracted from its layout (capacitance) and clock_rx, ctrl_filter and pad_bias as schematics. Each cell is the figure that its bench printed at the corner of its column; rows ending in _hot run at ss, 1.08 V, 85 C and rows ending in _tt_low at tt, 1.08 V, 85 C.
 
 .. list-table::
    :header-rows: 1
@@ -258,81 +258,81 @@ From `signoff run signoff/revel.toml` at commit 936e8a8, with pulse_core extract
      - fs
    * - ch5_bracket
      - min 0 %
-     - 9.04
-     - 7.13
-     - 5.19
-     - 6.45
-     - 11.47
+     - 9.05
+     - 7.12
+     - 5.21
+     - 6.46
+     - 11.49
    * - ch9_bracket
      - min 0 %
-     - 12.6
-     - -12.96
-     - 7.49
-     - 10.89
-     - 9.93
+     - 12.56
+     - -12.97
+     - 7.51
+     - 10.91
+     - 9.88
    * - bandwidth_ch5
      - min 500 MHz
-     - 4504.7
-     - 4904.4
-     - 4220.4
-     - 4439.9
-     - 4467.9
+     - 4500.3
+     - 4907.1
+     - 4221.8
+     - 4439.5
+     - 4466.2
    * - bandwidth_ch9
      - min 500 MHz
-     - 5653.8
+     - 5653.1
      - no value
-     - 5313.4
-     - 5592.5
-     - 5701.3
+     - 5311.7
+     - 5590.7
+     - 5700.8
    * - swing_ch5
      - min 200 mV
-     - 336.6
-     - 253.6
-     - 575.4
-     - 341.5
-     - 326.6
+     - 336.2
+     - 253.2
+     - 575.3
+     - 341.1
+     - 326.4
    * - swing_ch9
      - min 200 mV
-     - 307.1
+     - 306.8
      - no value
-     - 553.1
-     - 313.2
-     - 300.4
+     - 551.4
+     - 312.4
+     - 300
    * - low_band_ch5
      - min 20 dB
-     - 21.69
-     - 23.32
-     - 26.19
-     - 22.15
-     - 21.76
+     - 21.64
+     - 23.36
+     - 26.18
+     - 22.16
+     - 21.79
    * - low_band_ch9
      - min 20 dB
-     - 25.69
+     - 25.75
      - no value
-     - 25.4
-     - 25.83
-     - 23.27
+     - 25.44
+     - 25.81
+     - 23.29
    * - low_band_ch5_mismatch
      - min 20 dB
-     - 18.82 to 24.77 (10 samples)
+     - 18.77 to 24.73 (10 samples)
      - -
      - -
      - -
      - -
    * - power_ch9
      - max 200 uW
-     - 197.44
+     - 197.39
      - -
      - -
      - -
      - -
    * - jitter
      - max 0.5 ps
-     - 0.2511
-     - 0.262
-     - 0.2091
-     - 0.2565
-     - 0.2632
+     - 0.2499
+     - 0.2606
+     - 0.2083
+     - 0.2555
+     - 0.2605
    * - function_tt
      - min 6
      - 6
@@ -349,11 +349,11 @@ From `signoff run signoff/revel.toml` at commit 936e8a8, with pulse_core extract
      - 6
    * - model_fc
      - max 3 %
-     - 0.747
-     - 0.525
-     - 0.671
-     - 0.823
-     - 0.551
+     - 0.716
+     - 0.513
+     - 0.568
+     - 0.789
+     - 0.573
    * - tap_mismatch
      - max 1.5 ps (stretch)
      - sigma 1.508 (30 samples)
@@ -363,120 +363,120 @@ From `signoff run signoff/revel.toml` at commit 936e8a8, with pulse_core extract
      - -
    * - low_band_ch5_stretch
      - min 30 dB (stretch)
-     - 21.69
-     - 23.32
-     - 26.19
-     - 22.15
-     - 21.76
+     - 21.64
+     - 23.36
+     - 26.18
+     - 22.16
+     - 21.79
    * - low_band_ch9_stretch
      - min 30 dB (stretch)
-     - 25.69
+     - 25.75
      - no value
-     - 25.4
-     - 25.83
-     - 23.27
+     - 25.44
+     - 25.81
+     - 23.29
    * - low_band_first_ch5
      - min 20 dB
-     - 21.69
-     - 19.49
-     - 26.19
+     - 21.64
+     - 19.48
+     - 26.18
      - 22.26
-     - 21.36
+     - 21.35
    * - low_band_first_ch9
      - min 20 dB
-     - 26.5
+     - 26.4
      - no value
-     - 26.64
-     - 23.62
-     - 24.03
+     - 26.54
+     - 23.54
+     - 24.05
    * - low_band_first_idle_low_ch5
      - min 20 dB
-     - 20.79
-     - 20.6
+     - 20.78
+     - 20.61
      - 25.38
      - 21.97
-     - 20.28
+     - 20.31
    * - low_band_first_idle_low_ch9
      - min 20 dB
-     - 26.26
+     - 26.22
      - no value
-     - 27
-     - 24.89
-     - 22.75
+     - 26.9
+     - 24.79
+     - 22.76
    * - trim_error_ch5
      - max 0.1 %
-     - 0.0566
-     - 0.0164
-     - 0.0052
-     - 0.075
-     - 0.0778
+     - 0.0178
+     - 0.0671
+     - 0.0428
+     - 0.0569
+     - 0.0763
    * - trim_error_ch9
      - max 0.1 %
-     - 0.0648
+     - 0.0485
      - no value
-     - 0.0879
-     - 0.0043
-     - 0.0003
+     - 0.0962
+     - 0.0237
+     - 0.0218
    * - settle_residual_ch5
      - max 1 %
-     - 0.154
-     - 0.587
-     - 0.429
-     - 0.031
-     - 0.761
+     - 0.139
+     - 0.64
+     - 0.41
+     - 0.047
+     - 0.785
    * - settle_residual_ch9
      - max 1 %
-     - 0.235
+     - 0.189
      - no value
-     - 0.002
-     - 0.167
-     - 0.008
+     - 0.082
+     - 0.162
+     - 0.011
    * - function_working_point
      - max 3 %
-     - 2.07
+     - 0.52
      - 13.06
-     - 0.24
-     - 3.8
-     - 0.1
+     - 0.26
+     - 0.95
+     - 0.09
    * - jitter_hot
      - max 0.5 ps
      - -
-     - 0.3279
+     - 0.3267
      - -
      - -
      - -
    * - drive0_step
      - min 10 mV
-     - 42.8
-     - 25.8
+     - 43.2
+     - 25.5
      - -
      - -
      - -
    * - drive1_step
      - min 18 mV
-     - 81.8
-     - 49.6
+     - 82.5
+     - 49.4
      - -
      - -
      - -
    * - ch5_bracket_hot
      - min 0 %
      - -
-     - 4.96
+     - 4.94
      - -
      - -
      - -
    * - ch9_bracket_hot
      - min 0 %
      - -
-     - -14.72
+     - -14.74
      - -
      - -
      - -
    * - swing_ch5_hot
      - min 200 mV
      - -
-     - 239.2
+     - 238.8
      - -
      - -
      - -
@@ -490,7 +490,7 @@ From `signoff run signoff/revel.toml` at commit 936e8a8, with pulse_core extract
    * - low_band_ch5_hot
      - min 20 dB
      - -
-     - 22.85
+     - 22.9
      - -
      - -
      - -
@@ -504,7 +504,7 @@ From `signoff run signoff/revel.toml` at commit 936e8a8, with pulse_core extract
    * - low_band_first_ch5_hot
      - min 20 dB
      - -
-     - 18.63
+     - 18.67
      - -
      - -
      - -
@@ -524,26 +524,181 @@ From `signoff run signoff/revel.toml` at commit 936e8a8, with pulse_core extract
      - -
    * - swing_ch5_tt_low
      - min 200 mV
-     - 222.3
+     - 222
      - -
      - -
      - -
      - -
    * - swing_ch9_tt_low
      - min 200 mV
-     - 194.7
+     - 194
+     - -
+     - -
+     - -
+     - -
+   * - bandwidth_ch5_hot
+     - min 500 MHz
+     - -
+     - 4860.1
+     - -
+     - -
+     - -
+   * - low_band_first_idle_low_ch5_hot
+     - min 20 dB
+     - -
+     - 19.14
+     - -
+     - -
+     - -
+   * - trim_error_ch5_hot
+     - max 0.1 %
+     - -
+     - 0.0632
+     - -
+     - -
+     - -
+   * - settle_residual_ch5_hot
+     - max 1 %
+     - -
+     - 0.205
+     - -
+     - -
+     - -
+   * - bandwidth_ch9_hot
+     - min 500 MHz
+     - -
+     - no value
+     - -
+     - -
+     - -
+   * - low_band_first_idle_low_ch9_hot
+     - min 20 dB
+     - -
+     - no value
+     - -
+     - -
+     - -
+   * - trim_error_ch9_hot
+     - max 0.1 %
+     - -
+     - no value
+     - -
+     - -
+     - -
+   * - settle_residual_ch9_hot
+     - max 1 %
+     - -
+     - no value
+     - -
+     - -
+     - -
+   * - function_working_point_hot
+     - max 3 %
+     - -
+     - 14.82
+     - -
+     - -
+     - -
+   * - bandwidth_ch5_tt_low
+     - min 500 MHz
+     - 4618.5
+     - -
+     - -
+     - -
+     - -
+   * - low_band_ch5_tt_low
+     - min 20 dB
+     - 20.86
+     - -
+     - -
+     - -
+     - -
+   * - low_band_first_ch5_tt_low
+     - min 20 dB
+     - 20.69
+     - -
+     - -
+     - -
+     - -
+   * - low_band_first_idle_low_ch5_tt_low
+     - min 20 dB
+     - 19.25
+     - -
+     - -
+     - -
+     - -
+   * - trim_error_ch5_tt_low
+     - max 0.1 %
+     - 0.0001
+     - -
+     - -
+     - -
+     - -
+   * - settle_residual_ch5_tt_low
+     - max 1 %
+     - 0.375
+     - -
+     - -
+     - -
+     - -
+   * - bandwidth_ch9_tt_low
+     - min 500 MHz
+     - 5790.8
+     - -
+     - -
+     - -
+     - -
+   * - low_band_ch9_tt_low
+     - min 20 dB
+     - 22.58
+     - -
+     - -
+     - -
+     - -
+   * - low_band_first_ch9_tt_low
+     - min 20 dB
+     - 16.95
+     - -
+     - -
+     - -
+     - -
+   * - low_band_first_idle_low_ch9_tt_low
+     - min 20 dB
+     - 17.29
+     - -
+     - -
+     - -
+     - -
+   * - trim_error_ch9_tt_low
+     - max 0.1 %
+     - 0.0639
+     - -
+     - -
+     - -
+     - -
+   * - settle_residual_ch9_tt_low
+     - max 1 %
+     - 0.299
+     - -
+     - -
+     - -
+     - -
+   * - power_ch9_tt_low
+     - max 200 uW
+     - 140.13
      - -
      - -
      - -
      - -
 
-The run is the clean-clone ``.ci/run`` at commit 936e8a8 (3565 s in all), the first with the drive
-code drawn. It exited 1, because low_band_ch5_mismatch (18.82 dB in one of ten samples at tt) was
-not on the pending list; every other failure was. Every figure in the table is on pulse_core as
-extracted from its layout, with clock_rx, ctrl_filter and pad_bias as schematics, and model_fc
-compares the model with those transistors. The typical figures, tuning margins, power and jitter by
-block and the curves in the other sections of this datasheet were taken before the drive code was
-drawn (runs at 26727de and f9779b8, as each section names), and were not taken again.
+The run is the clean-clone ``.ci/run`` at commit 67ff1be with an empty HOME (10336 s of
+simulation CPU and 26 minutes in all). It exited 0 with both configurations SIGNOFF OPEN and every
+failure on the pending list. Every figure in the table is on pulse_core as extracted from its
+layout, with clock_rx, ctrl_filter and pad_bias as schematics, and model_fc compares the model with
+those transistors. The typical figures, tuning margins and curves in the other sections of this
+datasheet were taken before the drive code was drawn (runs at 26727de and f9779b8, as each section
+names), and were not taken again. The power split by block is from a run on the core drawn at
+693fb25, which this design still is.
 
 Power and jitter by block
 -------------------------
@@ -671,51 +826,71 @@ on one ngspice thread each, three at a time (1801 s in all).
 Rows not met
 ------------
 
-The rows below were not met at the run at 936e8a8 and stand in ``signoff/pending``, so the IP is
+The rows below were not met at the run at 67ff1be and stand in ``signoff/pending``, so the IP is
 not signed off. The ss figures of the channel 9 rows are missing because no code reaches channel 9
-there on the extracted core. Each reason is the pending list's own.
+there on the extracted core. Each reason is the pending list's own (``doc/results.py --pending``).
 
 .. list-table::
    :header-rows: 1
 
    * - Row
      - Best figure and reason
-   * - ch9_bracket
-     - no code reaches channel 9 at ss on the extracted core: the function bench's nearest burst (code 0, vctrl 0.1 V) lies 13.06 % under it, and it lay 6.45 % under before the drive code was drawn (CI run at 26727de); each drawn tap carries about 17.6 fF of wiring, and the first inverters' fast devices, widened so that the drive code keeps the first burst's balance at sf and fs, add 1.5 to 2.1 um of gate to each tap; three attempts are in the design notes (channel 9 at ss on the drawn core); a stage 1.31 times larger still missed by 1.7 % and drew 221 uW at tt
-   * - ch9_bracket_hot
-     - no code reaches channel 9 at ss, 85 C on the extracted core; as ch9_bracket
-   * - bandwidth_ch9
+   * - ch9_bracket (revel)
+     - no code reaches channel 9 at ss on the extracted core: the tuning bench gives -12.97 % (clean-clone CI run at ca3e320), and it lay 6.45 % under before the drive code was drawn (CI run at 26727de); each drawn tap carries about 17.6 fF of wiring and 6.5 to 7.1 um of buffer input; attempts in the design notes: a stage 1.31 times larger missed by 1.7 % at 221 uW at tt; the drawn light tap at 15.3 fF a tap gave 57.07 ps of mean stage delay at ss but no stage with both reach and 200 uW at tt (204.82 uW at full size); the drawn fourth trim bit (stage at 0.75 with a switched fast section) gave 54.20 ps at ss but -6.73 % at ss, since the light tap's small shared stage smears the stack edges there (peak at 0.84 of the taps' rate), and reach cost about 12 uW at tt; none was kept (design notes, light tap drawn and not kept; fourth trim bit at the slow corner)
+   * - ch9_bracket_hot (revel)
+     - no code reaches channel 9 at ss, 85 C on the extracted core (-14.74 %, clean-clone CI run at ca3e320); as ch9_bracket
+   * - bandwidth_ch9 (revel)
      - no figure at ss, where no code reaches channel 9 (see ch9_bracket)
-   * - swing_ch9
+   * - swing_ch9 (revel)
      - no figure at ss, where no code reaches channel 9; 284 to 553 mV elsewhere
-   * - swing_ch9_hot
+   * - swing_ch9_hot (revel)
      - no figure at ss, 85 C, where no code reaches channel 9
-   * - swing_ch9_tt_low
-     - 194.7 mV at tt, 1.08 V, 85 C on the drawn drive code at the tt code 0; 200 mV there needs a higher code, and code 1 draws 218.99 uW at 1.2 V against the 200 uW of power_ch9 (drive bench at tt); the sizing record (power and swing at ss), the two drive code builds and the three drawn builds are its attempts (design notes, drive code drawn)
-   * - low_band_first_ch5
-     - 19.49 dB at ss at drive code 3, the best code there (17.12 and 18.71 dB at codes 1 and 2), with +7.6 % net charge in the first burst; 21.40 dB at 175.7 mV before the drive code was drawn (CI run at 26727de); three drawn builds are its attempts (design notes, drive code drawn)
-   * - low_band_first_ch5_hot
-     - 18.63 dB at ss, 85 C at drive code 3 (+8.4 % net charge); 20.93 dB at 165.7 mV before the drive code was drawn; as low_band_first_ch5
-   * - low_band_ch9
+   * - swing_ch9_tt_low (revel)
+     - 194.0 mV at tt, 1.08 V, 85 C (clean-clone CI run at ca3e320; 194.7 mV before the cost cuts) on the drawn drive code at the tt code 0; 200 mV there needs a higher code, and code 1 draws 218.99 uW at 1.2 V against the 200 uW of power_ch9 (drive bench at tt); the sizing record (power and swing at ss), the two drive code builds and the three drawn builds are its attempts (design notes, drive code drawn)
+   * - low_band_first_ch5 (revel)
+     - 19.48 dB at ss at drive code 3 (clean-clone CI run at ca3e320), the best code there (17.12 and 18.71 dB at codes 1 and 2), with +7.6 % net charge in the first burst; 21.40 dB at 175.7 mV before the drive code was drawn (CI run at 26727de); three drawn builds are its attempts (design notes, drive code drawn)
+   * - low_band_first_ch5_hot (revel)
+     - 18.67 dB at ss, 85 C at drive code 3 (clean-clone CI run at ca3e320) (+8.4 % net charge); 20.93 dB at 165.7 mV before the drive code was drawn; as low_band_first_ch5
+   * - low_band_ch9 (revel)
      - no figure at ss, where no code reaches channel 9
-   * - low_band_ch9_hot
+   * - low_band_ch9_hot (revel)
      - no figure at ss, 85 C, where no code reaches channel 9
-   * - low_band_first_ch9
+   * - low_band_first_ch9 (revel)
      - no figure at ss, where no code reaches channel 9
-   * - low_band_first_ch9_hot
+   * - low_band_first_ch9_hot (revel)
      - no figure at ss, 85 C, where no code reaches channel 9
-   * - low_band_first_idle_low_ch9
+   * - low_band_first_idle_low_ch9 (revel)
      - no figure at ss, where no code reaches channel 9
-   * - trim_error_ch9
+   * - trim_error_ch9 (revel)
      - no figure at ss, where no code reaches channel 9
-   * - settle_residual_ch9
+   * - settle_residual_ch9 (revel)
      - no figure at ss, where no code reaches channel 9
-   * - function_working_point
-     - 13.06 % at ss, where no code reaches channel 9 (see ch9_bracket); the function rows themselves are met there with 249 mV bursts at drive code 3
-   * - stage_delay_fast
-     - 64.60 ps at ss on the extracted core (limit 60 ps); the drawn tap wiring and the widened first inverters, as revel ch9_bracket
-   * - low_band_ch5_mismatch
-     - 18.82 dB at tt in sample 4 of 10 (18.82 to 24.77 dB, one sample under 20 dB) on the drawn drive code at code 0, clean-clone CI run at 936e8a8; 22.97 to 27.56 dB before the drive code was drawn (CI run at 26727de); the worst sample's cause is not found yet, and no attempt at it is recorded
+   * - function_working_point (revel)
+     - 13.06 % at ss, where no code reaches channel 9 (see ch9_bracket; clean-clone CI run at ca3e320); the function rows themselves are met there with 249 mV bursts at drive code 3; sf gave 3.80 % at 3ce7d3a and 0.95 % since the bench takes its gain afresh at each pick (design notes, working point of the function bench)
+   * - stage_delay_fast (pulse_core)
+     - 64.60 ps at ss on the extracted core (limit 60 ps; clean-clone CI run at ca3e320); the drawn tap wiring and buffer input, as revel ch9_bracket; the drawn light tap gave 57.07 ps and the drawn fourth trim bit 54.20 ps at ss, neither kept, as revel ch9_bracket
+   * - stage_delay_fast_hot (pulse_core)
+     - 65.45 ps at ss, 85 C on the extracted core (clean-clone CI run at ca3e320); the drawn fourth trim bit gave 54.58 ps and was not kept, as stage_delay_fast
+   * - low_band_ch5_mismatch (revel)
+     - 18.77 dB at tt in sample 4 of 10 (18.77 to 24.73 dB, one sample under 20 dB) on the drawn drive code at code 0, clean-clone CI run at ca3e320 (18.82 dB at 936e8a8); 22.97 to 27.56 dB before the drive code was drawn (CI run at 26727de); the worst sample's cause is not found yet, and no attempt at it is recorded
+   * - bandwidth_ch9_hot (revel)
+     - no figure at ss, 85 C, where no code reaches channel 9 (see ch9_bracket)
+   * - trim_error_ch9_hot (revel)
+     - no figure at ss, 85 C, where no code reaches channel 9
+   * - settle_residual_ch9_hot (revel)
+     - no figure at ss, 85 C, where no code reaches channel 9
+   * - low_band_first_idle_low_ch9_hot (revel)
+     - no figure at ss, 85 C, where no code reaches channel 9
+   * - low_band_first_idle_low_ch5_hot (revel)
+     - 19.14 dB at ss, 85 C at drive code 3 with +7.97 % net charge in the first burst (clean-clone CI run at ca3e320); the first burst's balance over supply and temperature, as low_band_first_ch5; no attempt at it is recorded yet
+   * - function_working_point_hot (revel)
+     - 14.82 % at ss, 85 C, where no code reaches channel 9 (code 0 at vctrl 0.1 V gives 6804 MHz, clean-clone CI run at ca3e320); as ch9_bracket_hot
+   * - low_band_first_ch9_tt_low (revel)
+     - 16.95 dB at tt, 1.08 V, 85 C with +10.48 % net charge in the first burst (clean-clone CI run at ca3e320); the first burst's balance over supply and temperature moves about 9 points from nominal; no attempt at it is recorded yet
+   * - low_band_first_idle_low_ch9_tt_low (revel)
+     - 17.29 dB at tt, 1.08 V, 85 C with +10.06 % net charge (clean-clone CI run at ca3e320); as low_band_first_ch9_tt_low
+   * - low_band_first_idle_low_ch5_tt_low (revel)
+     - 19.25 dB at tt, 1.08 V, 85 C with +5.76 % net charge (clean-clone CI run at ca3e320); as low_band_first_ch9_tt_low
 
 Of the stretch rows, tap_mismatch missed its 1.5 ps (1.508 ps over 30 samples) and the 30 dB
 low-band rows are not met.

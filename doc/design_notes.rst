@@ -1275,8 +1275,13 @@ With the middle-point seeds below as well, the clean-clone ``.ci/run`` at commit
 HOME, a quiet machine with eight threads) printed 713 s of simulation CPU for
 ``signoff/pulse_core.toml`` and 8361 s for ``signoff/revel.toml``, 9074 s in all, against 12,880 s
 at 3ce7d3a, and took 23 minutes from start to end. Every row, corner, sample and fault ran, and no
-row changed between met and missed against the run at 3ce7d3a. The README's table of results gives
-its figures.
+row changed between met and missed against the run at 3ce7d3a. The clean-clone run at 67ff1be, an
+hour later with the same run folders (17 burst_ch5, 7 burst_ch9, 6 tuning, 6 jitter, 6 function, 5
+model, 2 drive and 30 taps runs, and the faults), printed 837 s and 9499 s, 10,336 s in all, in 26
+minutes. No commit between them changed a deck, so the machine's load moved the total by about
+14 %, and the total is not yet safely under 10,000 s. The README's table of results gives the
+figures of the later run. A cut of a sixth more is needed for margin; one ngspice session kept open
+per bench run (below) is the largest one known.
 
 The largest parts left are fixed costs of each deck. Reading and expanding the extracted core
 takes 2.0 s in each of the 594 decks of a sign-off run (about 1,200 s), and each transient's

@@ -351,7 +351,9 @@ is not covered yet, and its rows stand in ``signoff/pending`` where it has any.
        without fine steps and at three codes at the middle point, shorter forced steps, a coarser
        step in the quiet low phase, cheaper trip-point sweeps and fewer noise points (design
        notes, cost of the benches). The clean-clone ``.ci/run`` at ca3e320 printed 9074 s of
-       simulation CPU (713 s and 8361 s) in 23 minutes (README, results).
+       simulation CPU in 23 minutes, and the one at 67ff1be, with the same runs, 10336 s in 26
+       minutes (README, results). Open: the machine's load moves the total by about 14 %, so
+       it is not yet safely under 10,000 s.
    * - DC9
      - minor
      - t0 carries 7.1 fF of wiring against 17.6 fF on t1 to t8, so the first stages run 4 to 6 ps
