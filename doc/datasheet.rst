@@ -160,8 +160,9 @@ least 200 mV pp after each rising edge and under 20 mV pp after each falling edg
 vctrl within 3 % of channel 9. Jitter is an estimate, because ngspice has no periodic noise
 analysis and its devices are silent in transient. Each stage's .noise output with its input held at
 its trip point is integrated from 1 kHz to 20 GHz and divided by that crossing's transient slew, the
-terms are summed in power along the path, and the noise of vctrl is added in amplitude. Stretch rows
-are printed and gate nothing.
+terms are summed in power along the path, and the noise of vctrl is added in amplitude. The
+estimate leaves out the noise of vmirror, which moves the falling edge of every stage together.
+Stretch rows are printed and gate nothing.
 
 Rows of the project
 ~~~~~~~~~~~~~~~~~~~
@@ -741,6 +742,8 @@ vctrl                                 4.92      4.84
 Total (ps)                            0.254     0.226
 ===================================== ========= =========
 
+The estimate leaves out the noise of vmirror, which moves the falling edge of every stage together.
+
 Trimming
 --------
 
@@ -776,9 +779,10 @@ with the smaller skew gives the better balanced burst. The burst benches settled
 0.9395 V for channel 5 and code 1 at 0.8760 V for channel 9 at tt.
 
 vctrl must be trimmed in steady operation. The pad settles at the offset where a period's net
-charge is zero, and that offset moves the peak. At tt the settled peak lay 0.03 % (channel 5) and
-0.08 % (channel 9) from the first burst's, and at ss on channel 9 the design notes record a move
-from 7986.5 to 7822 MHz as the pad settled at +371 mV (settled pad offset).
+charge is zero, and that offset moves the peak: at ss on channel 9 the design notes record a move
+from 7986.5 to 7822 MHz as the pad settled at +371 mV (settled pad offset). That move takes the
+pad offset alone. vmirror also settles over several clock periods after a start and moves the peak
+further, so the first bursts after a clock start are not on the trimmed channel.
 
 On the extracted core no code reaches channel 9 at ss, so a slow die cannot be trimmed onto
 channel 9 (row ch9_bracket, see `Rows not met`_). At ss, codes 5 to 7, and code 4 above 0.8 V,

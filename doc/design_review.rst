@@ -376,6 +376,12 @@ is not covered yet, and its rows stand in ``signoff/pending`` where it has any.
      - A vmirror that settles in a few periods, or benches that start from its steady value,
        shown by a recorded multi-period run.
      - Open.
+   * - DC12
+     - minor
+     - The datasheet's jitter estimate omitted vmirror's noise; its tt first-burst peak figures
+       omitted vmirror's settling.
+     - Both stated in words, without figures.
+     - Datasheet text only; no bench measures either.
 
 Departures from the plan
 ------------------------
