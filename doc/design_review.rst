@@ -381,7 +381,8 @@ is not covered yet, and its rows stand in ``signoff/pending`` where it has any.
      - The datasheet's jitter estimate omitted vmirror's noise; its tt first-burst peak figures
        omitted vmirror's settling.
      - Both stated in words, without figures.
-     - Datasheet text only; no bench measures either.
+     - Datasheet text only; no bench measures either. vmirror's settling itself is open under
+       DC11.
 
 Departures from the plan
 ------------------------
